@@ -4,3 +4,26 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 FIXTURES = ROOT / "tests" / "fixtures"
+
+
+def load_yaml(path):
+    """yaml.safe_load that also reads 1.0e6 and 12e-6 as numbers (YAML 1.2 floats).
+
+    PyYAML follows YAML 1.1, which wants a dot and a signed exponent (1.0e+6); the project's
+    inputs write numbers the way engineers do.
+    """
+    import re
+    import yaml
+
+    class Loader(yaml.SafeLoader):
+        pass
+
+    Loader.add_implicit_resolver(
+        "tag:yaml.org,2002:float",
+        re.compile(r"""^(?:[-+]?(?:[0-9][0-9_]*)\.[0-9_]*(?:[eE][-+]?[0-9]+)?
+                    |[-+]?(?:[0-9][0-9_]*)(?:[eE][-+]?[0-9]+)
+                    |\.[0-9_]+(?:[eE][-+]?[0-9]+)?
+                    |[-+]?\.(?:inf|Inf|INF)|\.(?:nan|NaN|NAN))$""", re.X),
+        list("-+0123456789."))
+    with open(path) as f:
+        return yaml.load(f, Loader=Loader)

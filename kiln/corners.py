@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import yaml
 
-from . import FIXTURES
+from . import FIXTURES, load_yaml
 
 CORNERS_FILE = FIXTURES / "corners.yaml"
 MODEL_SECTIONS = ("tt", "ss", "ff", "sf", "fs", "ll", "hh", "hl", "lh",
@@ -27,7 +27,7 @@ class Corner:
 def load(path=CORNERS_FILE):
     """Return (corners by name, monte-carlo settings) from the corner file."""
     try:
-        doc = yaml.safe_load(open(path))
+        doc = load_yaml(path)
         rows = doc["corners"]
     except FileNotFoundError:
         raise CornerError(f"{path}: corner file missing; copy it with "

@@ -18,7 +18,7 @@ from . import kit
 
 FATAL = re.compile(r"(?im)^.*(timestep too small|no convergence|singular matrix|"
                    r"could not find a valid modelname|unknown subckt|error on line|"
-                   r"fatal error|simulation\(s\) aborted|run simulation\(s\) aborted).*$")
+                   r"fatal error|^error:|simulation\(s\) aborted|run simulation\(s\) aborted).*$")
 
 
 class BenchError(RuntimeError):

@@ -1,0 +1,370 @@
+"""Layout-versus-schematic with Magic (extraction) and netgen (comparison).
+
+``lvs(gds, top, schematic_spice, workdir)`` reads the GDS into Magic in ``workdir`` (the
+``.ext`` files land in the current folder, so ``workdir`` is a scratch folder), extracts
+``layout.spice`` with ``ext2spice lvs`` and compares it with the schematic's ``.subckt top``
+using the kit's ``sky130A_setup.tcl``. ``lvs_netlist(layout_spice, ...)`` compares an already
+extracted netlist, e.g. the parasitic one written by :func:`kiln.pex.pex`.
+
+Result (a dict)::
+
+    {"match": bool,            # unique match, pins equal, no property errors
+     "mismatches": int,        # net/device fragments netgen could not match (+ count diffs)
+     "pins_match": bool,
+     "property_errors": int,   # W/L/mult/... differences beyond netgen's tolerance
+     "summary": str,           # one line
+     "details": [str],         # the report lines that explain a failure
+     "report": path, "json": path, "layout": path, "seconds": float}
+
+What netgen 1.5 prints here (report.txt and stdout), and how it is read:
+  * match:            ``Final result: Circuits match uniquely.``
+  * property error:   ``Netlists match uniquely with property errors.`` followed by
+    ``<model>:<inst> vs. <model>:<inst>:`` and `` l circuit1: 3.5   circuit2: 4   (delta=13.3%,
+    cutoff=1%)``; the final result still says ``Circuits match uniquely.`` and then
+    ``Property errors were found.`` -- so "match uniquely" alone is NOT a pass.
+  * pin mismatch:     ``Final result: Top level cell failed pin matching.`` and
+    ``SUBX **Mismatch**`` in the pin table (JSON: ``(no matching pin)``).
+  * topology:         ``Netlists do not match.`` with NET/DEVICE mismatch fragments
+    (JSON ``badnets``/``badelements``); the final line may still only say "failed pin
+    matching".
+``-json`` writes ``<report stem>.json`` beside the report (a list, one entry per compared cell
+pair, with ``devices``, ``nets``, ``badnets``, ``badelements``, ``properties``, ``pins``).
+
+Parasitic netlists: netgen does NOT ignore or merge parasitic R/C (they appear as device
+classes ``r`` and ``c``, and extresist splits a net into ``A``, ``A.t0``, ``A.n3`` ...), so
+``lvs_netlist`` first writes ``<stem>_lvs.spice`` in which every two-terminal ``R`` element is
+shorted (its nodes merged, a port name kept) and every ``C`` element dropped, then compares.
+Real sky130 resistors and capacitors are extracted as ``X`` subcircuit instances and are kept.
+"""
+import json
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from . import kit
+
+MAGIC_TIMEOUT = 1800
+
+
+class LvsError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------- Magic helper
+def _magic(script_text, cwd, name="run"):
+    """Run a Magic batch script in ``cwd``; return the log text. Raise LvsError if Magic fails."""
+    exe = shutil.which("magic")
+    if not exe:
+        raise LvsError("magic is not on PATH")
+    cwd = Path(cwd)
+    cwd.mkdir(parents=True, exist_ok=True)
+    script = cwd / f"{name}.tcl"
+    script.write_text(script_text.rstrip() + "\nquit -noprompt\n")
+    log = cwd / f"{name}.magic.log"
+    with open(log, "w") as out:
+        p = subprocess.run([exe, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), script.name],
+                           cwd=str(cwd), stdin=subprocess.DEVNULL, stdout=out,
+                           stderr=subprocess.STDOUT, timeout=MAGIC_TIMEOUT)
+    text = log.read_text(errors="replace")
+    if p.returncode != 0:
+        raise LvsError(f"magic exited {p.returncode} in {cwd}; read {log}")
+    return text
+
+
+def _tcl(s):
+    """Quote a path or name for Tcl."""
+    return "{" + str(s) + "}"
+
+
+PORTS_TCL = r"""
+proc kiln_ports {} {
+  set out {}
+  box 0 0 0 0
+  set p [port first]
+  while {$p != "" && $p >= 0} {
+    lappend out [port $p name]
+    set n [port $p next]
+    if {$n == "" || $n == $p} break
+    set p $n
+  }
+  return $out
+}
+"""
+
+
+def extract_layout(gds, top, workdir):
+    """Magic LVS extraction of ``top`` from ``gds`` into ``workdir/layout.spice``."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    out = workdir / "layout.spice"
+    if out.exists():
+        out.unlink()
+    text = _magic(f"""
+gds read {_tcl(Path(gds).resolve())}
+load {_tcl(top)}
+select top cell
+extract all
+ext2spice lvs
+ext2spice -o layout.spice
+""", workdir, "extract")
+    if not out.is_file():
+        raise LvsError(f"Magic wrote no layout.spice in {workdir}; read {workdir}/extract.magic.log")
+    if not re.search(rf"(?im)^\.subckt\s+{re.escape(top)}\b", out.read_text()):
+        raise LvsError(f"layout.spice in {workdir} has no .subckt {top} (is {top} in the GDS?); "
+                       f"log tail: {text[-400:]}")
+    return out
+
+
+# ----------------------------------------------------------------------------- netgen
+def _netgen(layout_spice, top, schematic_spice, workdir, name="report"):
+    exe = shutil.which("netgen")
+    if not exe:
+        raise LvsError("netgen is not on PATH")
+    workdir = Path(workdir)
+    report = workdir / f"{name}.txt"
+    js = workdir / f"{name}.json"
+    for f in (report, js):
+        if f.exists():
+            f.unlink()
+    log = workdir / f"{name}.netgen.log"
+    with open(log, "w") as out:
+        p = subprocess.run([exe, "-batch", "lvs", f"{Path(layout_spice).resolve()} {top}",
+                            f"{Path(schematic_spice).resolve()} {top}", str(kit.netgen_setup()),
+                            report.name, "-json"],
+                           cwd=str(workdir), stdin=subprocess.DEVNULL, stdout=out,
+                           stderr=subprocess.STDOUT, timeout=MAGIC_TIMEOUT)
+    if p.returncode != 0 or not report.is_file():
+        why = [ln for ln in log.read_text(errors="replace").splitlines()
+               if re.search(r"cannot|error|not found|no such", ln, re.I)]
+        raise LvsError(f"netgen failed (exit {p.returncode}) in {workdir}"
+                       + (f": {why[-1].strip()}" if why else "") + f"; read {log}")
+    return report, js, log
+
+
+def _count_groups(groups):
+    n = 0
+    for g in groups or []:
+        if isinstance(g, list) and len(g) == 2 and all(isinstance(x, list) for x in g):
+            n += max(len(g[0]), len(g[1]))
+        else:
+            n += 1
+    return n
+
+
+def parse_report(report, js=None, log=None):
+    """Read netgen's report (and JSON if present) into the result dict (see module doc)."""
+    text = Path(report).read_text(errors="replace")
+    stdout = Path(log).read_text(errors="replace") if log and Path(log).is_file() else ""
+    data = None
+    if js and Path(js).is_file():
+        try:
+            data = json.loads(Path(js).read_text(errors="replace"))
+        except ValueError:
+            data = None
+
+    # The final verdict: the last "Final result:" block of the report.
+    finals = re.findall(r"Final result:\s*(.*?)(?:\n\s*\n|\Z)", text, re.S)
+    final = " ".join(finals[-1].split()).replace(". .", ".") if finals else ""
+    unique = "Circuits match uniquely" in final
+    prop_flag = ("Property errors were found" in text) or ("Property errors were found" in stdout)
+
+    mismatches = 0
+    property_errors = 0
+    pin_bad = False
+    if isinstance(data, list):
+        for cell in data:
+            if not isinstance(cell, dict):
+                continue
+            mismatches += _count_groups(cell.get("badnets"))
+            mismatches += _count_groups(cell.get("badelements"))
+            property_errors += len(cell.get("properties") or [])
+            for side in cell.get("pins") or []:
+                if any("no matching pin" in str(x) for x in side):
+                    pin_bad = True
+            if "name" in cell:  # device and net count differences of a compared cell
+                devs = cell.get("devices") or [[], []]
+                if len(devs) == 2:
+                    a = {d[0]: d[1] for d in devs[0] if isinstance(d, list) and len(d) == 2}
+                    b = {d[0]: d[1] for d in devs[1] if isinstance(d, list) and len(d) == 2}
+                    if a != b and not cell.get("badelements"):
+                        mismatches += sum(1 for k in set(a) | set(b) if a.get(k) != b.get(k))
+    else:
+        mismatches = len(re.findall(r"\(no matching (?:net|instance|element)\)", text))
+        property_errors = len(re.findall(r"(?m)^\s*\S+\s+circuit1:.*circuit2:", text))
+    if property_errors == 0 and (prop_flag or "with property errors" in text):
+        property_errors = max(1, len(re.findall(r"(?m)^\s*\S+\s+circuit1:.*circuit2:", text)))
+    if "failed pin matching" in text or "**Mismatch**" in _pin_tables(text):
+        pin_bad = True
+    pins_match = not pin_bad
+    if not unique and mismatches == 0 and "Netlists do not match" in text:
+        mismatches = 1
+    match = unique and pins_match and property_errors == 0 and mismatches == 0 and not prop_flag
+
+    details = []
+    keep = re.compile(r"\*\*Mismatch\*\*|no matching|circuit1:.*circuit2:| vs\. .*:$|"
+                      r"Netlists do not match|failed pin matching|Property errors|"
+                      r"with property errors|^(?:Net|Instance): |MISMATCH|Cells have no pins|"
+                      r"Circuit \d+ contains \d+ (?:devices|nets)", re.I)
+    if not match:
+        for line in text.splitlines():
+            if keep.search(line.strip()) and line.strip() not in details[-1:]:
+                details.append(line.rstrip())
+        details = details[:80]
+    if match:
+        summary = "LVS match: " + final
+    else:
+        why = []
+        if not unique:
+            why.append("netlists do not match" if "Netlists do not match" in text else final or "no verdict")
+        if mismatches:
+            why.append(f"{mismatches} net/device mismatch(es)")
+        if not pins_match:
+            why.append("pin mismatch")
+        if property_errors:
+            why.append(f"{property_errors} property error(s)")
+        summary = "LVS FAIL: " + "; ".join(why)
+    return {"match": match, "mismatches": mismatches, "pins_match": pins_match,
+            "property_errors": property_errors, "summary": summary, "details": details}
+
+
+def _pin_tables(text):
+    """Only the 'Subcircuit pins:' tables of a report (up to the 'Cell pin lists' line)."""
+    return "\n".join(re.findall(r"Subcircuit pins:\n(.*?)(?:\nCell pin lists|\Z)", text, re.S))
+
+
+def _compare(layout_spice, top, schematic_spice, workdir, name="report", quiet=False):
+    t0 = time.time()
+    report, js, log = _netgen(layout_spice, top, schematic_spice, workdir, name)
+    res = parse_report(report, js, log)
+    res.update(report=str(report), json=str(js) if js.is_file() else None,
+               layout=str(layout_spice), seconds=round(time.time() - t0, 2))
+    if not res["match"] and not quiet:
+        print(f"[lvs] {top}: {res['summary']} (report {report})")
+        for line in res["details"]:
+            print("[lvs]   " + line)
+    return res
+
+
+def lvs(gds, top, schematic_spice, workdir, quiet=False):
+    """Extract ``top`` from ``gds`` with Magic and compare it with ``schematic_spice`` (netgen)."""
+    t0 = time.time()
+    workdir = Path(workdir)
+    layout = extract_layout(gds, top, workdir)
+    res = _compare(layout, top, schematic_spice, workdir, quiet=quiet)
+    res["seconds"] = round(time.time() - t0, 2)
+    return res
+
+
+# ----------------------------------------------------------------------------- parasitic netlists
+def _logical_lines(text):
+    """SPICE lines with '+' continuations joined."""
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def short_parasitics(layout_spice, out_path):
+    """Write ``out_path``: parasitic R elements shorted (nodes merged), C elements dropped.
+
+    Return {"shorted_r": n, "dropped_c": n, "merged_nodes": n}. Within each ``.subckt`` the
+    merged node keeps a port name when it has one, else the shortest name.
+    """
+    text = Path(layout_spice).read_text(errors="replace")
+    text = strip_floating(text)
+    lines = _logical_lines(text)
+    out, block, ports = [], None, []
+    stats = {"shorted_r": 0, "dropped_c": 0, "merged_nodes": 0}
+
+    def flush(block, ports):
+        parent = {}
+
+        def find(x):
+            parent.setdefault(x, x)
+            while parent[x] != x:
+                parent[x] = parent[parent[x]]
+                x = parent[x]
+            return x
+
+        body = []
+        for ln in block:
+            tok = ln.split()
+            if tok and tok[0].lower().startswith("rkiln_float"):
+                stats["dropped_r"] = stats.get("dropped_r", 0) + 1  # pex's floating-net ties
+            elif tok and tok[0][0] in "Rr" and len(tok) >= 3:
+                a, b = find(tok[1]), find(tok[2])
+                if a != b:
+                    parent[a] = b
+                stats["shorted_r"] += 1
+            elif tok and tok[0][0] in "Cc" and len(tok) >= 3:
+                stats["dropped_c"] += 1
+            else:
+                body.append(ln)
+        groups = {}
+        for n in list(parent):
+            groups.setdefault(find(n), []).append(n)
+        rename = {}
+        for members in groups.values():
+            pn = [m for m in members if m in ports]
+            keep = pn[0] if pn else min(members, key=lambda s: (len(s), s))
+            for m in members:
+                if m != keep:
+                    rename[m] = keep
+                    stats["merged_nodes"] += 1
+            if len(pn) > 1:
+                stats.setdefault("ports_shorted", []).append(pn)
+        res = []
+        for ln in body:
+            tok = ln.split()
+            if tok and tok[0][0] in "XxMmDdQq":
+                ln = " ".join([tok[0]] + [rename.get(t, t) for t in tok[1:]])
+            res.append(ln)
+        return res
+
+    for ln in lines:
+        low = ln.strip().lower()
+        if low.startswith(".subckt"):
+            out.append(ln)
+            block, ports = [], ln.split()[2:]
+        elif low.startswith(".ends") and block is not None:
+            out.extend(flush(block, ports))
+            out.append(ln)
+            block = None
+        elif block is not None:
+            block.append(ln)
+        else:
+            out.append(ln)
+    Path(out_path).write_text("\n".join(out) + "\n")
+    return stats
+
+
+def strip_floating(text):
+    """Remove Magic's ' $ **FLOATING' / ' **FLOATING' markers (ngspice rejects them)."""
+    return re.sub(r"[ \t]*(?:\$[ \t]*)?\*\*FLOATING", "", text)
+
+
+def lvs_netlist(layout_spice, top, schematic_spice, workdir, quiet=False):
+    """Compare an extracted (possibly parasitic) netlist with the schematic.
+
+    Parasitic R are shorted and C dropped first (netgen would count them as devices and
+    extresist's split nets as extra nets); see :func:`short_parasitics`.
+    """
+    t0 = time.time()
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    clean = workdir / (Path(layout_spice).stem + "_lvs.spice")
+    stats = short_parasitics(layout_spice, clean)
+    res = _compare(clean, top, schematic_spice, workdir, name="report_netlist", quiet=quiet)
+    res.update(stats)
+    if stats.get("ports_shorted"):
+        res["match"] = False
+        res["pins_match"] = False
+        res["summary"] = ("LVS FAIL: parasitic R joins ports " + str(stats["ports_shorted"])
+                          + "; " + res["summary"])
+    res["seconds"] = round(time.time() - t0, 2)
+    return res

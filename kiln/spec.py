@@ -1,0 +1,415 @@
+"""The specification table of a block (blocks/<block>/spec.yaml) and its checker.
+
+Measurements are JSON files under build/<block>/: ``measure/<view>/<corner>.json`` for the
+schematic and extracted views and ``signoff.json`` for the layout rows (DRC, LVS). Each maps
+row ids to numbers; null or absent means not measured. ``python -m kiln.spec <block>`` prints
+the table and the list of unmet binding rows, writes it to build/<block>/spec_report.txt and,
+once the repository has a release tag (or KILN_RELEASED=1), exits 1 while that list is not empty.
+"""
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import textwrap
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from . import BUILD, ROOT
+from . import corners as _corners
+
+VIEWS = ("schematic", "extracted", "layout")
+STATUSES = ("binding", "stretch")
+KEYS = {"id", "description", "unit", "min", "typ", "max", "brief", "condition", "status",
+        "views", "corners", "iterations", "revised"}
+NEEDED = ("id", "description", "unit", "brief", "condition", "status", "views")
+# Rows of the brief's table that a block's spec must keep (the brief: "every row stays").
+BRIEF_ROWS = {"gmc_int": ("gm", "dc_gain", "hd3", "noise", "idd", "offset_sigma", "pad_cap",
+                          "mux_ron", "bw_01db", "drc_magic", "drc_klayout", "lvs")}
+WIDTH = 120
+
+
+class SpecError(ValueError):
+    """A malformed spec file; the message names the file, the row and the fix."""
+
+
+@dataclass
+class Row:
+    id: str
+    description: str
+    unit: str
+    status: str
+    views: list
+    brief: str
+    condition: str
+    min: float = None
+    max: float = None
+    typ: float = None
+    corners: list = None
+    iterations: int = None
+    revised: dict = field(default_factory=dict)
+
+    def limit_text(self):
+        if self.min is not None and self.max is not None:
+            return f"{self.min:g}..{self.max:g}"
+        return f">= {self.min:g}" if self.min is not None else f"<= {self.max:g}"
+
+    def ok(self, v):
+        return (self.min is None or v >= self.min) and (self.max is None or v <= self.max)
+
+
+@dataclass
+class Spec:
+    path: Path
+    block: str
+    rows: list
+
+
+@dataclass
+class RowResult:
+    row: Row
+    cells: dict            # (corner, view) -> value or None; ("layout", "layout") for sign-off
+    met: bool
+    reasons: list
+
+
+@dataclass
+class Result:
+    """What check() found: per-row results, the unmet binding rows, the table and exit code."""
+    spec: Spec
+    corners: list
+    rows: list
+    unmet: list
+    released: bool
+    table: str
+
+    @property
+    def exit_code(self):
+        return 1 if (self.released and self.unmet) else 0
+
+
+_NUM = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+
+
+def _brief_limit(text):
+    """(min, max, nominal) from the brief's figure: '852 uA/V +-5%', '>= 60 dB', '<= -70 dBc',
+    or a bare count such as '0 errors' (a ceiling). None if it cannot be read."""
+    t = text.strip().replace("\u00b1", "+-")
+    m = re.fullmatch(rf"(>=|<=)\s*({_NUM})\b.*", t)
+    if m:
+        v = float(m.group(2))
+        return (v, None, None) if m.group(1) == ">=" else (None, v, None)
+    m = re.fullmatch(rf"({_NUM})\s*[^+]*?\+-\s*({_NUM})\s*(%?)\s*", t)
+    if m:
+        nom, tol = float(m.group(1)), float(m.group(2))
+        d = abs(nom) * tol / 100 if m.group(3) else tol
+        return nom - d, nom + d, nom
+    m = re.fullmatch(rf"({_NUM})(\s+[A-Za-z].*)?", t)
+    if m:
+        return None, float(m.group(1)), None
+    return None
+
+
+def _close(a, b):
+    return a is None and b is None or (a is not None and b is not None
+                                       and abs(a - b) <= 1e-9 * max(1.0, abs(a), abs(b)))
+
+
+def _within(new, old, nominal, unit):
+    """Is a revised bound within the allowed step of the brief's bound?"""
+    u = unit.strip().lower()
+    if u.startswith("db"):
+        return abs(new - old) <= 6 + 1e-9
+    if u in ("deg", "degree", "degrees"):
+        return abs(new - old) <= 10 + 1e-9
+    if nominal is not None:            # a +-tolerance row: the half-width may change 2x
+        old, new = old - nominal, new - nominal
+    if old == 0:
+        return new == 0
+    r = new / old
+    return 0.5 - 1e-9 <= r <= 2 + 1e-9
+
+
+def _num(v, where, fix):
+    if v is None:
+        return None
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or math.isnan(v):
+        raise SpecError(f"{where}: {v!r} is not a number; {fix}")
+    return float(v)
+
+
+def load(path):
+    """Read and validate a spec file; return a Spec or raise SpecError."""
+    path = Path(path)
+    try:
+        doc = yaml.safe_load(path.read_text())
+    except FileNotFoundError:
+        raise SpecError(f"{path}: no spec file; write blocks/<block>/spec.yaml "
+                        "(see blocks/gmc_int/spec.yaml)") from None
+    except yaml.YAMLError as e:
+        raise SpecError(f"{path}: not valid YAML ({str(e).splitlines()[0]}); fix the syntax") from None
+    if not isinstance(doc, dict) or not isinstance(doc.get("parameters"), list):
+        raise SpecError(f"{path}: needs a top-level `parameters:` list of rows")
+    block = str(doc.get("block") or path.parent.name)
+    rows, seen = [], set()
+    for i, r in enumerate(doc["parameters"]):
+        name = r.get("id") if isinstance(r, dict) else None
+        where = f"{path}: row {name!r}" if name else f"{path}: row #{i + 1}"
+        if not isinstance(r, dict):
+            raise SpecError(f"{where}: is not a mapping; write `- id: ..., unit: ..., max: ...`")
+        extra = sorted(set(r) - KEYS)
+        if extra:
+            raise SpecError(f"{where}: unknown key {extra[0]!r}; allowed keys are "
+                            f"{', '.join(sorted(KEYS))}")
+        lack = [k for k in NEEDED if r.get(k) in (None, "", [])]
+        if lack:
+            raise SpecError(f"{where}: missing {lack[0]!r}; every row needs {', '.join(NEEDED)}")
+        if name in seen:
+            raise SpecError(f"{where}: id used twice; give each row its own id")
+        seen.add(name)
+        if r["status"] not in STATUSES:
+            raise SpecError(f"{where}: status {r['status']!r}; use binding or stretch")
+        views = r["views"] if isinstance(r["views"], list) else [r["views"]]
+        bad = [v for v in views if v not in VIEWS]
+        if bad:
+            raise SpecError(f"{where}: view {bad[0]!r}; use schematic, extracted or layout")
+        if "layout" in views and len(views) > 1:
+            raise SpecError(f"{where}: a layout (sign-off) row has views [layout] only")
+        lo = _num(r.get("min"), f"{where} min", "write a plain number")
+        hi = _num(r.get("max"), f"{where} max", "write a plain number")
+        typ = _num(r.get("typ"), f"{where} typ", "write a plain number")
+        if lo is None and hi is None:
+            raise SpecError(f"{where}: no limit; give min and/or max (the limit in force)")
+        if lo is not None and hi is not None and lo > hi:
+            raise SpecError(f"{where}: min {lo:g} > max {hi:g}; swap them")
+        it = r.get("iterations")
+        if it is not None and (isinstance(it, bool) or not isinstance(it, int) or it < 1):
+            raise SpecError(f"{where}: iterations {it!r}; give the Monte Carlo run count (e.g. 40)")
+        crn = r.get("corners")
+        if crn is not None and (not isinstance(crn, list) or not crn):
+            raise SpecError(f"{where}: corners must be a non-empty list of corner names")
+        row = Row(str(name), str(r["description"]), str(r["unit"]), r["status"], views,
+                  str(r["brief"]), str(r["condition"]), lo, hi, typ,
+                  [str(c) for c in crn] if crn else None, it, r.get("revised") or {})
+        _check_limit(row, where)
+        rows.append(row)
+    lost = [k for k in BRIEF_ROWS.get(block, ()) if k not in seen]
+    if lost:
+        raise SpecError(f"{path}: row {lost[0]!r} of the brief's table is missing; every row "
+                        "of the brief stays: restore it (a revision changes the limit, never "
+                        "removes the row)")
+    return Spec(path, block, rows)
+
+
+def _check_limit(row, where):
+    """The limit in force is the brief's figure, or a revision within 2x (6 dB) of it."""
+    b = _brief_limit(row.brief)
+    if b is None:
+        raise SpecError(f"{where}: cannot read brief figure {row.brief!r}; write it as "
+                        "'>= 60 dB', '<= 5 mA', '852 uA/V +-5%' or '0 errors'")
+    blo, bhi, nom = b
+    rev = row.revised
+    if not rev:
+        if not (_close(row.min, blo) and _close(row.max, bhi)):
+            raise SpecError(f"{where}: limit {row.limit_text()} differs from the brief's "
+                            f"{row.brief!r}; set min/max to the brief's figure, or add "
+                            "`revised: {limit: {...}, reason: ...}` (hand analysis, at most 2x)")
+        return
+    if not isinstance(rev, dict) or not isinstance(rev.get("limit"), dict) \
+            or not str(rev.get("reason") or "").strip():
+        raise SpecError(f"{where}: revised needs `limit: {{min/max: ...}}` and a `reason` "
+                        "from hand analysis")
+    lim = rev["limit"]
+    rlo = _num(lim.get("min"), f"{where} revised min", "write a plain number")
+    rhi = _num(lim.get("max"), f"{where} revised max", "write a plain number")
+    if not (_close(rlo, row.min) and _close(rhi, row.max)):
+        raise SpecError(f"{where}: revised limit differs from the row's min/max; min/max are "
+                        "the limit in force, so copy the revised limit into them")
+    for new, old, side in ((rlo, blo, "min"), (rhi, bhi, "max")):
+        if (new is None) != (old is None):
+            raise SpecError(f"{where}: revised {side} adds or drops a bound of the brief's "
+                            f"{row.brief!r}; revise the value, keep the bounds")
+        if new is not None and not _within(new, old, nom, row.unit):
+            step = "6 dB" if row.unit.lower().startswith("db") else "a factor of 2"
+            raise SpecError(f"{where}: revised {side} {new:g} is beyond {step} of the brief's "
+                            f"{row.brief!r}; the brief allows one revision by {step} at most")
+
+
+def _released():
+    env = os.environ.get("KILN_RELEASED")
+    if env in ("0", "1"):
+        return env == "1"
+    try:
+        out = subprocess.run(["git", "tag", "--list"], cwd=ROOT, capture_output=True,
+                             text=True, timeout=30).stdout
+    except (OSError, subprocess.SubprocessError):
+        return False
+    return bool(out.strip())
+
+
+def _read_json(p):
+    if not p.is_file():
+        return {}
+    try:
+        d = json.loads(p.read_text())
+    except json.JSONDecodeError as e:
+        raise SpecError(f"{p}: not valid JSON ({e}); rewrite the measurement file") from None
+    if not isinstance(d, dict):
+        raise SpecError(f"{p}: must be a JSON object {{\"<row id>\": value}}")
+    return d
+
+
+def _value(d, key):
+    v = d.get(key)
+    if v is None:
+        return None
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        return float("nan")
+    return float(v)
+
+
+def _fmt(v):
+    if v is None:
+        return "-"
+    if math.isnan(v):
+        return "nan"
+    return f"{v:.4g}"
+
+
+def check(block_dir_or_name, spec_path=None, corners=None, build_dir=None):
+    """Hold the block's measurements against its spec; return a Result (table included)."""
+    name = Path(str(block_dir_or_name)).name
+    spec = load(spec_path or ROOT / "blocks" / name / "spec.yaml")
+    if corners is None or isinstance(corners, str) or (corners and isinstance(corners[0], str)):
+        corners = _corners.pick(corners)
+    cnames = [c.name for c in corners]
+    build = Path(build_dir) if build_dir else BUILD / name
+    meas = {(c, v): _read_json(build / "measure" / v / f"{c}.json")
+            for c in cnames for v in ("schematic", "extracted")}
+    signoff = _read_json(build / "signoff.json")
+    results = []
+    for row in spec.rows:
+        cells, reasons, missing = {}, [], []
+        if row.views == ["layout"]:
+            v = _value(signoff, row.id)
+            cells[("layout", "layout")] = v
+            if v is None:
+                missing.append("layout")
+            elif math.isnan(v) or not row.ok(v):
+                reasons.append(f"layout {_fmt(v)} vs {row.limit_text()}")
+        else:
+            use = [c for c in cnames if row.corners is None or c in row.corners]
+            if not use:
+                reasons.append(f"not measured (its corners {','.join(row.corners)} not picked)")
+            for c in use:
+                for view in row.views:
+                    v = _value(meas[(c, view)], row.id)
+                    cells[(c, view)] = v
+                    if v is None:
+                        missing.append(f"{c}/{view[0]}")
+                    elif math.isnan(v) or not row.ok(v):
+                        reasons.append(f"{c}/{view[0]} {_fmt(v)} vs {row.limit_text()}")
+        if missing:
+            allc = len(missing) == len(cells)
+            reasons.insert(0, "not measured" + ("" if allc else " at " + " ".join(missing)))
+        results.append(RowResult(row, cells, not reasons, reasons))
+    unmet = [r for r in results if r.row.status == "binding" and not r.met]
+    res = Result(spec, corners, results, unmet, _released(), "")
+    res.table = _table(res)
+    return res
+
+
+def _cell(rr, c):
+    row = rr.row
+    if row.views == ["layout"]:
+        return None
+    if (c, row.views[0]) not in rr.cells:
+        return ""
+    parts = []
+    for view in ("schematic", "extracted"):
+        if view not in row.views:
+            parts.append("")
+            continue
+        v = rr.cells.get((c, view))
+        bad = v is not None and (math.isnan(v) or not row.ok(v))
+        parts.append(_fmt(v) + ("*" if bad else ""))
+    return "/".join(parts)
+
+
+def _table(res):
+    """The printed report: table (split by corners to stay within WIDTH), then the unmet list."""
+    heads = ("row", "status", "limit", "unit", "brief")
+    fixed = [[r.row.id, r.row.status, r.row.limit_text(), r.row.unit, r.row.brief]
+             for r in res.rows]
+    fw = [max(len(h), *(len(f[i]) for f in fixed)) for i, h in enumerate(heads)]
+    cn = [c.name for c in res.corners]
+    cells = {c: [_cell(r, c) for r in res.rows] for c in cn}
+    cw = {c: max(len(c), *(len(x or "") for x in cells[c])) for c in cn}
+    verdict = [("pass" if r.met else ("miss" if r.reasons and r.reasons[0].startswith("not")
+                                      else "FAIL")) for r in res.rows]
+    base = sum(fw) + 2 * len(fw) + 6
+    chunks, cur, used = [], [], base
+    for c in cn:
+        if cur and used + cw[c] + 2 > WIDTH:
+            chunks.append(cur)
+            cur, used = [], base
+        cur.append(c)
+        used += cw[c] + 2
+    chunks.append(cur)
+    mode = "released: unmet binding rows fail" if res.released else "before first release"
+    sp = res.spec.path
+    sp = sp.relative_to(ROOT) if sp.is_relative_to(ROOT) else sp
+    out = [f"spec {res.spec.block} ({sp})  [{mode}]",
+           "cells: schematic/extracted per corner, * = out of limit, - = not measured"]
+    for chunk in chunks:
+        out.append("")
+        hdr = "  ".join(h.ljust(w) for h, w in zip(heads, fw)) + "  " + \
+              "  ".join(c.ljust(cw[c]) for c in chunk) + "  result"
+        out += [hdr.rstrip(), "-" * min(WIDTH, len(hdr))]
+        for i, r in enumerate(res.rows):
+            line = "  ".join(f.ljust(w) for f, w in zip(fixed[i], fw)) + "  "
+            if r.row.views == ["layout"]:
+                v = r.cells[("layout", "layout")]
+                bad = v is not None and (math.isnan(v) or not r.row.ok(v))
+                span = sum(cw[c] + 2 for c in chunk) - 2
+                line += f"layout: {_fmt(v)}{'*' if bad else ''}".ljust(span)
+            else:
+                line += "  ".join(cells[c][i].ljust(cw[c]) for c in chunk)
+            out.append(line + "  " + verdict[i])
+    out += ["", f"UNMET BINDING ROWS ({len(res.unmet)})"]
+    for r in res.unmet:
+        out += textwrap.wrap(f"{r.row.id:<13} {r.row.limit_text()} {r.row.unit} (brief "
+                             f"{r.row.brief}): " + "; ".join(r.reasons), WIDTH,
+                             initial_indent="  ", subsequent_indent=" " * 16, break_on_hyphens=False)
+    if not res.unmet:
+        out.append("  none")
+    return "\n".join(out) + "\n"
+
+
+def _main(argv):
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m kiln.spec", description=__doc__.splitlines()[0])
+    ap.add_argument("block", help="block name or folder, e.g. gmc_int")
+    ap.add_argument("--spec", help="spec file (default blocks/<block>/spec.yaml)")
+    ap.add_argument("--corners", help="comma list (default: every ci corner)")
+    ap.add_argument("--build", help="measurement folder (default build/<block>)")
+    a = ap.parse_args(argv)
+    try:
+        res = check(a.block, a.spec, a.corners, a.build)
+    except (SpecError, _corners.CornerError) as e:
+        print(f"spec error: {e}", file=sys.stderr)
+        return 2
+    print(res.table, end="")
+    build = Path(a.build) if a.build else BUILD / Path(a.block).name
+    build.mkdir(parents=True, exist_ok=True)
+    (build / "spec_report.txt").write_text(res.table)
+    if res.exit_code:
+        print(f"released: {len(res.unmet)} binding row(s) unmet -> exit 1", file=sys.stderr)
+    return res.exit_code
+
+
+if __name__ == "__main__":
+    sys.exit(_main(sys.argv[1:]))

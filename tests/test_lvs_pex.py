@@ -1,0 +1,162 @@
+"""LVS (Magic + netgen) and parasitic extraction on a one-resistor layout built by Magic's generator."""
+import re
+import shutil
+import time
+from pathlib import Path
+
+import pytest
+
+from kiln import kit
+
+CASES = Path(__file__).parent / "cases" / "lvs"
+TOP = "rtest"
+L_UM = 3.5
+
+
+def _need_kit():
+    try:
+        kit.pdk_dir()
+    except kit.NoKit as e:
+        pytest.skip(str(e))
+    for tool in ("magic", "netgen"):
+        if not shutil.which(tool):
+            pytest.skip(f"nokit: {tool} is not on PATH")
+
+
+# The generator cell is flattened into TOP so that the labels sit on paint of the same cell
+# (a label over a subcell's paint names nothing). Ports: A (top terminal, met1), B (bottom
+# terminal, met1), VSUB (the guard ring's li tap = substrate). The generated cell is centred
+# on its bounding box: terminals at +-2.6 um in y, the ring's left side at -0.74 um in x.
+GEN_TCL = r"""
+load kiln_gen
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 r1 l %(l)s
+flatten %(top)s
+load %(top)s
+units microns
+select top cell
+set bb [box values]
+set cx [expr {([lindex $bb 0]+[lindex $bb 2])/2.0}]
+set cy [expr {([lindex $bb 1]+[lindex $bb 3])/2.0}]
+set dy [expr {%(l)s/2.0 + 0.85}]
+proc lab {name layer x0 y0 x1 y1 idx} {
+  box values ${x0}um ${y0}um ${x1}um ${y1}um
+  label $name FreeSans 0.1um 0 0 0 c $layer
+  port make $idx
+}
+lab A metal1 [expr {$cx-0.1}] [expr {$cy+$dy-0.1}] [expr {$cx+0.1}] [expr {$cy+$dy+0.1}] 1
+lab B metal1 [expr {$cx-0.1}] [expr {$cy-$dy-0.1}] [expr {$cx+0.1}] [expr {$cy-$dy+0.1}] 2
+lab VSUB locali [expr {$cx-0.8}] [expr {$cy-0.1}] [expr {$cx-0.7}] [expr {$cy+0.1}] 3
+# an unconnected met1 square: Magic marks its cap '**FLOATING' in the PEX netlist
+box values [expr {$cx+2.5}]um [expr {$cy}]um [expr {$cx+3.5}]um [expr {$cy+1}]um
+paint metal1
+gds write %(gds)s
+"""
+
+
+@pytest.fixture(scope="module")
+def layout(tmp_path_factory):
+    _need_kit()
+    from kiln.lvs import _magic
+    d = tmp_path_factory.mktemp("lvs_layout")
+    gds = d / f"{TOP}.gds"
+    t0 = time.time()
+    _magic(GEN_TCL % {"l": L_UM, "top": TOP, "gds": gds}, d, "gen")
+    assert gds.is_file(), (d / "gen.magic.log").read_text()[-2000:]
+    print(f"layout generated in {time.time() - t0:.2f} s")
+    return gds
+
+
+def test_lvs_match(layout, tmp_path):
+    from kiln.lvs import lvs
+    t0 = time.time()
+    r = lvs(layout, TOP, CASES / "rtest.spice", tmp_path / "lvs")
+    print(f"lvs {time.time() - t0:.2f} s: {r['summary']}")
+    assert r["match"], r
+    assert r["pins_match"] and r["property_errors"] == 0 and r["mismatches"] == 0
+    head = re.search(r"(?m)^\.subckt\s+rtest\s+(.*)$", Path(r["layout"]).read_text()).group(1)
+    assert head.split() == ["A", "B", "VSUB"]  # Magic's port order = port indices
+
+
+def test_lvs_wrong_length_is_property_error(layout, tmp_path):
+    from kiln.lvs import lvs
+    r = lvs(layout, TOP, CASES / "rtest_bad_l.spice", tmp_path / "lvs_bad")
+    assert not r["match"]
+    assert r["property_errors"] >= 1
+    assert r["pins_match"] and r["mismatches"] == 0  # topology still matches
+    assert any("circuit1: 3.5" in ln and "circuit2: 4" in ln for ln in r["details"]), r["details"]
+
+
+def test_pex_simulates_and_lvs(layout, tmp_path):
+    from kiln import ngspice
+    from kiln.lvs import lvs_netlist
+    from kiln.pex import pex
+    t0 = time.time()
+    p = pex(layout, TOP, tmp_path / "pex")
+    print(f"pex {time.time() - t0:.2f} s: {p}")
+    text = Path(p["path"]).read_text()
+    assert "FLOATING" not in text
+    assert p["ports"] == ["A", "B", "VSUB"]
+    assert re.search(r"(?m)^\.subckt rtest A B VSUB\s*$", text)
+    assert p["devices"] == 1 and p["C"] > 0
+    if p["mode"] == "RC":
+        assert p["R"] > 0
+    else:
+        print("PEX fell back to C only:", p["note"])
+
+    # the parasitic netlist, R shorted and C dropped, still matches the schematic
+    t0 = time.time()
+    r = lvs_netlist(p["path"], TOP, CASES / "rtest.spice", tmp_path / "lvs_pex")
+    print(f"lvs on pex netlist {time.time() - t0:.2f} s: {r['summary']}")
+    assert r["match"], r
+
+    # ngspice loads it; its resistance is within 5 % of the schematic resistor's
+    nodes = {"A": "a1", "B": "0", "VSUB": "0"}
+    deck = f"""* pex check
+.lib {kit.spice_lib()} tt
+.include {p['path']}
+V1 a 0 1
+VM1 a a1 0
+X1 {' '.join(nodes[n] for n in p['ports'])} rtest
+V2 b 0 1
+VM2 b b1 0
+XR2 b1 0 0 sky130_fd_pr__res_high_po_0p35 l={L_UM}
+.control
+op
+write op.raw i(vm1) i(vm2)
+.endc
+.end
+"""
+    t0 = time.time()
+    folder = ngspice.run_one(tmp_path / "sim", deck, expect=("op.raw",))
+    v = ngspice.raw(folder / "op.raw")
+    r_pex = 1.0 / abs(float(v["i(vm1)"].real[0]))
+    r_sch = 1.0 / abs(float(v["i(vm2)"].real[0]))
+    print(f"ngspice {time.time() - t0:.2f} s: R(pex)={r_pex:.1f} ohm R(schematic)={r_sch:.1f} ohm")
+    assert abs(r_pex - r_sch) / r_sch < 0.05
+
+
+def test_strip_floating_and_short_parasitics(tmp_path):
+    from kiln.lvs import short_parasitics, strip_floating
+    assert strip_floating("C3 m1_600_600# VSUB 0.19f $ **FLOATING\n") == "C3 m1_600_600# VSUB 0.19f\n"
+    src = tmp_path / "x.spice"
+    src.write_text(".subckt t A B\nX0 A.t0 B.t0 sky130_fd_pr__res_high_po_0p35 l=1\n"
+                   "R0 A A.n1 1.5\nR1 A.n1 A.t0 2\nR2 B.t0 B 3\nC0 A B 1f **FLOATING\n.ends\n")
+    st = short_parasitics(src, tmp_path / "y.spice")
+    out = (tmp_path / "y.spice").read_text()
+    assert "X0 A B sky130_fd_pr__res_high_po_0p35 l=1" in out
+    assert st["shorted_r"] == 3 and st["dropped_c"] == 1 and "C0" not in out
+
+
+def test_pex_falls_back_to_c_only(layout, tmp_path, monkeypatch):
+    from kiln import pex as pexmod
+    real = pexmod._script
+
+    def broken(gds, top, resistance):  # make extresist fail as it would on an unsupported cell
+        text, flat = real(gds, top, resistance)
+        return text.replace("extresist all", "error extresist_failed_on_purpose"), flat
+
+    monkeypatch.setattr(pexmod, "_script", broken)
+    p = pexmod.pex(layout, TOP, tmp_path / "pex")
+    assert p["mode"] == "C" and p["R"] == 0 and p["C"] > 0
+    assert "fell back to C only" in p["note"]
