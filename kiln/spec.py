@@ -389,7 +389,7 @@ def _table(res):
     return "\n".join(out) + "\n"
 
 
-def _main(argv):
+def main(argv):
     import argparse
     ap = argparse.ArgumentParser(prog="python -m kiln.spec", description=__doc__.splitlines()[0])
     ap.add_argument("block", help="block name or folder, e.g. gmc_int")
@@ -412,4 +412,4 @@ def _main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(_main(sys.argv[1:]))
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,58 @@
+# kiln-sigma: `make` builds and signs off every block (layout, DRC, LVS, extraction, benches on
+# schematic and extracted netlists at the CI corners) and prints each spec table with its list
+# of unmet binding rows. `make test` runs the same and then the test suite. `make help` lists
+# the targets. Set-up (a venv with the Python packages; apt packages if a tool is missing) is a
+# prerequisite of both, so they work on a fresh machine.
+.DEFAULT_GOAL := all
+SHELL := /bin/bash
+PY := .venv/bin/python
+BLOCKS := gmc_int
+KILN := $(wildcard kiln/*.py)
+FIXTURES := tests/fixtures/corners.yaml tests/fixtures/test_tone.yaml
+FLOW = $(PY) -m kiln.flow
+
+.PHONY: all test setup help clean coeffs $(BLOCKS:%=check-%)
+.SECONDARY:
+
+all: $(BLOCKS:%=check-%)  ## build, sign off and check every block; print the spec tables
+
+test: all  ## `make all`, then the test suite (planted faults, nokit, numerics)
+	$(PY) -m pytest -q tests
+
+setup: .venv/.done  ## venv with numpy, scipy, pytest, spicelib, klayout, pyyaml; tools via apt if missing
+
+.venv/.done: requirements.txt scripts/setup.sh
+	bash scripts/setup.sh
+	touch $@
+
+coeffs: .venv/.done  ## print the loop coefficients rescaled to 120 MHz
+	$(PY) -m kiln.coeffs
+
+# ---- per block: each rule reads and writes real files under build/<block>/ -------------------
+build/%/layout.json: blocks/%/layout.py blocks/%/%.spice $(KILN) | .venv/.done
+	$(FLOW) layout $*
+
+build/%/drc.ok: build/%/layout.json
+	$(FLOW) drc $*
+
+build/%/lvs.ok: build/%/layout.json blocks/%/%.spice
+	$(FLOW) lvs $*
+
+build/%/pex.ok: build/%/lvs.ok
+	$(FLOW) pex $*
+
+build/%/sim_schematic.ok: blocks/%/%.spice blocks/%/bench.py blocks/%/bench.yaml $(FIXTURES) $(KILN) | .venv/.done
+	$(FLOW) sim-schematic $*
+
+build/%/sim_extracted.ok: build/%/pex.ok blocks/%/bench.py blocks/%/bench.yaml $(FIXTURES)
+	$(FLOW) sim-extracted $*
+
+check-%: build/%/drc.ok build/%/lvs.ok build/%/sim_schematic.ok build/%/sim_extracted.ok blocks/%/spec.yaml
+	$(FLOW) check $*
+
+help:  ## list the targets
+	@grep -hE '^[a-z%-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 12
+	@echo "per block (e.g. gmc_int): build/<block>/{layout.json,drc.ok,lvs.ok,pex.ok,sim_schematic.ok,sim_extracted.ok}, check-<block>"
+
+clean:  ## remove build/ (every generated file)
+	rm -rf build

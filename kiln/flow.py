@@ -1,0 +1,161 @@
+"""The sign-off flow of a block, one step at a time: layout, drc, lvs, pex, sim, check.
+
+``python -m kiln.flow <step> <block>`` runs one step; Make calls it (see the Makefile, whose
+pattern rules name the real files each step reads and writes). A block lives in
+``blocks/<block>/`` with ``<block>.spice`` (schematic netlist, ``.subckt <block>``),
+``layout.py`` (``build(gds_path)`` writes the GDS and returns the top cell name), ``bench.py``
+(``run(corners, view, dut, out)``) and ``spec.yaml``.
+
+Every step writes its result as JSON under ``build/<block>/`` before it judges it, so a failed
+step loses nothing already written: a failure writes ``<step>_fail.txt`` naming the rule, the
+mismatch or the run to read, and exits 1. Passing steps leave ``<step>.ok``.
+"""
+import importlib
+import json
+import sys
+from pathlib import Path
+
+from . import BUILD, ROOT, corners, drc, kit, lvs, pex, spec
+
+
+class StepFailed(RuntimeError):
+    pass
+
+
+def _dirs(block):
+    b = BUILD / block
+    b.mkdir(parents=True, exist_ok=True)
+    return b
+
+
+def _mod(block, name):
+    return importlib.import_module(f"blocks.{block}.{name}")
+
+
+def gds_path(block):
+    return BUILD / block / f"{block}.gds"
+
+
+def schematic(block):
+    return ROOT / "blocks" / block / f"{block}.spice"
+
+
+def _write(path, obj):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(obj, indent=1, default=str) + "\n")
+
+
+def _judge(block, step, ok, why):
+    b = _dirs(block)
+    fail = b / f"{step}_fail.txt"
+    okf = b / f"{step}.ok"
+    if ok:
+        fail.unlink(missing_ok=True)
+        okf.write_text("ok\n")
+        return
+    okf.unlink(missing_ok=True)
+    fail.write_text(why + "\n")
+    raise StepFailed(f"{block} {step} failed: {why}\n(report: {fail})")
+
+
+def step_layout(block):
+    kit.pdk_dir()
+    top = _mod(block, "layout").build(gds_path(block))
+    _write(BUILD / block / "layout.json", {"gds": str(gds_path(block)), "top": top})
+    print(f"{block}: layout written to {gds_path(block)}")
+
+
+def step_drc(block):
+    b = _dirs(block)
+    gds = gds_path(block)
+    m = drc.magic_drc(gds, block, b / "drc")
+    k = drc.klayout_drc(gds, block, b / "drc")
+    res = {"magic": m, "klayout": k}
+    _write(b / "drc.json", res)
+    print(f"{block}: DRC Magic {m['errors']} errors, KLayout {k['errors']} errors")
+    bad = [f"{tool}: " + ", ".join(f"{r} x{n}" for r, n in sorted(x["rules"].items()))
+           for tool, x in res.items() if x["errors"]]
+    _judge(block, "drc", not bad, "DRC errors: " + "; ".join(bad))
+
+
+def step_lvs(block):
+    b = _dirs(block)
+    r = lvs.lvs(gds_path(block), block, schematic(block), b / "lvs")
+    _write(b / "lvs.json", r)
+    print(f"{block}: LVS {'match' if r['match'] else 'MISMATCH'}: {r['summary']}")
+    _judge(block, "lvs", r["match"], f"LVS: {r['summary']}\n" + "\n".join(r.get("details", [])))
+
+
+def step_pex(block):
+    b = _dirs(block)
+    r = pex.pex(gds_path(block), block, b / "pex", tie_floating=None)
+    # the parasitic netlist must still be the schematic's circuit (wulffern tech_sky130A lpe)
+    v = lvs.lvs_netlist(r["path"], block, schematic(block), b / "pex" / "lvs")
+    r["lvs"] = {k: v[k] for k in ("match", "summary", "mismatches", "property_errors")}
+    _write(b / "pex.json", r)
+    print(f"{block}: extraction {r['mode']} ({r['devices']} devices, {r['R']} R, {r['C']} C)"
+          f"{' - ' + r['note'] if r['note'] else ''}; LVS of the extracted netlist: {v['summary']}")
+    why = []
+    if r["floating"]:
+        why.append(f"floating nets in the layout: {', '.join(r['floating'][:5])}")
+    if not v["match"]:
+        why.append(f"extracted netlist does not match the schematic: {v['summary']}")
+    _judge(block, "pex", not why, "; ".join(why))
+
+
+def step_sim(block, view, names=None):
+    b = _dirs(block)
+    dut = schematic(block) if view == "schematic" else b / "pex" / f"{block}_pex.spice"
+    res = _mod(block, "bench").run(corners.pick(names), view, dut, b)
+    for c, r in res.items():
+        print(f"{block} {view} {c}: " + ", ".join(
+            f"{k}={v:.4g}" if isinstance(v, float) else f"{k}={v}" for k, v in r.items()))
+    _judge(block, f"sim_{view}", True, "")
+
+
+def step_signoff(block):
+    b = _dirs(block)
+    d = json.loads((b / "drc.json").read_text())
+    lv = json.loads((b / "lvs.json").read_text())
+    _write(b / "signoff.json", {"drc_magic": d["magic"]["errors"], "drc_klayout": d["klayout"]["errors"],
+                                "lvs": 0 if lv["match"] else max(1, lv["mismatches"] + lv["property_errors"])})
+
+
+def step_check(block):
+    step_signoff(block)
+    return spec.main([block])
+
+
+STEPS = {"layout": step_layout, "drc": step_drc, "lvs": step_lvs, "pex": step_pex,
+         "sim-schematic": lambda b: step_sim(b, "schematic"),
+         "sim-extracted": lambda b: step_sim(b, "extracted"), "check": step_check}
+
+
+def main(argv=None):
+    argv = argv if argv is not None else sys.argv[1:]
+    if len(argv) != 2 or argv[0] not in STEPS:
+        print(f"usage: python -m kiln.flow {{{'|'.join(STEPS)}}} <block>", file=sys.stderr)
+        return 2
+    step, block = argv
+    if not (ROOT / "blocks" / block / "spec.yaml").is_file():
+        print(f"error: no block {block!r}: blocks/{block}/spec.yaml is missing", file=sys.stderr)
+        return 2
+    try:
+        rc = STEPS[step](block)
+    except kit.NoKit as e:
+        print(str(e), file=sys.stderr)
+        return 3
+    except (StepFailed, corners.CornerError, spec.SpecError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    except Exception as e:  # a crashed tool or bench: name it, keep what was written
+        from .ngspice import BenchError
+        if isinstance(e, (BenchError, drc.DrcError, lvs.LvsError)):
+            print(f"error: {block} {step}: {e}", file=sys.stderr)
+            return 1
+        raise
+    return rc or 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

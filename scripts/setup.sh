@@ -1,0 +1,24 @@
+#!/usr/bin/env bash
+# Set-up on a fresh machine: the EDA tools (from Debian's packages if missing) and a venv with
+# the Python packages the project imports. Safe to rerun.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+need=()
+for t in ngspice magic netgen klayout; do command -v "$t" >/dev/null || need+=("$t"); done
+if [ ${#need[@]} -gt 0 ]; then
+  declare -A pkg=([ngspice]=ngspice [magic]=magic [netgen]=netgen-lvs [klayout]=klayout)
+  if command -v apt-get >/dev/null && [ "$(id -u)" = 0 ]; then
+    apt-get update -qq && apt-get install -y -qq $(for t in "${need[@]}"; do echo "${pkg[$t]}"; done)
+  fi
+  for t in "${need[@]}"; do
+    command -v "$t" >/dev/null || { echo "setup: $t is missing and could not be installed; install it (Debian: apt-get install ${pkg[$t]})" >&2; exit 1; }
+  done
+fi
+
+PYTHON=${PYTHON:-python3}
+[ -x .venv/bin/python ] || "$PYTHON" -m venv .venv
+.venv/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+.venv/bin/python -c "import numpy, scipy, pytest, spicelib, klayout.db, yaml" \
+  || { echo "setup: the venv lacks a package of requirements.txt" >&2; exit 1; }
+echo "setup: tools and .venv ready"

@@ -1,0 +1,62 @@
+"""Kit lookup and bad inputs: a missing or unknown kit is `nokit`, an unknown corner is named."""
+import subprocess
+import sys
+
+import pytest
+
+from kiln import ROOT, corners, kit
+
+
+def test_missing_kit_is_nokit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.NoKit, match=r"^nokit: .*sky130A"):
+        kit.pdk_dir()
+
+
+def test_unknown_kit_is_nokit(monkeypatch):
+    monkeypatch.setenv("PDK", "gf180mcuD")
+    with pytest.raises(kit.NoKit, match=r"^nokit: \$PDK='gf180mcuD'"):
+        kit.pdk_dir()
+
+
+def test_unset_pdk_root_is_nokit(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.NoKit, match="PDK_ROOT is not set"):
+        kit.pdk_dir()
+
+
+def test_flow_without_kit_says_nokit(tmp_path):
+    env = {"PATH": "/usr/bin:/bin", "PDK_ROOT": str(tmp_path), "HOME": str(tmp_path)}
+    r = subprocess.run([sys.executable, "-m", "kiln.flow", "layout", "gmc_int"], cwd=ROOT,
+                       env=env, capture_output=True, text=True)
+    assert r.returncode == 3 and r.stderr.startswith("nokit:"), r.stderr
+
+
+def test_kit_present(pdk):
+    assert (pdk / "libs.tech/combined/sky130.lib.spice").is_file()
+
+
+def test_ci_corners_are_typical_and_extremes():
+    names = [c.name for c in corners.pick()]
+    assert names[0] == "tt" and {"ss_hot_low", "ff_cold_high"} <= set(names)
+
+
+def test_unknown_corner_is_named():
+    with pytest.raises(corners.CornerError, match="unknown corner 'xx'.*corners.yaml lists tt"):
+        corners.pick("tt,xx")
+
+
+def test_corner_with_unknown_model_section(tmp_path):
+    p = tmp_path / "c.yaml"
+    p.write_text("corners:\n  - {name: a, lib: zz, temp_c: 27, vdd_v: 1.8}\n")
+    with pytest.raises(corners.CornerError, match="model section 'zz'"):
+        corners.load(p)
+
+
+def test_fixtures_are_copies_of_shared_inputs():
+    """tests/fixtures holds copies made by `cp`; when ../shared is beside us they must agree."""
+    shared = ROOT.parent / "shared" / "inputs"
+    if not shared.is_dir():
+        return  # a clone without ../shared: the committed fixtures stand on their own
+    for name in ("corners.yaml", "test_tone.yaml"):
+        assert (ROOT / "tests/fixtures" / name).read_bytes() == (shared / name).read_bytes(), name
