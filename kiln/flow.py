@@ -88,7 +88,9 @@ def step_lvs(block):
 
 def step_pex(block):
     b = _dirs(block)
-    r = pex.pex(gds_path(block), block, b / "pex", tie_floating=None)
+    from .netlist import subckt
+    ports, _ = subckt(schematic(block), block)
+    r = pex.pex(gds_path(block), block, b / "pex", tie_floating=None, port_order=ports)
     # the parasitic netlist must still be the schematic's circuit (wulffern tech_sky130A lpe)
     v = lvs.lvs_netlist(r["path"], block, schematic(block), b / "pex" / "lvs")
     r["lvs"] = {k: v[k] for k in ("match", "summary", "mismatches", "property_errors")}

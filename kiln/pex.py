@@ -142,8 +142,11 @@ def count(text):
 TIE_PREFIX = "Rkiln_float"
 
 
-def pex(gds, top, workdir, resistance=True, tie_floating=1e12):
-    """Parasitic extraction of ``top`` (flattened) from ``gds``; see the module doc."""
+def pex(gds, top, workdir, resistance=True, tie_floating=1e12, port_order=None):
+    """Parasitic extraction of ``top`` (flattened) from ``gds``; see the module doc.
+
+    ``port_order``: write the subcircuit ports in this order (same names as the layout's).
+    """
     t0 = time.time()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -176,6 +179,10 @@ def pex(gds, top, workdir, resistance=True, tie_floating=1e12):
             raise PexError(f"Magic wrote no {raw.name} in {sub}; read {sub}/pex.magic.log")
         pm = re.search(r"(?m)^KILN_PORTS ?(.*)$", log)
         ports = pm.group(1).split() if pm else []
+        if port_order:      # the schematic's order, so benches instantiate both views alike
+            if sorted(port_order) != sorted(ports):
+                raise PexError(f"layout ports {ports} are not the schematic's {list(port_order)}")
+            ports = list(port_order)
         text = _fix_netlist(raw.read_text(errors="replace"), flat, top, ports)
         floating = floating_nets(text)
         if floating and tie_floating:
