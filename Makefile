@@ -13,6 +13,7 @@ FLOW = $(PY) -m kiln.flow
 
 .PHONY: all test setup help clean coeffs $(BLOCKS:%=check-%)
 .SECONDARY:
+.SECONDEXPANSION:   # blocks/$$*/$$*.spice: a pattern substitutes only its first %
 
 all: $(BLOCKS:%=check-%)  ## build, sign off and check every block; print the spec tables
 
@@ -29,25 +30,26 @@ coeffs: .venv/.done  ## print the loop coefficients rescaled to 120 MHz
 	$(PY) -m kiln.coeffs
 
 # ---- per block: each rule reads and writes real files under build/<block>/ -------------------
-build/%/layout.json: blocks/%/layout.py blocks/%/%.spice $(KILN) | .venv/.done
+build/%/layout.json: blocks/%/layout.py blocks/$$*/$$*.spice $(KILN) | .venv/.done
 	$(FLOW) layout $*
 
 build/%/drc.ok: build/%/layout.json
 	$(FLOW) drc $*
 
-build/%/lvs.ok: build/%/layout.json blocks/%/%.spice
+build/%/lvs.ok: build/%/layout.json blocks/$$*/$$*.spice
 	$(FLOW) lvs $*
 
 build/%/pex.ok: build/%/lvs.ok
 	$(FLOW) pex $*
 
-build/%/sim_schematic.ok: blocks/%/%.spice blocks/%/bench.py blocks/%/bench.yaml $(FIXTURES) $(KILN) | .venv/.done
+build/%/sim_schematic.ok: blocks/$$*/$$*.spice blocks/%/bench.py blocks/%/bench.yaml $(FIXTURES) $(KILN) | .venv/.done
 	$(FLOW) sim-schematic $*
 
 build/%/sim_extracted.ok: build/%/pex.ok blocks/%/bench.py blocks/%/bench.yaml $(FIXTURES)
 	$(FLOW) sim-extracted $*
 
-check-%: build/%/drc.ok build/%/lvs.ok build/%/sim_schematic.ok build/%/sim_extracted.ok blocks/%/spec.yaml
+# a static pattern rule: make skips implicit-rule search for .PHONY targets
+$(BLOCKS:%=check-%): check-%: build/%/drc.ok build/%/lvs.ok build/%/sim_schematic.ok build/%/sim_extracted.ok blocks/%/spec.yaml
 	$(FLOW) check $*
 
 help:  ## list the targets

@@ -60,8 +60,9 @@ def _judge(block, step, ok, why):
 
 def step_layout(block):
     kit.pdk_dir()
-    top = _mod(block, "layout").build(gds_path(block))
-    _write(BUILD / block / "layout.json", {"gds": str(gds_path(block)), "top": top})
+    top, landings = _mod(block, "layout").build(gds_path(block))
+    _write(BUILD / block / "layout.json", {"gds": str(gds_path(block)), "top": top,
+                                           "landings": landings})
     print(f"{block}: layout written to {gds_path(block)}")
 
 
@@ -86,17 +87,42 @@ def step_lvs(block):
     _judge(block, "lvs", r["match"], f"LVS: {r['summary']}\n" + "\n".join(r.get("details", [])))
 
 
-def step_pex(block):
-    b = _dirs(block)
+def extracted(block):
+    """The netlist the post-layout benches simulate: the reduced parasitic extraction."""
+    return BUILD / block / "pex" / f"{block}_pex_red.spice"
+
+
+def extract(block, gds, workdir):
+    """Parasitic extraction of ``gds`` for the benches: R and C on every net but the block's
+    supplies (``SUPPLIES`` of its layout module: C only, since each bench drives them from an
+    ideal source), ports in the schematic's order, then the RC network reduced
+    (kiln.pexreduce) into ``workdir/<block>_pex_red.spice``. Returns pex's dict with
+    ``reduced``: {path, R, C, ...}."""
+    from . import pexreduce
     from .netlist import subckt
     ports, _ = subckt(schematic(block), block)
-    r = pex.pex(gds_path(block), block, b / "pex", tie_floating=None, port_order=ports)
-    # the parasitic netlist must still be the schematic's circuit (wulffern tech_sky130A lpe)
-    v = lvs.lvs_netlist(r["path"], block, schematic(block), b / "pex" / "lvs")
+    supplies = getattr(_mod(block, "layout"), "SUPPLIES", ())
+    r = pex.pex(gds, block, workdir, tie_floating=None, port_order=ports, r_ignore=supplies)
+    red = Path(workdir) / f"{block}_pex_red.spice"
+    st = pexreduce.reduce(r["path"], red)
+    r["reduced"] = {"path": str(red), "R": st.r_out, "C": st.c_out,
+                    "shorted_below_ohm": st.r_short, "c_dropped_f": st.c_dropped_f}
+    return r
+
+
+def step_pex(block):
+    b = _dirs(block)
+    r = extract(block, gds_path(block), b / "pex")
+    supplies = r["r_ignored"]
+    st = r["reduced"]
+    # the simulated netlist must still be the schematic's circuit (wulffern tech_sky130A lpe)
+    v = lvs.lvs_netlist(extracted(block), block, schematic(block), b / "pex" / "lvs")
     r["lvs"] = {k: v[k] for k in ("match", "summary", "mismatches", "property_errors")}
     _write(b / "pex.json", r)
-    print(f"{block}: extraction {r['mode']} ({r['devices']} devices, {r['R']} R, {r['C']} C)"
-          f"{' - ' + r['note'] if r['note'] else ''}; LVS of the extracted netlist: {v['summary']}")
+    print(f"{block}: extraction {r['mode']} ({r['devices']} devices, {r['R']} R, {r['C']} C; "
+          f"supplies C only: {', '.join(supplies) or 'none'}), reduced to {st['R']} R, "
+          f"{st['C']} C{' - ' + r['note'] if r['note'] else ''}; LVS of the reduced netlist: "
+          f"{v['summary']}")
     why = []
     if r["floating"]:
         why.append(f"floating nets in the layout: {', '.join(r['floating'][:5])}")
@@ -107,7 +133,7 @@ def step_pex(block):
 
 def step_sim(block, view, names=None):
     b = _dirs(block)
-    dut = schematic(block) if view == "schematic" else b / "pex" / f"{block}_pex.spice"
+    dut = schematic(block) if view == "schematic" else extracted(block)
     res = _mod(block, "bench").run(corners.pick(names), view, dut, b)
     for c, r in res.items():
         print(f"{block} {view} {c}: " + ", ".join(
@@ -125,6 +151,8 @@ def step_signoff(block):
 
 def step_check(block):
     step_signoff(block)
+    if (ROOT / "blocks" / block / "sizing.py").is_file():   # hand analysis beside simulation
+        print(_mod(block, "sizing").report("tt"))
     return spec.main([block])
 
 

@@ -61,6 +61,15 @@ class Assembly:
     tracks: dict = field(default_factory=dict)      # net -> [DBox met3]
     trunks: dict = field(default_factory=dict)      # net -> DBox met2
 
+    def landings(self):
+        """{"<inst>.<terminal>": [left, bottom, right, top]} of every landing, top cell um."""
+        out = {}
+        for inst, off in self.placed:
+            for t, term in inst.macro.terminals.items():
+                b = term.landing.moved(off)
+                out[f"{inst.name}.{t}"] = [round(v, 3) for v in (b.left, b.bottom, b.right, b.top)]
+        return out
+
 
 def _eff(macro):
     """The macro's bbox grown to cover its keep-outs (wells, met3 halos)."""

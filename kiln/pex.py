@@ -32,17 +32,18 @@ class PexError(LvsError):
     pass
 
 
-def _script(gds, top, resistance):
+def _script(gds, top, resistance, r_ignore=()):
     flat = f"{top}__kiln_flat"
-    r_steps = """
+    ignore = "".join(f"\n  extresist ignore {_tcl(n)}" for n in r_ignore)
+    r_steps = ("""
 if {[catch {
   ext2sim labels on
   ext2sim
-  extresist tolerance 10
+  extresist tolerance 10""" + ignore + """
   extresist all
   ext2spice extresist on
 } err]} { puts "KILN_EXTRESIST_ERROR $err" }
-""" if resistance else ""
+""") if resistance else ""
     return f"""{PORTS_TCL}
 gds read {_tcl(Path(gds).resolve())}
 load {_tcl(top)}
@@ -142,10 +143,12 @@ def count(text):
 TIE_PREFIX = "Rkiln_float"
 
 
-def pex(gds, top, workdir, resistance=True, tie_floating=1e12, port_order=None):
+def pex(gds, top, workdir, resistance=True, tie_floating=1e12, port_order=None, r_ignore=()):
     """Parasitic extraction of ``top`` (flattened) from ``gds``; see the module doc.
 
     ``port_order``: write the subcircuit ports in this order (same names as the layout's).
+    ``r_ignore``: nets extracted with capacitance only (no resistance network), e.g. the
+    supplies a bench drives from ideal sources.
     """
     t0 = time.time()
     workdir = Path(workdir)
@@ -159,7 +162,7 @@ def pex(gds, top, workdir, resistance=True, tie_floating=1e12, port_order=None):
         sub = workdir / ("rc" if res_on else "c")
         if sub.exists():
             shutil.rmtree(sub)
-        script, flat = _script(gds, top, res_on)
+        script, flat = _script(gds, top, res_on, r_ignore)
         try:
             log = _magic(script, sub, "pex")
         except LvsError as e:
@@ -199,6 +202,7 @@ def pex(gds, top, workdir, resistance=True, tie_floating=1e12, port_order=None):
             note = "extresist ran but produced no resistors (C only in effect)"
             mode = "C"
         return {"path": str(out), "mode": mode, "note": note, "ports": ports, **n,
+                "r_ignored": list(r_ignore) if mode == "RC" else [],
                 "floating": floating, "tied": len(floating) if tie_floating else 0,
                 "seconds": round(time.time() - t0, 2)}
     raise PexError(last_err or "extraction failed")

@@ -152,8 +152,8 @@ def test_pex_falls_back_to_c_only(layout, tmp_path, monkeypatch):
     from kiln import pex as pexmod
     real = pexmod._script
 
-    def broken(gds, top, resistance):  # make extresist fail as it would on an unsupported cell
-        text, flat = real(gds, top, resistance)
+    def broken(gds, top, resistance, r_ignore=()):  # extresist fails as on an unsupported cell
+        text, flat = real(gds, top, resistance, r_ignore)
         return text.replace("extresist all", "error extresist_failed_on_purpose"), flat
 
     monkeypatch.setattr(pexmod, "_script", broken)

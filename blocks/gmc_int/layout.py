@@ -27,7 +27,10 @@ ROWS = [
     ["M3A", "M3B", "M6A", "M6B"],
     ["C1A", "C1B", "C2A", "C2B"],
 ]
-WIDE = {"vdd": 1.0, "vss": 1.0}
+SUPPLIES = ("vdd", "vss")               # nets the benches drive from ideal sources
+# wide wires: supplies, and the nets whose wire resistance adds to the degeneration or carries
+# the tail currents (an asymmetric drop there is input offset)
+WIDE = {"vdd": 3.0, "vss": 3.0, "sa": 2.0, "sb": 2.0, "mid": 2.0, "fa": 1.5, "fb": 1.5}
 
 
 def _macro(layout, dev, workdir):
@@ -48,7 +51,8 @@ def _macro(layout, dev, workdir):
 
 
 def cell(layout, workdir=None):
-    """Build the integrator in ``layout``; return (top cell, netlist lines of the layout)."""
+    """Build the integrator in ``layout``; return the kiln.layout.Assembly (top cell, the
+    layout's own netlist lines, and where each terminal landing sits)."""
     ports, devs = subckt(SCHEMATIC, TOP)
     by = {d.name: d for d in devs}
     placed = [n for row in ROWS for n in row if n != "PAIR"] + list(PAIR)
@@ -73,7 +77,7 @@ def cell(layout, workdir=None):
                 out.append(Inst(n, mac, nets))
         rows.append(out)
     asm = assemble(layout, TOP, rows, ports, widths=WIDE)
-    return asm.cell, asm.netlist
+    return asm
 
 
 def _norm(line):
@@ -84,10 +88,11 @@ def _norm(line):
 
 
 def build(gds, workdir=None):
-    """Write the layout to ``gds``; return the top cell name."""
+    """Write the layout to ``gds``; return (top cell name, {"inst.term": [l, b, r, t] um})."""
     layout = db.Layout()
     layout.dbu = 0.001
-    top, lines = cell(layout, workdir)
+    asm = cell(layout, workdir)
+    top, lines = asm.cell, asm.netlist
     _, devs = subckt(SCHEMATIC, TOP)
     want = sorted(_norm(d.line()) for d in devs)
     got = sorted(_norm(l) for l in lines)
@@ -100,4 +105,4 @@ def build(gds, workdir=None):
     opts = db.SaveLayoutOptions()
     opts.select_cell(top.cell_index())       # the flat top only, not the macro cells
     layout.write(str(gds), opts)
-    return TOP
+    return TOP, asm.landings()

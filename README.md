@@ -35,8 +35,8 @@ suite then fails unless given `--allow-nokit` (CI never gives it: the kit is on 
 
 | path | what |
 |---|---|
-| `kiln/` | shared Python: kit lookup (`kit`), corners, batch ngspice through spicelib (`ngspice`), device macros from Magic's generators (`devices`), design rules looked up in the kit's deck (`rules`), DRC (`drc`), LVS and extraction (`lvs`, `pex`), the flow (`flow`), spec checker (`spec`), coefficient rescaling (`coeffs`) |
-| `blocks/gmc_int/` | front-end Gm-C integrator: `gmc_int.spice` (schematic netlist), `sizing.py` (hand analysis), `bench.py` + `bench.yaml` (benches), `layout.py` (layout generator), `spec.yaml` |
+| `kiln/` | shared Python: kit lookup (`kit`), corners, batch ngspice through spicelib (`ngspice`), device macros from Magic's generators (`devices`), design rules looked up in the kit's deck (`rules`), placement and routing (`layout`), DRC (`drc`), LVS and extraction (`lvs`, `pex`), exact RC reduction of extracted netlists (`pexreduce`), planted layout faults (`plants`), the flow (`flow`), spec checker (`spec`), coefficient rescaling (`coeffs`) |
+| `blocks/gmc_int/` | front-end Gm-C integrator: `gmc_int.spice` (schematic netlist), `sizing.py` (hand analysis, printed beside the simulated figures by `make`), `bench.py` + `bench.yaml` (benches), `layout.py` (layout generator), `spec.yaml` |
 | `data/coefficients.yaml` | Table I of the seed paper (loop coefficients at 240 MHz) |
 | `tests/fixtures/` | files copied by `cp` from `../shared/inputs` (corner list, test tone) |
 | `tests/cases/` | test inputs the project writes itself (malformed specs, coefficient files, LVS cases) |
@@ -47,3 +47,26 @@ under `build/<block>/` (`layout.json`, `drc.json`, `lvs.json`, `pex.json`,
 `measure/<view>/<corner>.json`, `signoff.json`, `spec_report.txt`). ngspice runs one thread a
 run, one run folder a job (`build/<block>/sim/<view>/<deck>_<corner>/`), as many runs at once as
 the machine has cores (`KILN_JOBS` overrides).
+
+## What the benches measure, and how
+
+- **Bias tune.** gm is set by the tail reference current `itune`, swept over the tune range of
+  `bench.yaml` (half to twice the typical tuned current: the range of the on-chip tune DAC to
+  come); the first crossing of 852 uA/V is interpolated. Outside the range the tune parks at
+  the nearest point and the gm row shows the miss, so a gross fault cannot be tuned away.
+- **Held outputs.** Every deck holds the outputs at VOCM with ideal sources and reads the
+  output current there: gm (1 MHz), DC gain = gm / gout (both at 1 Hz), input offset = output
+  current at zero input / gm, input noise at 1 MHz (the current read by a bench-only CCVS).
+- **HD3** at 0.3 V differential, 1 MHz: a transient with the coherent tone on the schematic;
+  on the extracted netlist the quasi-static figure (DC sweep sampled on a sine), because its
+  transient takes about ten minutes a corner. On the schematic the two agree within 3 dB
+  at every CI corner (`tests/test_bench.py` holds it; measured 0.2 to 2.5 dB).
+- **Offset sigma**: 40 fixed seeds (`setseed N; mc_source`, `tt_mm`) split over 4 ngspice runs.
+- **Extraction** for the benches: Magic R and C on every net except the supplies (C only:
+  each bench drives them from an ideal source), reduced exactly by `kiln.pexreduce` (series,
+  parallel and star-mesh elimination; resistors under 0.5 ohm shorted), and LVS is run again
+  on the reduced netlist, which is the one simulated.
+- **Hand analysis** (`python -m blocks.gmc_int.sizing`): the degeneration resistor from the
+  kit's model equation, each transistor's gm, gds and drain noise from a one-run
+  characterisation at its branch current, and textbook formulas for the block figures.
+
