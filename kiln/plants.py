@@ -2,7 +2,9 @@
 
 Each function reads ``gds`` (top cell ``top``), writes the faulty copy to ``out`` and returns a
 short description of what it planted. The sign-off checks must catch every plant (tests/
-test_plants.py): a spacing cut must fail DRC, a shorted device must fail LVS and the spec.
+test_plants.py): a spacing cut must fail DRC, a shorted device must fail LVS and the spec, an
+opened net must fail LVS. (A mis-sized device is drawn by the block's own generator with
+``resize``; LVS must report it.)
 """
 from pathlib import Path
 
@@ -69,3 +71,21 @@ def strap(gds, top, out, a, b, layer="met4"):
     cell.shapes(m).insert(db.DBox(min(p.x, q.x) - w / 2, q.y - w / 2, max(p.x, q.x) + w / 2, q.y + w / 2))
     _save(ly, cell, out)
     return f"{layer} strap from ({p.x:.2f}, {p.y:.2f}) to ({q.x:.2f}, {q.y:.2f})"
+
+
+def open_via(gds, top, out, landing, reach=20.0):
+    """Open the net at a terminal: delete the via2 cut(s) on the vertical line through the
+    met2 ``landing`` ([l, b, r, t] um) within ``reach`` um of it, where its stub meets the
+    met3 track. Returns what was removed."""
+    ly, cell = _load(gds, top)
+    li = ly.layer(*rules.layer("via2"))
+    lb = db.DBox(*landing)
+    probe = db.DBox(lb.left, lb.bottom - reach, lb.right, lb.top + reach)
+    gone = [s for s in cell.shapes(li).each() if probe.contains(s.dbbox().center())]
+    if not gone:
+        raise RuntimeError(f"no via2 within {reach} um of the landing {landing} in {gds}")
+    where = [f"({s.dbbox().center().x:.2f}, {s.dbbox().center().y:.2f})" for s in gone]
+    for s in gone:
+        cell.shapes(li).erase(s)
+    _save(ly, cell, out)
+    return f"{len(gone)} via2 removed at {', '.join(where)}"

@@ -5,6 +5,9 @@
 (b) one degeneration resistor (RA) shorted by a met4 strap: LVS must fail, and on the
     extracted netlist, after bias tune (within the tune range of bench.yaml), the
     transconductance and HD3 rows must both fail (the brief's proof).
+(c) one degeneration resistor drawn 15 % short (RA L 5.76 -> 4.9 um) by the generator: LVS must
+    report a property error on it;
+(d) the via2 where RA's r0 stub meets its track removed (an opened net): LVS must fail.
 Each plant runs in its own folder under build/gmc_int/plants/.
 """
 import json
@@ -63,3 +66,22 @@ def test_shorted_degeneration_breaks_gm_and_hd3(shorted):
           f"tune current {t['itune_uA']:.1f} uA (in range: {t['tune_in_range']})")
     assert not rows["gm"].ok(t["gm"])
     assert not rows["hd3"].ok(t["hd3"])
+
+
+def test_missized_resistor_is_lvs_property_error(layout):
+    from blocks.gmc_int import layout as lay
+    d = BUILD / BLOCK / "plants" / "missized_ra"
+    gds = d / f"{BLOCK}.gds"
+    lay.build(gds, resize={"RA": {"L": 4.9}})
+    r = lvs.lvs(gds, BLOCK, flow.schematic(BLOCK), d / "lvs", quiet=True)
+    print(f"planted RA drawn at L=4.9 um (schematic 5.76): LVS {r['summary']}")
+    assert not r["match"] and r["property_errors"] >= 1
+
+
+def test_opened_net_fails_lvs(layout):
+    d = BUILD / BLOCK / "plants" / "open_ra"
+    gds = d / f"{BLOCK}.gds"
+    what = plants.open_via(layout["gds"], BLOCK, gds, layout["landings"]["RA.r0"])
+    r = lvs.lvs(gds, BLOCK, flow.schematic(BLOCK), d / "lvs", quiet=True)
+    print(f"planted {what}: LVS {r['summary']}")
+    assert not r["match"]

@@ -50,11 +50,15 @@ def _macro(layout, dev, workdir):
     raise ValueError(f"no layout generator for {dev.model} ({dev.name})")
 
 
-def cell(layout, workdir=None):
+def cell(layout, workdir=None, resize=None):
     """Build the integrator in ``layout``; return the kiln.layout.Assembly (top cell, the
-    layout's own netlist lines, and where each terminal landing sits)."""
+    layout's own netlist lines, and where each terminal landing sits). ``resize``
+    ({instance: {"L": um, ...}}) draws those devices at other sizes than the schematic's:
+    only for planted faults."""
     ports, devs = subckt(SCHEMATIC, TOP)
     by = {d.name: d for d in devs}
+    for name, params in (resize or {}).items():
+        by[name].params.update(params)
     placed = [n for row in ROWS for n in row if n != "PAIR"] + list(PAIR)
     lost = sorted(set(by) - set(placed))
     if lost:
@@ -87,16 +91,18 @@ def _norm(line):
             tuple(sorted(p for p in ps if not (p[0] in ("MF", "MULT") and p[1] == 1))))
 
 
-def build(gds, workdir=None):
-    """Write the layout to ``gds``; return (top cell name, {"inst.term": [l, b, r, t] um})."""
+def build(gds, workdir=None, resize=None):
+    """Write the layout to ``gds``; return (top cell name, {"inst.term": [l, b, r, t] um}).
+    With ``resize`` (a planted fault, see ``cell``) the self-check against the schematic is
+    left to LVS."""
     layout = db.Layout()
     layout.dbu = 0.001
-    asm = cell(layout, workdir)
+    asm = cell(layout, workdir, resize)
     top, lines = asm.cell, asm.netlist
     _, devs = subckt(SCHEMATIC, TOP)
     want = sorted(_norm(d.line()) for d in devs)
     got = sorted(_norm(l) for l in lines)
-    if want != got:
+    if want != got and not resize:
         extra = sorted(set(got) - set(want))[:4]
         miss = sorted(set(want) - set(got))[:4]
         raise ValueError(f"layout netlist differs from {SCHEMATIC}: layout only {extra}; "
