@@ -21,10 +21,11 @@ Decks, per corner and view (schematic netlist or extracted netlist):
 
 HD3 of the extracted view is the quasi-static figure: its transient takes about ten minutes a
 corner on the extracted netlist (thousands of parasitic nodes, timestep control), the
-schematic's a few seconds. The held-output stage has no pole below 100 MHz, so at 1 MHz the
-two agree: tests/test_bench.py holds schematic tran and quasi-static HD3 within 1 dB at every
-CI corner. Once the pad and mux (diode junction capacitance) stand in front, the transient is
-the figure of record for every view.
+schematic's a few seconds. On the schematic the two differ by 0.2 to 2.5 dB over the CI
+corners (the transient converged: 4x finer steps and 10x tighter reltol move it 0.01 dB), so
+the quasi-static figure is an estimate good to 3 dB, which tests/test_bench.py holds. Once the
+pad and mux (diode junction capacitance) stand in front, the transient must be the figure of
+record for every view.
 """
 import json
 import math
