@@ -5,8 +5,8 @@
 (b) one degeneration resistor (RA) shorted by a met4 strap: LVS must fail, and on the
     extracted netlist, after bias tune (within the tune range of bench.yaml), the
     transconductance and HD3 rows must both fail (the brief's proof).
-(c) one degeneration resistor drawn 15 % short (RA L 5.76 -> 4.9 um) by the generator: LVS must
-    report a property error on it;
+(c) one degeneration resistor drawn 15 % shorter than the schematic's by the generator: LVS
+    must report a property error on it;
 (d) the via2 where RA's r0 stub meets its track removed (an opened net): LVS must fail.
 Each plant runs in its own folder under build/gmc_int/plants/.
 """
@@ -70,11 +70,14 @@ def test_shorted_degeneration_breaks_gm_and_hd3(shorted):
 
 def test_missized_resistor_is_lvs_property_error(layout):
     from blocks.gmc_int import layout as lay
+    from kiln.netlist import subckt
     d = BUILD / BLOCK / "plants" / "missized_ra"
     gds = d / f"{BLOCK}.gds"
-    lay.build(gds, resize={"RA": {"L": 4.9}})
+    l_sch = {x.name: x for x in subckt(flow.schematic(BLOCK), BLOCK)[1]}["RA"].params["L"]
+    l_bad = round(0.85 * l_sch, 2)
+    lay.build(gds, resize={"RA": {"L": l_bad}})
     r = lvs.lvs(gds, BLOCK, flow.schematic(BLOCK), d / "lvs", quiet=True)
-    print(f"planted RA drawn at L=4.9 um (schematic 5.76): LVS {r['summary']}")
+    print(f"planted RA drawn at L={l_bad} um (schematic {l_sch}): LVS {r['summary']}")
     assert not r["match"] and r["property_errors"] >= 1
 
 
