@@ -258,6 +258,17 @@ def lvs(gds, top, schematic_spice, workdir, quiet=False):
 
 
 # ----------------------------------------------------------------------------- parasitic netlists
+# kiln.pex ties each floating net to the substrate with a resistor named so; LVS drops them and
+# kiln.pexreduce passes them through untouched
+TIE_PREFIX = "Rkiln_float"
+
+
+def device_nodes(tokens):
+    """Node arguments of a device line (tokens without '='); for X the last is the cell."""
+    args = [t for t in tokens[1:] if "=" not in t]
+    return args[:-1] if tokens[0][0] in "xX" else args
+
+
 def _logical_lines(text):
     """SPICE lines with '+' continuations joined."""
     out = []
@@ -294,7 +305,7 @@ def short_parasitics(layout_spice, out_path):
         body = []
         for ln in block:
             tok = ln.split()
-            if tok and tok[0].lower().startswith("rkiln_float"):
+            if tok and tok[0].lower().startswith(TIE_PREFIX.lower()):
                 stats["dropped_r"] = stats.get("dropped_r", 0) + 1  # pex's floating-net ties
             elif tok and tok[0][0] in "Rr" and len(tok) >= 3:
                 a, b = find(tok[1]), find(tok[2])

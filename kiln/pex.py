@@ -25,7 +25,8 @@ import shutil
 import time
 from pathlib import Path
 
-from .lvs import PORTS_TCL, LvsError, _magic, _tcl, _logical_lines, strip_floating
+from .lvs import (PORTS_TCL, TIE_PREFIX, LvsError, _logical_lines, _magic, _tcl, device_nodes,
+                  strip_floating)
 
 
 class PexError(LvsError):
@@ -108,9 +109,8 @@ def floating_nets(text):
         elif k[0] == "r" and len(tok) >= 3:
             edges.setdefault(tok[1], set()).add(tok[2])
             edges.setdefault(tok[2], set()).add(tok[1])
-        else:  # a device: its node arguments are every token without '=' except the model
-            args = [t for t in tok[1:] if "=" not in t]
-            anchored.update(args[:-1] if k[0] == "x" else args)
+        else:  # a device
+            anchored.update(device_nodes(tok))
     todo = list(ports | anchored | {"0"})
     seen = set(todo)
     while todo:
@@ -139,8 +139,6 @@ def count(text):
             n["devices"] += 1
     return n
 
-
-TIE_PREFIX = "Rkiln_float"
 
 
 def pex(gds, top, workdir, resistance=True, tie_floating=1e12, port_order=None, r_ignore=()):

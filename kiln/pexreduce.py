@@ -38,8 +38,10 @@ shorted resistance per path segment. Capacitance between different nets is conse
 by 2-5 (a net is a set of nodes joined by resistors); only ``c_min`` (6) removes any. Caps
 between two sub-nodes of one net that merge are intra-net and are dropped.
 
-Defaults, chosen by measurement on the integrator gmc_int (331 devices; 63k R / 31k C and
-28k R / 10k C extractions; see the tests and the kiln-sigma issue note for the figures):
+Defaults, chosen by measurement on the integrator gmc_int (331 devices). Its full extraction
+(63k R / 31k C) reduces to 37k R / 13k C; the flow's (supplies C only, 15.7k R / 10.3k C) to
+2.9k R / 1.6k C, and the gm tune sweep on it moved by under 1e-4 relative (issue 2's note);
+tests/test_pexreduce.py holds the exactness on a small network:
 
 * ``R_SHORT = 0.5`` ohm: about 15 % of the extracted resistors are contact/via resistors of
   0.17 ohm; the exact steps 2/3/5 absorb most of them, the rest (between a device terminal and
@@ -56,9 +58,10 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .lvs import TIE_PREFIX, device_nodes
+
 R_SHORT = 0.5
 C_MIN = 1e-18
-TIE_PREFIX = "rkiln_float"   # kiln.pex's ties of floating nets: passed through untouched
 
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
           "g": 1e9, "t": 1e12, "mil": 25.4e-6}
@@ -98,12 +101,6 @@ def _logical(text):
         else:
             out.append([raw.strip(), [raw]])
     return out
-
-
-def device_nodes(tokens):
-    """Node arguments of a device line (tokens without '='); for X the last is the cell."""
-    args = [t for t in tokens[1:] if "=" not in t]
-    return args[:-1] if tokens[0][0] in "xX" else args
 
 
 @dataclass
@@ -350,7 +347,7 @@ def _reduce_block(ports, body, st, r_short, c_min, keep, max_degree):
             kept_lines.extend(raws)
             continue
         k = s[0][0].lower()
-        if s[0].lower().startswith(TIE_PREFIX):
+        if s[0].lower().startswith(TIE_PREFIX.lower()):
             prot.update(s[1:3])
             kept_lines.extend(raws)
         elif k == "r" and len(s) >= 4:

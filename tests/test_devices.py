@@ -77,29 +77,30 @@ def _params(tokens):
     return {k.lower(): v for k, v in (t.split("=", 1) for t in tokens if "=" in t)}
 
 
+def _device(line):
+    """(merge key, W, nf) of one device line: MOS keyed by model, g, b, {d, s}, L (netgen merges
+    those in parallel); resistors by model, ends, L; capacitors by model, ends, W, L."""
+    tok = line.split()
+    nets = [t for t in tok[1:] if "=" not in t]
+    model, nets = nets[-1], nets[:-1]
+    p = _params(tok)
+    if "fet" in model:
+        d, g, s, b = nets
+        return (model, g, b, tuple(sorted((d, s))), float(p["l"])), float(p["w"]), int(p.get("nf", 1))
+    if "res" in model:
+        return (model, tuple(sorted(nets[:2])), float(p["l"])), 0.0, 1
+    return (model, tuple(sorted(nets[:2])), float(p["w"]), float(p["l"])), 0.0, 1
+
+
 def merged_devices(spice):
-    """Devices after netgen-style merging: MOS in parallel (same g, b, {d, s}, l) sum W;
-    count the merged fingers. Returns {key: (fingers, W)}."""
+    """Devices after netgen-style merging: parallel fingers sum W; count the merged fingers.
+    Returns {key: (fingers, W)}."""
     out = defaultdict(lambda: [0, 0.0])
     for line in spice.replace("\n+", " ").splitlines():
-        if not line.startswith("X"):
-            continue
-        tok = line.split()
-        nets = [t for t in tok[1:] if "=" not in t]
-        model, nets = nets[-1], nets[:-1]
-        p = _params(tok)
-        if "fet" in model:
-            d, g, s, b = nets
-            key = (model, g, b, tuple(sorted((d, s))), float(p["l"]))
-            w = float(p["w"])
-        elif "res" in model:
-            key = (model, tuple(sorted(nets[:2])), float(p["l"]))
-            w = 0.0
-        else:
-            key = (model, tuple(sorted(nets[:2])), float(p["w"]), float(p["l"]))
-            w = 0.0
-        out[key][0] += 1
-        out[key][1] += w
+        if line.startswith("X"):
+            key, w, _ = _device(line)
+            out[key][0] += 1
+            out[key][1] += w
     return {k: (v[0], round(v[1], 4)) for k, v in out.items()}
 
 
@@ -107,17 +108,8 @@ def expected_devices(lines):
     """The same merged view of a macro's netlist lines (W is total, nf = fingers)."""
     out = {}
     for line in lines:
-        tok = line.split()
-        nets = [t for t in tok[1:] if "=" not in t]
-        model, nets = nets[-1], nets[:-1]
-        p = _params(tok)
-        if "fet" in model:
-            d, g, s, b = nets
-            out[(model, g, b, tuple(sorted((d, s))), float(p["l"]))] = (int(p["nf"]), float(p["w"]))
-        elif "res" in model:
-            out[(model, tuple(sorted(nets[:2])), float(p["l"]))] = (1, 0.0)
-        else:
-            out[(model, tuple(sorted(nets[:2])), float(p["w"]), float(p["l"]))] = (1, 0.0)
+        key, w, nf = _device(line)
+        out[key] = (nf, w)
     return out
 
 

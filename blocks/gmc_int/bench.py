@@ -75,6 +75,13 @@ Hn2 iod nn1 Vsp -0.5
 """
 
 
+def _ac_drive(inp, out):
+    """alter lines: ac magnitude ``inp`` on the differential input, ``out`` in antiphase on
+    the two output holding sources."""
+    return "\n".join([f"alter @vd[acmag]={inp}", f"alter @vsp[acmag]={out}",
+                      f"alter @vsn[acmag]={out}", "alter @vsn[acphase]=180"])
+
+
 def tune_deck(corner, dut, cond):
     grid = " ".join(f"{x:.4g}" for x in cond["itune"]["grid_a"])
     f = cond["gm_freq_hz"]
@@ -119,16 +126,11 @@ ac lin 1 {fdc} {fdc}
 let gm = real(i(vsn) - i(vsp)) / 2
 echo "gm_dc $&gm" >> meas.txt
 * output conductance: input ac off, outputs driven +-0.5 V ac (1 V differential)
-alter @vd[acmag]=0
-alter @vsp[acmag]=0.5
-alter @vsn[acmag]=0.5
-alter @vsn[acphase]=180
+{_ac_drive(inp=0, out=0.5)}
 ac lin 1 {fdc} {fdc}
 let go = real(i(vsp) - i(vsn)) / 2
 echo "gout $&go" >> meas.txt
-alter @vd[acmag]=1
-alter @vsp[acmag]=0
-alter @vsn[acmag]=0
+{_ac_drive(inp=1, out=0)}
 dc vd {-amp:.6g} {amp + step / 2:.6g} {step:.6g}
 let iout = (i(vsn) - i(vsp)) / 2
 wrdata dc.txt iout
