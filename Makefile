@@ -8,21 +8,23 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 BLOCKS := gmc_int
 KILN := $(wildcard kiln/*.py)
+SDM := $(wildcard sdm/*.py)
+export NUMBA_CPU_NAME := generic   # never host-tuned code (see sdm/engine.py)
 FIXTURES := tests/fixtures/corners.yaml tests/fixtures/test_tone.yaml
 # the input path in front of the integrator (pads and mux, schematic level) and its benches
 PATHSRC := blocks/path.py $(wildcard blocks/pad/*.py blocks/pad/*.spice blocks/mux/*.py blocks/mux/*.spice)
 FLOW = $(PY) -m kiln.flow
 
-.PHONY: all test setup help clean coeffs $(BLOCKS:%=check-%)
+.PHONY: all test setup help clean coeffs model bench $(BLOCKS:%=check-%)
 .SECONDARY:
 .SECONDEXPANSION:   # blocks/$$*/$$*.spice: a pattern substitutes only its first %
 
-all: $(BLOCKS:%=check-%)  ## build, sign off and check every block; print the spec tables
+all: $(BLOCKS:%=check-%) model  ## sign off and check every block (spec tables), then the behavioural model
 
 test: all  ## `make all`, then the test suite (planted faults, nokit, numerics)
 	$(PY) -m pytest -q tests
 
-setup: .venv/.done  ## venv with numpy, scipy, pytest, spicelib, klayout, pyyaml; tools via apt if missing
+setup: .venv/.done  ## venv with numpy, scipy, pytest, spicelib, klayout, pyyaml, numba, matplotlib; tools via apt if missing
 
 .venv/.done: requirements.txt scripts/setup.sh
 	bash scripts/setup.sh
@@ -30,6 +32,22 @@ setup: .venv/.done  ## venv with numpy, scipy, pytest, spicelib, klayout, pyyaml
 
 coeffs: .venv/.done  ## print the loop coefficients rescaled to 120 MHz
 	$(PY) -m kiln.coeffs
+
+# ---- the behavioural modulator (sdm/): reads the front end's measurements if make wrote them --
+FRONTEND_JSON := $(wildcard build/gmc_int/measure/extracted/*.json)
+
+model: build/model/summary.txt  ## behavioural model: NTF zeros, peak SQNR, test tone, FFT plot, DWA and sensitivity tables
+	@cat $<
+
+build/model/summary.txt: $(SDM) kiln/coeffs.py data/coefficients.yaml $(FIXTURES) $(FRONTEND_JSON) | .venv/.done
+	$(PY) -m sdm.report > /dev/null
+
+bench: .venv/.bench  ## samples/s of the compiled modulator loop against pydsm's simulateDSM
+	$(PY) -m sdm.bench
+
+.venv/.bench: requirements-bench.txt scripts/setup.sh .venv/.done
+	bash scripts/setup.sh bench
+	touch $@
 
 # ---- per block: each rule reads and writes real files under build/<block>/ -------------------
 build/%/layout.json: blocks/%/layout.py blocks/$$*/$$*.spice $(KILN) | .venv/.done

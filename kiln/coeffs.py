@@ -38,6 +38,7 @@ class Table:
     coeffs: dict        # name -> Coef
     target_fs_hz: float = None
     band_hz: float = None
+    ku: float = None    # A/V, the unit transconductance (when the file gives ku_uA_per_V)
 
     def gain(self, name):
         """k/(C*fs) of one coefficient: the dimensionless loop gain per clock period."""
@@ -116,7 +117,8 @@ def load(path=COEFF_FILE):
     band = tgt.get("band_hz")
     return Table(str(path), fs, caps, coeffs,
                  None if tfs is None else _num(path, "target.fs_hz", tfs, "give it in Hz"),
-                 None if band is None else _num(path, "target.band_hz", band, "give it in Hz"))
+                 None if band is None else _num(path, "target.band_hz", band, "give it in Hz"),
+                 None if ku is None else _num(path, "ku_uA_per_V", ku, "Table I gives 190") * 1e-6)
 
 
 def rescale(table, fs_new):

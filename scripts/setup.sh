@@ -17,8 +17,24 @@ if [ ${#need[@]} -gt 0 ]; then
 fi
 
 PYTHON=${PYTHON:-python3}
+if [ "${1:-}" = bench ]; then
+  # pydsm builds a C extension against CBLAS (Debian: libopenblas-dev)
+  if [ ! -e /usr/include/cblas.h ] && [ ! -e /usr/include/openblas/cblas.h ] \
+      && [ ! -e /usr/include/x86_64-linux-gnu/cblas.h ]; then
+    if command -v apt-get >/dev/null && [ "$(id -u)" = 0 ]; then
+      apt-get update -qq && apt-get install -y -qq libopenblas-dev
+    else
+      echo "setup: pydsm needs cblas.h; install it (Debian: apt-get install libopenblas-dev)" >&2; exit 1
+    fi
+  fi
+  .venv/bin/python -m pip install -q --disable-pip-version-check -r requirements-bench.txt
+  .venv/bin/python -c "import pydsm.delsig" \
+    || { echo "setup: pydsm did not install; see the pip output above" >&2; exit 1; }
+  echo "setup: bench packages ready"
+  exit 0
+fi
 [ -x .venv/bin/python ] || "$PYTHON" -m venv .venv
 .venv/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
-.venv/bin/python -c "import numpy, scipy, pytest, spicelib, klayout.db, yaml" \
+.venv/bin/python -c "import numpy, scipy, pytest, spicelib, klayout.db, yaml, numba, matplotlib" \
   || { echo "setup: the venv lacks a package of requirements.txt" >&2; exit 1; }
 echo "setup: tools and .venv ready"

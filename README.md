@@ -11,15 +11,18 @@ through layout, DRC, LVS and parasitic extraction. The specification is the user
 On a fresh machine with the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK=sky130A`):
 
 ```
-make          # set-up, then the main job: layout, DRC, LVS, extraction, benches, spec table
+make          # set-up, then the main job: layout, DRC, LVS, extraction, benches, spec table, model
 make test     # set-up, the main job, then the test suite (what CI runs: .ci/run)
 ```
 
 Set-up (`scripts/setup.sh`, a prerequisite of both) installs ngspice, Magic, Netgen and KLayout
 from Debian's packages if one is missing, and makes `.venv` with the packages the project
-imports (`requirements.txt`: numpy, scipy, pytest, spicelib, klayout, pyyaml; all are served
-by PyPI, none was replaced). `make help` lists the other targets; `make coeffs` prints the loop
-coefficients rescaled to 120 MHz.
+imports (`requirements.txt`: numpy, scipy, pytest, spicelib, klayout, pyyaml, numba,
+matplotlib; all are served by PyPI, none was replaced). `make help` lists the other targets;
+`make coeffs` prints the loop coefficients rescaled to 120 MHz; `make model` prints the
+behavioural model's figures (also the last step of `make`); `make bench` times the model's
+loop against pydsm (it installs pydsm, `requirements-bench.txt`, and Debian's libopenblas-dev
+that pydsm builds against).
 
 `make` ends with the spec table of each block: each row's limit, the brief's figure beside it,
 the value measured at every CI corner of `tests/fixtures/corners.yaml` on the schematic and on
@@ -39,6 +42,7 @@ suite then fails unless given `--allow-nokit` (CI never gives it: the kit is on 
 | `blocks/gmc_int/` | front-end Gm-C integrator: `gmc_int.spice` (schematic netlist), `sizing.py` (hand analysis, printed beside the simulated figures by `make`), `bench.py` + `bench.yaml` (benches), `layout.py` (layout generator), `spec.yaml` |
 | `blocks/pad/`, `blocks/mux/` | the analog input pad (`pad_ana`: dual diodes, series res_high_po, secondary clamp) and the differential 2:1 transmission-gate mux (`mux2`, select inverter inside), schematic level: netlist, `sizing.py`, `bench.py` (pad capacitance and current balance; mux on-resistance) |
 | `blocks/path.py` | the pads and the mux in front of the integrator: the instance lines every integrator bench pastes, and the path's own bench (-0.1 dB bandwidth, noise) |
+| `sdm/` | the behavioural modulator, a package of its own: the loop read from Table I and its synthesis (`loop`), exact discretisation (`discrete`), the sample loop with quantizers, element DACs and DWA (`engine`), digital cancellation (`cancel`), coherent FFT and SQNR (`spectrum`), the front end's measured figures (`frontend`), `make model` (`report`), `make bench` (`bench`) |
 | `data/coefficients.yaml` | Table I of the seed paper (loop coefficients at 240 MHz) |
 | `tests/fixtures/` | files copied by `cp` from `../shared` (corner list, test tone, the brief) |
 | `tests/cases/` | test inputs the project writes itself (malformed specs, coefficient files, LVS cases) |
@@ -115,3 +119,49 @@ limits are fixed from here on.
   branch current, mismatch from the kit's `sw_mm_vth0` coefficients (Pelgrom), and textbook
   formulas for the block figures: tune range, loop gain at 1 and 3 MHz, modulation ratios,
   noise and offset budgets device by device, DC gain, supply current.
+
+## The behavioural modulator (`sdm/`, `make model`)
+
+Both stages of the cascade 3-2, continuous time, simulated exactly at the sampling instants:
+each stage's CT state equations are discretised for NRZ DACs with an excess loop delay tau by
+matrix exponentials (the DAC pulse split at the delay instant; checked against `solve_ivp` to
+1e-9), and a sine input is integrated exactly too. Our reading of the paper's Fig. 1 (not in
+its text), states in volts on the integrating capacitors, summing nodes loaded by 1/ku:
+
+```
+C1 x1' = kin1 u - kfb1 v1 - g_fe x1          y1 = (kff0 u + kff1 x1 + kff2 x2 + kff3 x3 - kd1 v1)/ku
+C2 x2' = kg1 x1 - kr1 x3                     e1 = ge (y1 - v1)          (stage 1's error, to stage 2)
+C3 x3' = kg2 x2                              y2 = (kg5 x4 + kff5 x5 - kd2 v2)/ku
+C4 x4' = kin2 e1 - kfb2 v2 - kr2 x5          v_i = Q(y_i): 16 levels (2n - 15)/15 x 0.5 V
+C5 x5' = kg4 x4
+```
+
+kd1, kd2 are the DAC2 (excess-loop-delay) branches; g_fe is the front end's output
+conductance. Kept from Table I: C1..C5, kin1, kfb1, kg1, kin2, kfb2, kr2, kg4 and the product
+kg2 kr1; they set the NTF zeros (0 and 9.263 MHz; 5.480 MHz), Schreier's optimum for a
+5th-order NTF at OSR 6 within 2.5 %. Changed, with the reasons (`sdm/loop.py` holds the
+analysis):
+
+| coefficient | change | reason |
+|---|---|---|
+| kff1..kff3 | re-synthesised | read literally (4, 2, 5 ku), no assignment, summing load or DAC2 gain closes a stable loop (max \|pole\| >= 0.98 or H_inf > 14) |
+| kd1, kd2 | added | the DAC2 branch gains are not in Table I; solved with the feed-forward weights so the sampled loop is the same at every delay |
+| kff0 | ku kin1/kfb1 | the input reaches the quantizer at the loop's DC gain: the loop filter carries (almost) no signal |
+| kg5, kff5 | re-synthesised, kff5 added | an NRZ 2nd-order stage needs two feed-forward weights and a DAC2 gain |
+| kg3 | not used | the inter-stage path is stage 1's error through kin2 alone |
+| ge | added: 2 at tau 0.5, 1 at tau 1 | stage 1's error is 1/15 of full scale; at one clock of delay e1 carries the code step and ge = 2 overloads stage 2 |
+| kg2, kr1 | 5/3 ku, 3 ku (Table I: 5, 1 ku) | x3 scaled by 3 to stay within Table II's 0.3 V; the product and the zero are kept |
+
+The target NTFs keep the Table I zeros and take maximally flat poles at H_inf 2.5 (stage 1) and
+2.0 (stage 2); the feed-forward weights and DAC2 gains are solved so that the sampled loop is
+exactly that NTF at each delay. The digital cancellation is derived from the discretised loop:
+out = H1 v1 + H2 v2 with H1 = N21/g, H2 = -N1 D2/g, which leaves the input through the signal
+transfer plus stage 2's error through -N1 N2/g. The sample loop (`sdm/engine.py`) runs as plain
+Python (the reference) and compiled by numba (CPU model "generic"), with identical codes.
+
+`make model` prints, per delay (half a clock and one clock), the coefficients, `NTF zeros stage
+N`, max |pole| and H_inf, state swings against 0.3 V, `peak SQNR X dB at Y dBFS` (sweep -30..0
+dBFS), the SQNR at the fixture's coherent tone beside the linear model's prediction; then the
+DWA table, the +-1 % sensitivity table and the SNDR with the front end's gm, DC gain and HD3
+read from `build/gmc_int/measure/extracted/<corner>.json` (written by the benches; never
+typed) at every CI corner. It writes `build/model/{summary.txt,model.json,fft.png}`.
