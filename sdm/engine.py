@@ -35,6 +35,29 @@ os.environ.setdefault("NUMBA_CPU_FEATURES", "")
 ELEMENTS = LEVELS - 1
 
 
+def _decide(y, inv_delta, cw, ptr, dwa):
+    """One quantizer and its element DAC: (code, overload 0/1, sum of the selected weights, DWA
+    pointer after)."""
+    t = y * inv_delta
+    over = 0
+    if t >= 8.0:
+        d = 15
+        over = 1
+    elif t < -8.0 or t != t:
+        d = 0
+        over = 1
+    else:
+        d = min(int(t + 8.0), 15)      # t + 8 >= 0 here: truncation is floor
+    if dwa:
+        s = cw[ptr + d] - cw[ptr]
+        ptr += d
+        if ptr >= ELEMENTS:
+            ptr -= ELEMENTS
+    else:
+        s = cw[d]
+    return d, over, s, ptr
+
+
 def _loop(nsamp, phi, g0, g1, w, uy, cy, kd, inv_delta, unit, cw1, cw2, dwa1, dwa2, codes, xmax, over):
     x0 = x1 = x2 = x3 = x4 = 0.0
     p1 = p1r = p2 = 0.0                 # previous clock's DAC outputs (main, ideal)
@@ -59,40 +82,12 @@ def _loop(nsamp, phi, g0, g1, w, uy, cy, kd, inv_delta, unit, cw1, cw2, dwa1, dw
               + g1[9] * p1 + g1[10] * p1r + g1[11] * p2 + w[k + 3])
         a4 = (phi[20] * x0 + phi[21] * x1 + phi[22] * x2 + phi[23] * x3 + phi[24] * x4
               + g1[12] * p1 + g1[13] * p1r + g1[14] * p2 + w[k + 4])
-        t = y1 * inv_delta
-        if t >= 8.0:
-            d1 = 15
-            over[0] += 1
-        elif t < -8.0 or t != t:
-            d1 = 0
-            over[0] += 1
-        else:
-            d1 = min(int(t + 8.0), 15)     # t + 8 >= 0 here: truncation is floor
-        t = y2 * inv_delta
-        if t >= 8.0:
-            d2 = 15
-            over[1] += 1
-        elif t < -8.0 or t != t:
-            d2 = 0
-            over[1] += 1
-        else:
-            d2 = min(int(t + 8.0), 15)
+        d1, o1, s1, q1 = _decide(y1, inv_delta, cw1, q1, dwa1)
+        d2, o2, s2, q2 = _decide(y2, inv_delta, cw2, q2, dwa2)
+        over[0] += o1
+        over[1] += o2
         codes[2 * n] = d1
         codes[2 * n + 1] = d2
-        if dwa1:
-            s1 = cw1[q1 + d1] - cw1[q1]
-            q1 += d1
-            if q1 >= ELEMENTS:
-                q1 -= ELEMENTS
-        else:
-            s1 = cw1[d1]
-        if dwa2:
-            s2 = cw2[q2 + d2] - cw2[q2]
-            q2 += d2
-            if q2 >= ELEMENTS:
-                q2 -= ELEMENTS
-        else:
-            s2 = cw2[d2]
         v1 = unit * (2.0 * s1 - s1all)
         v2 = unit * (2.0 * s2 - s2all)
         r1 = unit * (2 * d1 - ELEMENTS)
@@ -124,6 +119,8 @@ def compiled():
             import numba
         except ImportError:
             raise LoopError("numba is not installed: run `make setup` (requirements.txt lists it)") from None
+        from numba.extending import register_jitable
+        register_jitable(_decide)           # callable from the compiled loop, still plain Python
         _compiled = numba.njit(cache=True, fastmath=False)(_loop)
     return _compiled
 

@@ -28,13 +28,15 @@ of the band edge) to within 2.5 %.
 
 Changed, each with its reason (``DEVIATIONS`` holds the same list; the README prints it):
 
-1. kff1..kff3 re-synthesised. Read literally (kff0..kff3 = 2, 4, 2, 5 ku on u, x1, x2, x3, any
-   assignment of the four values to the four nodes, any summing-node load, any DAC2 gain from
-   0 to 3 and tau = 0, 0.5, 1 clock), the stage-1 loop has no NTF with max |pole| < 0.98 and
-   H_inf below 14: the resonator's poles leave the unit circle because kff3 kg1 kg2 outweighs
-   kff1 w1^2 (the root locus departs to the right). The feed-forward weights are instead solved
-   so that the sampled loop equals a target NTF with the Table I zeros and maximally flat
-   (Butterworth high-pass) poles at H_inf = 2 (``ntf_target``), exactly, for each tau.
+1. kff1..kff3 re-synthesised. Read literally (kff0..kff3 = 2, 4, 2, 5 ku on u, x1, x2, x3),
+   the stage-1 loop is unstable at every summing-node load: the resonator's poles leave the
+   unit circle because kff3 kg1 kg2 outweighs kff1 w1^2 (the root locus departs to the right).
+   A scan of every assignment of the four values to the four nodes, summing-node loads from
+   0.02 to 3 x 1/ku (50 steps), DAC2 gains from 0 to 3 ku (31 steps) and tau = 0, 0.5, 1 clock
+   found no NTF with max |pole| < 0.98 and H_inf below 14 (a 4-bit loop wants 1.5 to 3). The
+   feed-forward weights are instead solved so that the sampled loop equals a target NTF with
+   the Table I zeros and maximally flat (Butterworth high-pass) poles (``ntf_target``; H_inf
+   2.5 for stage 1, 2.0 for stage 2), exactly, for each tau.
 2. kd1, kd2 (the DAC2 branches) are not in Table I: solved with the feed-forward weights, which
    is what makes the sampled loop independent of tau (Cherry & Snelgrove's compensation).
 3. kff0 = ku kin1/kfb1: the input reaches the quantizer at the loop's own DC gain, so the loop
@@ -48,15 +50,16 @@ Changed, each with its reason (``DEVIATIONS`` holds the same list; the README pr
    which needs one transconductance; a second inter-stage path would only add signal to stage 2.
 6. An inter-stage gain ge is added: 2 at half a clock of delay, 1 at one clock. Stage 1's
    error spans +-D/2 = +-33 mV, 1/15 of full scale, so stage 2 gains from amplifying it (+6 dB
-   SQNR for ge = 2). Because the replica of v1 switches tau after the sample, e1 also carries
-   the code step d(n) - d(n-1) for tau of each clock: at tau = 1, ge = 2 overloads stage 2's
-   quantizer on 4.7 % of the clocks at the test tone (SQNR 63.5 dB against 68.4 predicted);
-   ge = 4 at tau = 0.5 overloads it too. ge = 1 at tau = 1 does not.
+   SQNR for ge = 2 over ge = 1). Because the replica of v1 switches tau after the sample, e1
+   also carries the code step d(n) - d(n-1) for tau of each clock: at tau = 1, ge = 2 overloads
+   stage 2's quantizer on 5.3 % of the clocks at the test tone (SQNR 63.5 dB against 68.4
+   predicted); at tau = 0.5, ge = 4 overloads it on 0.8 %. The chosen gains overload nowhere
+   in the -30..-2 dBFS sweep.
 7. State x3 scaled down by 3: kg2 = 5/3 ku (Table I: 5 ku) and kr1 = 3 ku (Table I: 1 ku);
    their product, hence the resonator zero, is kept. At low frequency the resonator holds
    x3 = (kg1 kg2 / (C2 C3 w1^2)) x1 = 3 x1 (w1 in rad/s), and x1 carries the signal the loop's
-   delay leaves: unscaled, x3 swung 0.35 V at -10.5 dBFS and 0.75 V at -2 dBFS, past
-   Table II's 0.3 V; scaled, every state stays within 0.3 V up to -2 dBFS at tau = 0.5.
+   delay leaves: unscaled, x3 passes Table II's 0.3 V from -7 dBFS and swings 0.54 V at the
+   -2 dBFS peak; scaled, every state stays within 0.3 V up to -2 dBFS at tau = 0.5.
 """
 import math
 from dataclasses import dataclass, field, replace
@@ -90,7 +93,7 @@ DEVIATIONS = (
     ("ge", "added: 2 (tau 0.5), 1 (tau 1)", "stage 1's error is 1/15 of full scale; at one "
      "clock of delay e1 carries the code step and ge = 2 overloads stage 2"),
     ("kg2, kr1", "5/3 ku and 3 ku (Table I: 5 ku, 1 ku)", "x3 scaled by 3 to stay within Table "
-     "II's 0.3 V (0.35 V at -10.5 dBFS unscaled); product and zero kept"),
+     "II's 0.3 V (unscaled: over it from -7 dBFS, 0.54 V at the -2 dBFS peak); product and zero kept"),
 )
 
 

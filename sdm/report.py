@@ -189,7 +189,7 @@ def run(out=BUILD / "model", tone_file=FIXTURES / "test_tone.yaml"):
                      f"{', '.join(over) or 'none'} dBFS")
         lines.append(f"SQNR at the test tone {s_tone:.1f} dB (linear model {pred:.1f} dB), "
                      f"overloads {r_tone.overload}")
-        lines.append(f"stage 1 error leak with ideal coefficients: {lk:.0f} dB below stage 2's floor")
+        lines.append(f"stage 1 error leak with ideal coefficients: {-lk:.0f} dB below stage 2's floor")
         nums["taus"][str(tau)] = dict(
             coefficients={n: lp.k[n] for n in lp.k}, ge=lp.ge, stages=st, sqnr_tone=s_tone,
             sqnr_pred=pred, peak=None if not peak else {"sqnr": peak[1], "dbfs": peak[0]},

@@ -150,7 +150,7 @@ analysis):
 | kg5, kff5 | re-synthesised, kff5 added | an NRZ 2nd-order stage needs two feed-forward weights and a DAC2 gain |
 | kg3 | not used | the inter-stage path is stage 1's error through kin2 alone |
 | ge | added: 2 at tau 0.5, 1 at tau 1 | stage 1's error is 1/15 of full scale; at one clock of delay e1 carries the code step and ge = 2 overloads stage 2 |
-| kg2, kr1 | 5/3 ku, 3 ku (Table I: 5, 1 ku) | x3 scaled by 3 to stay within Table II's 0.3 V; the product and the zero are kept |
+| kg2, kr1 | 5/3 ku, 3 ku (Table I: 5, 1 ku) | x3 scaled by 3 to stay within Table II's 0.3 V (unscaled it passes 0.3 V from -7 dBFS, 0.54 V at the -2 dBFS peak); the product and the zero are kept |
 
 The target NTFs keep the Table I zeros and take maximally flat poles at H_inf 2.5 (stage 1) and
 2.0 (stage 2); the feed-forward weights and DAC2 gains are solved so that the sampled loop is
