@@ -128,3 +128,24 @@ def test_report_lists_every_ci_corner(runs):
     assert set(nums["frontend"]) == {c.name for c in corners.pick()}
     assert all(v is not None for v in nums["frontend"].values()), \
         f"front-end JSON missing under {BUILD / 'gmc_int' / 'measure'}: run make first"
+
+
+def test_peak_against_linear_model(runs):
+    """The peak SQNR against the linear model at the peak's amplitude (white q2 through
+    -N1 N2 / g): within 1 dB at both delays."""
+    for tau, t in runs[0][2]["taus"].items():
+        amp = TONE.full_scale_v * 10 ** (t["peak"]["dbfs"] / 20)
+        pred = spectrum.predicted(t["filters"]["noise"], TONE, amp, 2 * 0.5 / 15)
+        assert t["peak"]["sqnr"] == pytest.approx(pred, abs=1.0), tau
+
+
+def test_sensitivity_against_linear_model(runs):
+    """Each row of the +-1 % sensitivity table: the simulated SQNR loss against the linear
+    model's in-band noise growth, within 0.6 dB (one noise record's scatter is a few tenths
+    of a dB; a leak twice the linear model's would double the 0.75 dB of kg2 and kr1). And the
+    resonator's two coefficients, whose error moves a zero under the filters, lead the table."""
+    sens = runs[0][2]["sensitivity"]
+    for name, (sm, sp, lm, lp_) in sens.items():
+        assert abs(sm - lm) < 0.6 and abs(sp - lp_) < 0.6, name
+    top = sorted(sens, key=lambda n: -max(sens[n][2:]))[:2]
+    assert set(top) == {"kg2", "kr1"}
