@@ -29,7 +29,7 @@ import numpy as np
 from .discrete import discretize, sine_drive
 from .loop import FS_V, LEVELS, LoopError
 
-os.environ["NUMBA_CPU_NAME"] = "generic"      # never host-tuned code (gcc/LLVM -march=native)
+os.environ["NUMBA_CPU_NAME"] = "generic"      # never host-tuned code (see the module docstring)
 os.environ.setdefault("NUMBA_CPU_FEATURES", "")
 
 ELEMENTS = LEVELS - 1

@@ -62,7 +62,7 @@ Changed, each with its reason (``DEVIATIONS`` holds the same list; the README pr
    -2 dBFS peak; scaled, every state stays within 0.3 V up to -2 dBFS at tau = 0.5.
 """
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy import signal
@@ -121,7 +121,6 @@ class Loop:
     ge: float = 1.0              # inter-stage gain
     fs_v: float = FS_V
     source: str = "ideal"
-    notes: tuple = field(default=())
 
     def gain(self, name, cap):
         return self.k[name] / (self.caps[cap] * self.fs)
@@ -246,27 +245,28 @@ def build(tau=0.5, hinf=HINF, table=None, frontend=None):
     caps = dict(table.caps)
     origin = {n: "Table I" for n in KEPT}
     origin.update({n: f"Table I, x3 scaled by {X3_SCALE:g}" for n in SCALED})
-    per = lambda name, cap: k[name] / (caps[cap] * fs)      # noqa: E731
-    A1 = np.array([[0, 0, 0], [per("kg1", "C2"), 0, -per("kr1", "C2")], [0, per("kg2", "C3"), 0]])
-    A2 = np.array([[0, -per("kr2", "C4")], [per("kg4", "C5"), 0]])
-    for st, w in ((1, math.sqrt(per("kg2", "C3") * per("kr1", "C2"))),
-                  (2, math.sqrt(per("kg4", "C5") * per("kr2", "C4")))):
+    # the state equations come from Loop.matrices alone: a provisional loop (synthesised
+    # branches at zero) gives each stage's filter block and DAC column
+    loop = Loop(fs=fs, tau=tau, caps=caps, k={**k, **{n: 0.0 for n in SYNTH}}, origin=origin,
+                ku=ku, ntf=(), ge=inter_stage_gain(tau))
+    m = loop.matrices()
+    blocks = ((m["A"][:3, :3], m["Bd"][:3, 0]), (m["A"][3:, 3:], m["Bd"][3:, 2]))
+    ntf, sol = [], []
+    for st, ((A, bd), h) in enumerate(zip(blocks, hinf), 1):
+        w = np.abs(np.linalg.eigvals(A).imag).max()            # the resonator, rad per clock
         if w >= math.pi:
             raise LoopError(f"{table.path}: the stage-{st} resonator sits at {w / (2 * math.pi) * fs / 1e6:.1f} "
                             f"MHz, past half the clock ({fs / 2e6:g} MHz): its NTF zero would alias; "
                             "check the resonator coefficients against Table I")
-    ntf = []
-    for A, bd, h in ((A1, [-per("kfb1", "C1"), 0, 0], hinf[0]), (A2, [-per("kfb2", "C4"), 0], hinf[1])):
         z = np.exp(np.linalg.eigvals(A).astype(complex))       # zeros = e^{poles of the filter}
         z = np.where(np.abs(z.imag) < 1e-12, z.real, z)
         ntf.append(ntf_target(z, h))
-    c1, kd1 = realize(A1, np.array([-per("kfb1", "C1"), 0, 0]), tau, *ntf[0], direct=True)
-    c2, kd2 = realize(A2, np.array([-per("kfb2", "C4"), 0]), tau, *ntf[1], direct=True)
+        sol.append(realize(A, bd, tau, *ntf[-1], direct=True))
+    (c1, kd1), (c2, kd2) = sol
     k.update(kff0=ku * k["kin1"] / k["kfb1"], kff1=ku * c1[0], kff2=ku * c1[1], kff3=ku * c1[2],
              kd1=ku * kd1, kg5=ku * c2[0], kff5=ku * c2[1], kd2=ku * kd2)
     origin.update({n: "synthesised" for n in SYNTH})
-    loop = Loop(fs=fs, tau=tau, caps=caps, k=k, origin=origin, ku=ku, ntf=tuple(ntf),
-                ge=inter_stage_gain(tau))
+    loop = replace(loop, k=k, origin=origin, ntf=tuple(ntf))
     worst = max(np.abs(p).max() for p in closed_loop_poles(loop))
     if worst >= 1:
         raise LoopError(f"{table.path}: the synthesised loop is unstable (max |pole| {worst:.3f}); "
