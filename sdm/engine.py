@@ -27,7 +27,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .discrete import discretize, sine_drive
-from .loop import FS_V, LEVELS, LoopError
+from .loop import LEVELS, LoopError
 
 os.environ["NUMBA_CPU_NAME"] = "generic"      # never host-tuned code (see the module docstring)
 os.environ.setdefault("NUMBA_CPU_FEATURES", "")
