@@ -25,6 +25,13 @@ def write_measure(out, view, corner_name, result):
     return p
 
 
+def read_measure(block, view, corner_name, build=BUILD):
+    """What ``write_measure`` wrote for one block, view and corner; {} where it is not written
+    yet (a hand-analysis table then shows '-' beside the hand figure)."""
+    p = Path(build) / block / "measure" / view / f"{corner_name}.json"
+    return json.loads(p.read_text()) if p.is_file() else {}
+
+
 def run_corners(block, corners, out, job, measure):
     """One deck a corner, run in parallel: ``job(corner) -> (folder name, deck text, expected
     files)``, ``measure(folder, corner) -> dict``; each corner's dict is written to

@@ -29,7 +29,7 @@ import math
 import re
 from pathlib import Path
 
-from kiln.bench import hand_table
+from kiln.bench import hand_table, read_measure
 from kiln import BUILD, corners as _corners, kit, ngspice
 from kiln.netlist import subckt
 
@@ -294,8 +294,7 @@ ROWS = [("code", "tune code", "-"), ("gm", "transconductance", "uA/V"),
 def report(corner_name="tt"):
     """The hand-analysis table with the simulated figure beside each row."""
     h = analyse(corner_name)
-    p = BUILD / "gmc_int" / "measure" / "schematic" / f"{corner_name}.json"
-    sim = json.loads(p.read_text()) if p.is_file() else {}
+    sim = read_measure("gmc_int", "schematic", corner_name)
     b = h["branch_uA"]
     out = [f"gmc_int hand analysis at {corner_name}: network R (code 0) {h['R_main_ohm']:.0f} ohm, "
            f"gm range {h['gm_code_0']:.0f}..{h['gm_code_top']:.0f} uA/V over the codes; "

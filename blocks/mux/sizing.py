@@ -41,7 +41,6 @@ junction geometry): the plain nfet_01v8 needs 36/0.15 with an 80/0.35 pfet for 1
 ss_hot_low for 20/40). The select inverter (2/0.15, 4/0.15) is static: it only has to
 reach the rails.
 """
-import json
 import math
 import re
 from pathlib import Path
@@ -49,8 +48,8 @@ from pathlib import Path
 import numpy as np
 
 from blocks.pad.sizing import lib_params, _combined, _eval
-from kiln.bench import hand_table
-from kiln import BUILD, corners as _corners
+from kiln.bench import hand_table, read_measure
+from kiln import corners as _corners
 from kiln.netlist import subckt
 
 HERE = Path(__file__).resolve().parent
@@ -244,8 +243,7 @@ ROWS = [("mux_ron", "worst Ron over 0..VDD", "ohm"), ("ron_mid", "Ron at VDD/2",
 
 def report(corner_name="tt"):
     h = analyse(corner_name)
-    p = BUILD / "mux" / "measure" / "schematic" / f"{corner_name}.json"
-    sim = json.loads(p.read_text()) if p.is_file() else {}
+    sim = read_measure("mux", "schematic", corner_name)
     out = [f"mux2 hand analysis at {corner_name}: Vth0 n {h['vth_n0']:.3f} V, p {h['vth_p0']:.3f} V, "
            f"u0 n {h['u0_n'] * 1e4:.0f} p {h['u0_p'] * 1e4:.0f} cm^2/Vs, toxe {h['toxe_nm']:.3f} nm; "
            f"worst Ron at {h['mux_ron_at_v']:.2f} V",

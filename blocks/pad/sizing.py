@@ -52,13 +52,12 @@ ESD sense of the sizes (HBM 2 kV: 1.33 A peak through the primary pair):
   noise            4kTR of 150 ohm: 1.6 nV/rtHz per side, 2.2 nV/rtHz differential: 1.2 % of the
                    20 nV/rtHz budget in power.
 """
-import json
 import math
 import re
 from pathlib import Path
 
-from kiln.bench import hand_table
-from kiln import BUILD, corners as _corners, kit
+from kiln.bench import hand_table, read_measure
+from kiln import corners as _corners, kit
 from kiln.netlist import subckt
 
 HERE = Path(__file__).resolve().parent
@@ -254,8 +253,7 @@ ROWS = [("pad_cap", "pad capacitance (max)", "pF"), ("r_series", "series resista
 
 def report(corner_name="tt"):
     h = analyse(corner_name)
-    p = BUILD / "pad" / "measure" / "schematic" / f"{corner_name}.json"
-    sim = json.loads(p.read_text()) if p.is_file() else {}
+    sim = read_measure("pad", "schematic", corner_name)
     out = [f"pad_ana hand analysis at {corner_name}: two res_high_po_{h['res_width']} of "
            f"{h['r_segment_ohm'][0]:.1f} ohm, cj0 " + ", ".join(f"{k} {v:.3f} fF/um^2"
                                                                 for k, v in h["cj0_fF_um2"].items()),
