@@ -71,3 +71,14 @@ def hand_table(rows, hand, sim):
         s = sim.get(k)
         out.append(f"  {name:<24}{unit:<9}{hand[k]:>10.4g}{(f'{s:.4g}' if s is not None else '-'):>11}")
     return out
+
+
+def hand_report(head, rows, hand, sim):
+    """A block's hand-analysis report: the ``head`` lines, then ``hand_table``, as one text."""
+    return "\n".join(list(head) + hand_table(rows, hand, sim)) + "\n"
+
+
+def hand_main(report):
+    """``python -m blocks.<block>.sizing [corner]``: print ``report(corner)`` (default tt)."""
+    import sys
+    print(report(sys.argv[1] if len(sys.argv) > 1 else "tt"), end="")

@@ -29,7 +29,7 @@ import math
 import re
 from pathlib import Path
 
-from kiln.bench import hand_table, read_measure
+from kiln.bench import hand_main, hand_report, read_measure
 from kiln import BUILD, corners as _corners, kit, ngspice
 from kiln.netlist import subckt
 
@@ -317,8 +317,7 @@ def report(corner_name="tt"):
     out.append(f"  resistor spread over the {len(sp)} corners: network R (code 0) {min(r0):.0f}.."
                f"{max(r0):.0f} ohm ({(max(r0) / min(r0) - 1) * 100:.0f} %); nearest codes " +
                ", ".join(f"{k} {v['code']}" for k, v in sp.items()))
-    out += hand_table(ROWS, h, sim)
-    text = "\n".join(out) + "\n"
+    text = hand_report(out, ROWS, h, sim)
     BUILD.joinpath("gmc_int").mkdir(parents=True, exist_ok=True)
     (BUILD / "gmc_int" / f"sizing_{corner_name}.txt").write_text(text)
     (BUILD / "gmc_int" / f"sizing_{corner_name}.json").write_text(json.dumps(h, indent=1) + "\n")
@@ -326,5 +325,4 @@ def report(corner_name="tt"):
 
 
 if __name__ == "__main__":
-    import sys
-    print(report(sys.argv[1] if len(sys.argv) > 1 else "tt"), end="")
+    hand_main(report)

@@ -48,7 +48,7 @@ from pathlib import Path
 import numpy as np
 
 from blocks.pad.sizing import lib_params, _combined, _eval
-from kiln.bench import hand_table, read_measure
+from kiln.bench import hand_main, hand_report, read_measure
 from kiln import corners as _corners
 from kiln.netlist import subckt
 
@@ -243,15 +243,12 @@ ROWS = [("mux_ron", "worst Ron over 0..VDD", "ohm"), ("ron_mid", "Ron at VDD/2",
 
 def report(corner_name="tt"):
     h = analyse(corner_name)
-    sim = read_measure("mux", "schematic", corner_name)
-    out = [f"mux2 hand analysis at {corner_name}: Vth0 n {h['vth_n0']:.3f} V, p {h['vth_p0']:.3f} V, "
-           f"u0 n {h['u0_n'] * 1e4:.0f} p {h['u0_p'] * 1e4:.0f} cm^2/Vs, toxe {h['toxe_nm']:.3f} nm; "
-           f"worst Ron at {h['mux_ron_at_v']:.2f} V",
+    head = [f"mux2 hand analysis at {corner_name}: Vth0 n {h['vth_n0']:.3f} V, p {h['vth_p0']:.3f} V, "
+            f"u0 n {h['u0_n'] * 1e4:.0f} p {h['u0_p'] * 1e4:.0f} cm^2/Vs, toxe {h['toxe_nm']:.3f} nm; "
+            f"worst Ron at {h['mux_ron_at_v']:.2f} V",
 ]
-    out += hand_table(ROWS, h, sim)
-    return "\n".join(out) + "\n"
+    return hand_report(head, ROWS, h, read_measure("mux", "schematic", corner_name))
 
 
 if __name__ == "__main__":
-    import sys
-    print(report(sys.argv[1] if len(sys.argv) > 1 else "tt"), end="")
+    hand_main(report)

@@ -56,7 +56,7 @@ import math
 import re
 from pathlib import Path
 
-from kiln.bench import hand_table, read_measure
+from kiln.bench import hand_main, hand_report, read_measure
 from kiln import corners as _corners, kit
 from kiln.netlist import subckt
 
@@ -253,18 +253,15 @@ ROWS = [("pad_cap", "pad capacitance (max)", "pF"), ("r_series", "series resista
 
 def report(corner_name="tt"):
     h = analyse(corner_name)
-    sim = read_measure("pad", "schematic", corner_name)
-    out = [f"pad_ana hand analysis at {corner_name}: two res_high_po_{h['res_width']} of "
-           f"{h['r_segment_ohm'][0]:.1f} ohm, cj0 " + ", ".join(f"{k} {v:.3f} fF/um^2"
-                                                                for k, v in h["cj0_fF_um2"].items()),
-           f"  pad cap {h['pad_cap_mid_pF'] * 1e3:.1f} fF at VDD/2, {h['pad_cap_vcm_pF'] * 1e3:.1f} fF "
-           f"at 1.27 V; HBM peak {h['hbm_mA_per_um']:.1f} mA/um of primary perimeter; "
-           f"R noise {h['noise_nV_rtHz_diff']:.2f} nV/rtHz differential",
+    head = [f"pad_ana hand analysis at {corner_name}: two res_high_po_{h['res_width']} of "
+            f"{h['r_segment_ohm'][0]:.1f} ohm, cj0 " + ", ".join(f"{k} {v:.3f} fF/um^2"
+                                                                 for k, v in h["cj0_fF_um2"].items()),
+            f"  pad cap {h['pad_cap_mid_pF'] * 1e3:.1f} fF at VDD/2, {h['pad_cap_vcm_pF'] * 1e3:.1f} fF "
+            f"at 1.27 V; HBM peak {h['hbm_mA_per_um']:.1f} mA/um of primary perimeter; "
+            f"R noise {h['noise_nV_rtHz_diff']:.2f} nV/rtHz differential",
 ]
-    out += hand_table(ROWS, h, sim)
-    return "\n".join(out) + "\n"
+    return hand_report(head, ROWS, h, read_measure("pad", "schematic", corner_name))
 
 
 if __name__ == "__main__":
-    import sys
-    print(report(sys.argv[1] if len(sys.argv) > 1 else "tt"), end="")
+    hand_main(report)
