@@ -39,12 +39,10 @@ def main():
     a = engine.prepare(lp, amp, om, NSAMP)
     codes = np.zeros(2 * NSAMP, np.int64)
     kern = engine.compiled()
+    args = engine.loop_args(a, NSAMP, dwa=True)
 
     def ours():
-        xmax = np.zeros(5)
-        over = np.zeros(2, np.int64)
-        kern(NSAMP, a["phi"], a["g0"], a["g1"], a["w"], a["uy"], a["cy"], a["kd"], a["inv_delta"],
-             a["unit"], a["cw1"], a["cw2"], True, True, codes, xmax, over)
+        kern(*args, codes, np.zeros(5), np.zeros(2, np.int64))
 
     ours()                                                # compile (or load the cache) first
     t_ours = best(ours)

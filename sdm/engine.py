@@ -182,14 +182,19 @@ def prepare(loop, amplitude_v, omega, nsamp, mismatch=0.0, seed=1):
                 unit=loop.fs_v / ELEMENTS, cw1=cw1, cw2=cw2)
 
 
+def loop_args(a, nsamp, dwa):
+    """``_loop``'s inputs, in order, from ``prepare``'s arrays (DWA on or off in both DACs)."""
+    return (nsamp, a["phi"], a["g0"], a["g1"], a["w"], a["uy"], a["cy"], a["kd"], a["inv_delta"],
+            a["unit"], a["cw1"], a["cw2"], bool(dwa), bool(dwa))
+
+
 def simulate(loop, amplitude_v, omega, nsamp, *, mismatch=0.0, dwa=False, seed=1, impl="compiled"):
     """Run both stages for ``nsamp`` clocks; ``impl`` "compiled" (numba) or "reference"."""
     a = prepare(loop, amplitude_v, omega, nsamp, mismatch, seed)
     codes = np.zeros(2 * nsamp, np.int64)
     xmax = np.zeros(5)
     over = np.zeros(2, np.int64)
-    args = (nsamp, a["phi"], a["g0"], a["g1"], a["w"], a["uy"], a["cy"], a["kd"], a["inv_delta"],
-            a["unit"], a["cw1"], a["cw2"], bool(dwa), bool(dwa))
+    args = loop_args(a, nsamp, dwa)
     if impl == "compiled":
         compiled()(*args, codes, xmax, over)
     elif impl == "reference":
