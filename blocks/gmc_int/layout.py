@@ -100,11 +100,13 @@ def _inst(layout, name, by, workdir):
 def cell(layout, workdir=None, resize=None):
     """Build the integrator in ``layout``; return the kiln.layout.Assembly (top cell, the
     layout's own netlist lines, and where each terminal landing sits). ``resize``
-    ({instance: {"L": um, ...}}) draws those devices at other sizes than the schematic's:
-    only for planted faults."""
+    ({instance: {"L": um, "model": kit model, ...}}) draws those devices at other sizes (or
+    another fixed-width resistor model) than the schematic's: only for planted faults."""
     ports, devs = subckt(SCHEMATIC, TOP)
     by = {d.name: d for d in devs}
     for name, params in (resize or {}).items():
+        params = dict(params)
+        by[name].model = params.pop("model", by[name].model)
         by[name].params.update(params)
     placed = [n for row in ROWS for n in row if n != "PAIR"] + list(PAIR)
     lost = sorted(set(by) - set(placed))
