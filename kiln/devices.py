@@ -380,40 +380,53 @@ def _bar_over(w, term, xs, y, extra=None, height=None):
     return _Bar(term, b)
 
 
-def _columns(w, bars, sides, core, col_w, col_space, land_h, right0=None, left0=None):
+def _columns(w, bars, sides, core, col_w, col_space, land_h, right0=None, left0=None,
+             cols=None):
     """Extend each terminal's bar(s) to its own met2 column and the column to the macro edge.
 
-    Top-side columns go right of the core, bottom-side ones left of it. A top-side column
-    spans from its terminal's lowest bar up to the top edge, so columns are ordered by that
-    lowest bar: the higher it is, the nearer the core (no bar then crosses another terminal's
-    column). Bottom side mirrored."""
+    Top-side columns go right of the core, bottom-side ones left of it, unless ``cols`` (term
+    -> "left"/"right") puts a column on the other side (a mirrored pair's B terminals right
+    of the core, its A terminals left). A top-side column spans from its terminal's lowest bar
+    up to the top edge, so the top-side columns of one side are ordered by that lowest bar:
+    the higher it is, the nearer the core (no bar then crosses another terminal's column);
+    bottom-side columns mirrored, outside the top-side ones. ``check_m2`` proves that no bar
+    crosses a column of another terminal."""
     bars = {t: (v if isinstance(v, list) else [v]) for t, v in bars.items()}
     pitch = col_w + col_space
     top_edge = max(core.top, max(b.box.top for v in bars.values() for b in v))
     bot_edge = min(core.bottom, min(b.box.bottom for v in bars.values() for b in v))
     right0 = core.right + col_space if right0 is None else right0
     left0 = core.left - col_space if left0 is None else left0
+    where = {t: (cols or {}).get(t, "right" if sides[t] == "top" else "left") for t in bars}
+    bad = {t: v for t, v in where.items() if v not in ("left", "right")}
+    if bad:
+        raise ValueError(f"column sides must be 'left' or 'right', got {bad}")
     terms = {}
-    tops = sorted((t for t in bars if sides[t] == "top"),
-                  key=lambda t: -min(b.box.bottom for b in bars[t]))
-    bots = sorted((t for t in bars if sides[t] == "bottom"),
-                  key=lambda t: max(b.box.top for b in bars[t]))
-    for i, t in enumerate(tops):
-        x0 = snap(right0 + i * pitch)
-        for b in bars[t]:
-            w.box("met2", b.box.right - 0.01, b.box.bottom, x0 + col_w, b.box.top, term=t)
-        lo = min(b.box.bottom for b in bars[t])
-        col = w.box("met2", x0, lo, x0 + col_w, top_edge, term=t)
-        terms[t] = Terminal(t, "top", db.DBox(x0, max(col.bottom, snap(top_edge - land_h)),
-                                              x0 + col_w, top_edge), col)
-    for i, t in enumerate(bots):
-        x1 = snap(left0 - i * pitch)
-        for b in bars[t]:
-            w.box("met2", x1 - col_w, b.box.bottom, b.box.left + 0.01, b.box.top, term=t)
-        hi = max(b.box.top for b in bars[t])
-        col = w.box("met2", x1 - col_w, bot_edge, x1, hi, term=t)
-        terms[t] = Terminal(t, "bottom", db.DBox(x1 - col_w, bot_edge, x1,
-                                                 min(col.top, snap(bot_edge + land_h))), col)
+    for lr in ("right", "left"):
+        tops = sorted((t for t in bars if sides[t] == "top" and where[t] == lr),
+                      key=lambda t: -min(b.box.bottom for b in bars[t]))
+        bots = sorted((t for t in bars if sides[t] == "bottom" and where[t] == lr),
+                      key=lambda t: max(b.box.top for b in bars[t]))
+        for i, t in enumerate(tops + bots):
+            if lr == "right":
+                x0 = snap(right0 + i * pitch)
+                x1 = x0 + col_w
+                for b in bars[t]:
+                    w.box("met2", b.box.right - 0.01, b.box.bottom, x1, b.box.top, term=t)
+            else:
+                x1 = snap(left0 - i * pitch)
+                x0 = x1 - col_w
+                for b in bars[t]:
+                    w.box("met2", x0, b.box.bottom, b.box.left + 0.01, b.box.top, term=t)
+            if sides[t] == "top":
+                lo = min(b.box.bottom for b in bars[t])
+                col = w.box("met2", x0, lo, x1, top_edge, term=t)
+                land = db.DBox(x0, max(col.bottom, snap(top_edge - land_h)), x1, top_edge)
+            else:
+                hi = max(b.box.top for b in bars[t])
+                col = w.box("met2", x0, bot_edge, x1, hi, term=t)
+                land = db.DBox(x0, bot_edge, x1, min(col.top, snap(bot_edge + land_h)))
+            terms[t] = Terminal(t, sides[t], land, col)
     w.check_m2()
     return terms
 
@@ -676,7 +689,7 @@ def _strap_parts(w, parts):
 
 
 def _mos(layout, kind, device, w, l, nf, sides, workdir, col_w, col_space, land_h, name,
-         stack=1):
+         stack=1, cols=None):
     t0 = time.time()
     if nf < 1 or int(nf) != nf:
         raise ValueError("nf must be a positive integer")
@@ -741,7 +754,7 @@ def _mos(layout, kind, device, w, l, nf, sides, workdir, col_w, col_space, land_
     if gbar[1] is not None:
         edge["right0" if sides["g"] == "top" else "left0"] = _join_gate(wr, gbar, sides["g"],
                                                                         core, col_space)
-    terms = _columns(wr, bars, sides, core, col_w, col_space, land_h, **edge)
+    terms = _columns(wr, bars, sides, core, col_w, col_space, land_h, cols=cols, **edge)
     wr.check_m2()
     spice = [f"X{{name}} {{d}} {{g}} {{s}} {{b}} {device} L={_fmt(l)} W={_fmt(w * nf)} nf={nf}"]
     bb = cell.dbbox()
@@ -753,7 +766,7 @@ def _mos(layout, kind, device, w, l, nf, sides, workdir, col_w, col_space, land_
 
 
 def nfet(layout, w, l, nf=1, sides=None, workdir=None, col_w=0.3, col_space=0.3, land_h=0.5,
-         name=None, model="sky130_fd_pr__nfet_01v8", stack=1):
+         name=None, model="sky130_fd_pr__nfet_01v8", stack=1, cols=None):
     """sky130_fd_pr__nfet_01v8 (or ``model``, e.g. the _lvt flavour), ``nf`` fingers of width
     ``w`` (um, per finger) and length ``l``, p-tap guard ring = body. Terminals g, d, s, b;
     ``sides`` maps each to "top"/"bottom" (default g, d top; s, b bottom). Netlist W is the
@@ -765,15 +778,15 @@ def nfet(layout, w, l, nf=1, sides=None, workdir=None, col_w=0.3, col_space=0.3,
     folds into a block of about 1/stack the width. Needs l >= 0.3 (gates contacted on both
     rows) and a finger pitch of at least one met3 strap pitch. It is still one device line."""
     return _mos(layout, "nfet", model, w, l, nf, sides, workdir,
-                col_w, col_space, land_h, name, stack)
+                col_w, col_space, land_h, name, stack, cols)
 
 
 def pfet(layout, w, l, nf=1, sides=None, workdir=None, col_w=0.3, col_space=0.3, land_h=0.5,
-         name=None, model="sky130_fd_pr__pfet_01v8", stack=1):
+         name=None, model="sky130_fd_pr__pfet_01v8", stack=1, cols=None):
     """sky130_fd_pr__pfet_01v8 (or ``model``) in its own n-well with an n-tap guard ring =
     body (b); ``stack`` as for :func:`nfet` (the parts share one n-well)."""
     return _mos(layout, "pfet", model, w, l, nf, sides, workdir,
-                col_w, col_space, land_h, name, stack)
+                col_w, col_space, land_h, name, stack, cols)
 
 
 def _dnw_keepout(dnw):
@@ -889,7 +902,7 @@ def _tie_dummy_gates(w, island, ring):
 
 
 def dnw_pair(layout, w, l, nf=2, sides=None, workdir=None, col_w=0.3, col_space=0.3,
-             land_h=0.5, name=None, strip=None, dummies=1):
+             land_h=0.5, name=None, strip=None, dummies=1, cols=None):
     """Matched nfet input pair A/B: four isolated p-well islands A B B A (nf/2 fingers each)
     in one deep n-well, n-well strips between islands. Each device's p-well is tied to its
     own source (A's body = sa, B's body = sb). ``nf`` = fingers per device (even).
@@ -983,7 +996,7 @@ def dnw_pair(layout, w, l, nf=2, sides=None, workdir=None, col_w=0.3, col_space=
             extra = (min(tie_x) - R.V1 / 2 - R.V1_M2_ADJ, max(tie_x) + R.V1 / 2 + R.V1_M2_ADJ)
         bars[t] = _strap_strips(wr, t, strips, yl, extra, hl)
     bars["w"] = _ring_bar(wr, "w", oring, sides["w"])
-    terms = _columns(wr, bars, sides, cell.dbbox(), col_w, col_space, land_h)
+    terms = _columns(wr, bars, sides, cell.dbbox(), col_w, col_space, land_h, cols=cols)
     W = _fmt(w * nf)
     L = _fmt(l)
     spice = [f"X{{name}}A {{da}} {{ga}} {{sa}} {{sa}} sky130_fd_pr__nfet_01v8 L={L} W={W} nf={nf}",

@@ -60,16 +60,17 @@ class Inst:
 class Assembly:
     cell: db.Cell
     netlist: list
-    placed: list = field(default_factory=list)      # (Inst, DVector offset)
+    placed: list = field(default_factory=list)      # (Inst, DVector offset or DTrans)
     tracks: dict = field(default_factory=dict)      # net -> [DBox met3]
     trunks: dict = field(default_factory=dict)      # net -> DBox met2
 
     def landings(self):
         """{"<inst>.<terminal>": [left, bottom, right, top]} of every landing, top cell um."""
         out = {}
-        for inst, off in self.placed:
+        for inst, off in self.placed:     # off: a DVector (kiln.layout) or DTrans (floorplan)
             for t, term in inst.macro.terminals.items():
-                b = term.landing.moved(off)
+                b = (term.landing.transformed(off) if isinstance(off, db.DTrans)
+                     else term.landing.moved(off))
                 out[f"{inst.name}.{t}"] = [round(v, 3) for v in (b.left, b.bottom, b.right, b.top)]
         return out
 

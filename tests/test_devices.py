@@ -54,6 +54,13 @@ def _cases():
                                              sides={"w": "bottom", "b": "top"}),
         "dnw_pair": lambda ly: dv.dnw_pair(ly, w=2, l=0.5, nf=4, dummies=1),
         "dnw_pair_nodummy": lambda ly: dv.dnw_pair(ly, w=2, l=0.5, nf=2, dummies=0),
+        # the floorplan's pair: A terminals' columns left of the core, B terminals' right
+        "dnw_pair_split": lambda ly: dv.dnw_pair(ly, w=2, l=0.5, nf=4, dummies=1, cols={
+            "ga": "left", "da": "left", "sa": "left", "w": "left", "gb": "right",
+            "db": "right", "sb": "right"}),
+        # the trim switch: drain and source both on the bottom edge, one column each side
+        "nfet_switch": lambda ly: dv.nfet(ly, w=2, l=0.15, nf=1, sides={"d": "bottom"},
+                                          cols={"s": "right"}),
         "res_2p85": lambda ly: dv.res_high_po(ly, "2p85", l=7),
         "mim_10x10": lambda ly: dv.cap_mim(ly, w=10, l=10),
         "mim_flip": lambda ly: dv.cap_mim(ly, w=30, l=5, sides={"c0": "bottom", "c1": "top"}),
@@ -61,7 +68,8 @@ def _cases():
 
 
 CASES = ["nfet", "nfet_min", "nfet_short", "pfet", "nfet_dnw", "nfet_dnw_b", "dnw_pair",
-         "dnw_pair_nodummy", "res_2p85", "mim_10x10", "mim_flip"]
+         "dnw_pair_nodummy", "dnw_pair_split", "nfet_switch", "res_2p85", "mim_10x10",
+         "mim_flip"]
 
 
 def _extract(gds, top, wd):

@@ -1,51 +1,80 @@
-"""Layout generator of the front-end Gm-C integrator: ``cell(layout)`` returns (cell, netlist).
+"""Layout generator of the front-end Gm-C integrator: an analog floorplan, ``cell(layout)``.
 
 Devices come from Magic's generators through kiln.devices, sized from the schematic netlist
-(blocks/gmc_int/gmc_int.spice: W, L, nf of each instance), placed in rows and wired by
-kiln.layout. The plan below says which instance sits in which row (``ROWS``) and which long
-devices are folded into stacked parts (``STACK``); the input pair is one macro:
-common-centroid A B B A islands with dummies in one deep n-well (body = source).
-``build(gds)`` writes the GDS (flat top cell ``gmc_int``) and refuses to write it when the
-layout's own netlist differs from the schematic.
+(blocks/gmc_int/gmc_int.spice: W, L, nf of each instance), placed by kiln.floorplan in rows
+mirrored about one vertical axis: the A half left, the B half its mirror image right, the
+shared devices on the axis. ``PLAN`` reads bottom to top, each row as (on the axis, A half
+from the axis outward); ``MIRROR`` names each A device's B image. The floorplan follows the
+current:
+
+* bottom: the tails (next to the axis, under the input pair) and the fixed output sinks, with
+  their bias diodes on the axis; above them the cascoded sinks, the CMFB-controlled sinks and
+  the loop amplifiers' sinks beside the nfet bias and the CMFB pairs on the axis;
+* the degeneration row: each half's RA and its five trim halves side by side, their far ends
+  facing the trim switches and the centre node on the axis, their near ends (sa) facing the
+  current injector M2A at the half's inner edge;
+* the input pair on the axis (common-centroid A B B A islands with dummies in one deep
+  n-well), the followers' current sources, the loop amplifiers and their compensation beside it;
+* the fold cascodes, then the fold tops, with the pfet bias on the axis;
+* top: the integrating and CMFB capacitors, split left/right (C1A, C1B, CXN mirrored by
+  C2A, C2B, CXP: each output sees the same MiM plates on both sides).
+
+Every terminal faces the channel toward its net's other devices (``SIDES``); the wide nets
+get wide tracks and trunks (``WIDE``). ``build(gds)`` writes the GDS (flat top cell
+``gmc_int``) and refuses to write it when the layout's own netlist differs from the schematic.
 """
 from pathlib import Path
 
 import klayout.db as db
 
-from kiln import devices
-from kiln.layout import Inst, assemble
+from kiln import devices, floorplan
+from kiln.layout import Inst
 from kiln.netlist import subckt
 
 HERE = Path(__file__).resolve().parent
 TOP = "gmc_int"
 SCHEMATIC = HERE / "gmc_int.spice"
 PAIR = ("M1A", "M1B", "M1DA", "M1DB")     # the pair macro also draws the dummies
-# rows bottom to top: tails and fixed sinks; the cascoded output sinks, current injectors,
-# loop-amplifier sinks and the nfet bias; the input pair with the degeneration, its trim
-# segments and the CMFB pairs; the pfet bias, loop amplifiers with their compensation and the
-# followers' current sources; the fold cascodes with the output capacitors; the fold tops.
-# Each A/B pair sits side by side in one row.
-ROWS = [
-    ["MTA", "MTB", "MNA", "MNB"],
-    ["MNCA", "MNCB", "MNVA", "MNVB", "M2A", "M2B", "MSA", "MSB", "MB0", "MB1", "MB2", "MB5",
-     "MNC", "MNS", "MT0"],
-    ["PAIR", "RA", "RB", "R0A", "R0B", "S0", "R1A", "R1B", "S1", "R2A", "R2B", "S2",
-     "R3A", "R3B", "S3", "R4A", "R4B", "S4", "MCT1", "MCT2", "MC1A", "MC1B", "MC2A", "MC2B",
-     "RE1A", "RE1B", "RE2A", "RE2B", "MCN"],
-    ["MPB", "MPC", "MPN", "MPF", "MPS", "MPT", "MCX", "MCY", "MCX2", "MAA", "MAB", "RZA", "RZB",
-     "CCA", "CCB", "MP1A", "MP1B"],
-    ["MCA", "MCB", "C1A", "C1B", "C2A", "C2B", "CXP", "CXN"],
-    ["MFA", "MFB"],
+# rows bottom to top: (on the axis, left to right; the A half from the axis outward)
+PLAN = [
+    (["MT0", "MNS"], ["MTA", "MNA"]),
+    ([], ["MCT2", "MC2A", "RE2A", "MC2B", "RE2B", "MSA", "MNVA", "MNCA"]),
+    (["MB0", "MB1", "MB2", "S4", "S3", "S2", "S1", "S0", "MB5", "MNC", "MCN"],
+     ["M2A", "RA", "R4A", "R3A", "R2A", "R1A", "R0A"]),
+    (["PAIR"], ["MP1A", "MAA", "RZA", "CCA"]),
+    (["MPB", "MPC", "MPN", "MPF", "MPS", "MPT", "MCX", "MCY", "MCX2"], ["MCA"]),
+    ([], ["MFA"]),
+    ([], ["C1A", "C1B", "CXN"]),
 ]
-# the longest devices are drawn as stacked parts (kiln.devices.nfet/pfet ``stack``) so that
-# the rows come out of about one width
-STACK = {"MFA": 4, "MFB": 4, "MTA": 4, "MTB": 4, "MNA": 2, "MNB": 2, "MSA": 2, "MSB": 2,
-         "MP1A": 2, "MP1B": 2}
+# each A device's mirror image in the B half, where it is not the name ending in B: the CMFB
+# pair sensing outn (A's output) mirrors the one sensing outp; the caps: the plate on outn's
+# side mirrors the plate on outp's side
+MIRROR = {"C1A": "C2A", "C1B": "C2B", "CXN": "CXP", "MCT2": "MCT1", "MC2A": "MC1A",
+          "RE2A": "RE1A", "MC2B": "MC1B", "RE2B": "RE1B"}
+# terminal sides (kiln.devices: "top"/"bottom" edge of the macro) where the defaults (g, d top;
+# s, b bottom; r0 top, r1 and b bottom; c0 top, c1 bottom) face away from the net's devices
+SIDES = {
+    "M2A": {"s": "top", "d": "top", "g": "bottom"},
+    "MFA": {"d": "bottom", "s": "top", "b": "top", "g": "top"},
+    "MCA": {"s": "top", "d": "bottom", "g": "bottom", "b": "top"},
+    "S1": {"d": "bottom"}, "S2": {"d": "bottom"}, "S3": {"d": "bottom"},
+    "S4": {"d": "bottom"},
+    "C1A": {"c0": "bottom"}, "C1B": {"c0": "bottom"}, "CXN": {"c0": "bottom"},
+    "RZA": {"r1": "top"},
+}
+# met2 columns on the other side of a macro than its default (top-side terminals right of the
+# core, bottom-side ones left): the pair's and the trim switches' A terminals left of the
+# axis, their B terminals right of it
+COLS = {"PAIR": {"ga": "left", "da": "left", "sa": "left", "w": "left",
+                 "gb": "right", "db": "right", "sb": "right"},
+        "S1": {"s": "right"}, "S2": {"s": "right"}, "S3": {"s": "right"}, "S4": {"s": "right"}}
+# the longest devices are drawn as stacked parts (kiln.devices.nfet/pfet ``stack``)
+STACK = {"MFA": 4, "MTA": 4, "MNA": 2, "MSA": 2, "MP1A": 2}
 SUPPLIES = ("vdd", "vss")               # nets the benches drive from ideal sources
 # wide wires: supplies; the nets whose wire resistance adds to the degeneration or carries
 # the tail currents (an asymmetric drop there is input offset); the fold nodes; the outputs
-WIDE = {"vdd": 3.0, "vss": 3.0, "sa": 2.0, "sb": 2.0, "mid": 2.0, "fa": 1.5, "fb": 1.5,
-        "outp": 1.5, "outn": 1.5}
+WIDE = {"vdd": 4.0, "vss": 4.0, "sa": 2.0, "sb": 2.0, "mid": 2.0, "fa": 1.5, "fb": 1.5,
+        "outp": 1.5, "outn": 1.5, "ka": 1.0, "kb": 1.0}
 # a device whose current flows through a wide signal net (a transistor's source or drain, a
 # resistor's end on one), or a transistor of W >= COL_W_WIDE_W um (100 uA and more here), gets
 # met2 columns this wide, and so landings and stubs this wide: a 0.3 um column or stub is about
@@ -54,27 +83,33 @@ COL_W_WIDE = 1.0
 COL_W_WIDE_W = 200
 
 
+def mirror_name(a):
+    """The B image of A-half instance ``a``."""
+    return MIRROR.get(a) or (a[:-1] + "B" if a.endswith("A") else None)
+
+
 def _col_w(nets, w=0.0):
     wide = set(nets) & (set(WIDE) - set(SUPPLIES)) or w >= COL_W_WIDE_W
     return COL_W_WIDE if wide else 0.3
 
 
-def _macro(layout, dev, workdir):
+def _macro(layout, dev, workdir, name):
     p = dev.params
     m = dev.model.replace("sky130_fd_pr__", "")
+    sides = SIDES.get(name)
     if m.startswith(("nfet", "pfet")):
         nf = int(p.get("NF", 1))
         fn = devices.nfet if m.startswith("nfet") else devices.pfet
         mac = fn(layout, w=p["W"] / nf, l=p["L"], nf=nf, model=dev.model, workdir=workdir,
-                 stack=STACK.get(dev.name, 1),
+                 stack=STACK.get(name, 1), sides=sides, cols=COLS.get(name),
                  col_w=_col_w([dev.nets[0], dev.nets[2]], p["W"]))
         return mac, dict(zip("dgsb", dev.nets))
     if m.startswith("res_high_po_"):
         mac = devices.res_high_po(layout, width=m.rsplit("_", 1)[1], l=p["L"], workdir=workdir,
-                                  col_w=_col_w(dev.nets[:2]))
+                                  sides=sides, col_w=_col_w(dev.nets[:2]))
         return mac, dict(zip(("r0", "r1", "b"), dev.nets))
     if m == "cap_mim_m3_1":
-        mac = devices.cap_mim(layout, w=p["W"], l=p["L"], workdir=workdir)
+        mac = devices.cap_mim(layout, w=p["W"], l=p["L"], workdir=workdir, sides=sides)
         return mac, dict(zip(("c0", "c1"), dev.nets))
     raise ValueError(f"no layout generator for {dev.model} ({dev.name})")
 
@@ -84,17 +119,19 @@ def _pair(layout, by, workdir):
     nf = int(a.params["NF"])
     dummies = int(da.params["NF"]) // 4      # per island side
     mac = devices.dnw_pair(layout, w=a.params["W"] / nf, l=a.params["L"], nf=nf,
-                           dummies=dummies, workdir=workdir,
+                           dummies=dummies, workdir=workdir, cols=COLS["PAIR"],
                            col_w=_col_w([a.nets[2], b.nets[2], a.nets[0], b.nets[0]]))
     nets = {"da": a.nets[0], "ga": a.nets[1], "sa": a.nets[2],
             "db": b.nets[0], "gb": b.nets[1], "sb": b.nets[2], "w": "vdd"}
     return mac, nets
 
 
-def _inst(layout, name, by, workdir):
+def _inst(layout, name, by, workdir, plan_name=None):
+    """Inst of schematic instance ``name``, drawn with the plan entries of ``plan_name``
+    (the A device it mirrors; default itself)."""
     if name == "PAIR":
         return Inst("M1", *_pair(layout, by, workdir))
-    return Inst(name, *_macro(layout, by[name], workdir))
+    return Inst(name, *_macro(layout, by[name], workdir, plan_name or name))
 
 
 def cell(layout, workdir=None, resize=None):
@@ -108,7 +145,8 @@ def cell(layout, workdir=None, resize=None):
         params = dict(params)
         by[name].model = params.pop("model", by[name].model)
         by[name].params.update(params)
-    placed = [n for row in ROWS for n in row if n != "PAIR"] + list(PAIR)
+    placed = [n for mid, a in PLAN for n in mid + a + [mirror_name(x) for x in a]
+              if n != "PAIR"] + list(PAIR)
     lost = sorted(set(by) - set(placed))
     if lost:
         raise ValueError(f"{SCHEMATIC}: instances not in the layout plan: {', '.join(lost)}")
@@ -118,15 +156,21 @@ def cell(layout, workdir=None, resize=None):
         raise ValueError(f"layout plan: instances unknown to {SCHEMATIC.name} or placed twice: "
                          f"{', '.join(extra)}")
     # Magic's generator for all distinct devices at once (empty cache: 18 s -> 7 s)
+    todo = [(n, n) for mid, a in PLAN for n in mid + a] + \
+           [(mirror_name(n), n) for _, a in PLAN for n in a]
     first = {}
-    for n in (n for row in ROWS for n in row):
+    for n, pn in todo:
         d = by.get(n)
         key = "PAIR" if n == "PAIR" else (d.model, tuple(sorted(d.params.items())),
-                                           STACK.get(n, 1))
-        first.setdefault(key, n)
-    devices.warm([lambda ly, n=n: _inst(ly, n, by, workdir) for n in first.values()])
-    rows = [[_inst(layout, n, by, workdir) for n in row] for row in ROWS]
-    return assemble(layout, TOP, rows, ports, widths=WIDE)
+                                           STACK.get(pn, 1), str(SIDES.get(pn)))
+        first.setdefault(key, (n, pn))
+    devices.warm([lambda ly, n=n, pn=pn: _inst(ly, n, by, workdir, pn)
+                  for n, pn in first.values()])
+    rows = [floorplan.Row(mid=[_inst(layout, n, by, workdir) for n in mid],
+                          a=[_inst(layout, n, by, workdir) for n in a],
+                          b=[_inst(layout, mirror_name(n), by, workdir, n) for n in a])
+            for mid, a in PLAN]
+    return floorplan.assemble(layout, TOP, rows, ports, widths=WIDE, supplies=SUPPLIES)
 
 
 def _norm(line):

@@ -1,0 +1,118 @@
+"""The integrator's floorplan (kiln.floorplan, blocks/gmc_int/layout.py): one vertical axis of
+symmetry, the two signal halves mirrored about it, and bad plans refused with a clear error.
+
+Geometric checks on the assembled layout (no extraction): the extracted R and C of the matched
+net pairs are compared in tests/test_pairs.py.
+"""
+import pytest
+
+db = pytest.importorskip("klayout.db")
+
+
+def _mirror(b):
+    return db.DBox(-b.right, b.bottom, -b.left, b.top)
+
+
+def _key(boxes):
+    return sorted(tuple(round(v, 3) for v in (b.left, b.bottom, b.right, b.top)) for b in boxes)
+
+
+@pytest.fixture(scope="module")
+def asm(pdk):
+    from blocks.gmc_int import layout as lay
+    ly = db.Layout()
+    ly.dbu = 0.001
+    a = lay.cell(ly)
+    a.layout = ly          # the Assembly's cell lives as long as its layout
+    return a
+
+
+def test_halves_are_placed_as_mirror_images(asm):
+    """Every B device sits where its A device sits, reflected about x = 0 (to the nm)."""
+    from blocks.gmc_int import layout as lay
+    where = {inst.name: (inst, t) for inst, t in asm.placed}
+    pairs = [(a, lay.mirror_name(a)) for _, aa in lay.PLAN for a in aa]
+    assert len(pairs) >= 25
+    for a, b in pairs:
+        ia, ta = where[a]
+        ib, tb = where[b]
+        box_a = ia.macro.bbox.transformed(ta)
+        box_b = ib.macro.bbox.transformed(tb)
+        assert _key([box_a]) == _key([_mirror(box_b)]), (a, b)
+        assert tb.is_mirror() and not ta.is_mirror(), (a, b)
+
+
+# nets whose every device is in a mirrored half (no device on the axis): their wires must be
+# exact mirror images; the nets through the axis devices (the input pair, the trim switches,
+# the CMFB's shared mirror) differ by at most a column pitch or two, which tests/test_pairs.py
+# bounds electrically
+PURE = [("fa", "fb"), ("ka", "kb"), ("ya", "yb"), ("yza", "yzb"), ("e2a", "e1a"),
+        ("e2b", "e1b"), ("ct2", "ct1")]
+
+
+@pytest.mark.parametrize("a,b", PURE)
+def test_half_nets_are_wired_as_mirror_images(asm, a, b):
+    for what in ("tracks", "trunks"):
+        d = getattr(asm, what)
+        assert _key(d.get(a, [])) == _key([_mirror(x) for x in d.get(b, [])]), (what, a, b)
+
+
+def test_source_nodes_trunks_mirror(asm):
+    """sa and sb (the degeneration's ends) run on trunks that are mirror images, and their
+    tracks differ in length by less than 2 %."""
+    assert _key(asm.trunks["sa"]) == _key([_mirror(x) for x in asm.trunks["sb"]])
+    la = sum(b.width() for b in asm.tracks["sa"])
+    lb = sum(b.width() for b in asm.tracks["sb"])
+    assert abs(la - lb) / max(la, lb) < 0.02, (la, lb)
+
+
+def test_ports_are_pins_on_met4(asm):
+    from kiln import rules
+    ly = asm.cell.layout()
+    li = ly.find_layer(*rules.label("met4"))
+    names = {s.text_string for s in asm.cell.shapes(li).each() if s.is_text()}
+    from blocks.gmc_int import layout as lay
+    from kiln.netlist import subckt
+    ports, _ = subckt(lay.SCHEMATIC, lay.TOP)
+    assert names == set(ports)
+
+
+def _small(ly):
+    from kiln import devices
+    from kiln.layout import Inst
+    m = lambda: devices.nfet(ly, w=2, l=0.5, nf=2)
+    return Inst, m
+
+
+def test_rows_of_unequal_halves_are_refused(pdk):
+    from kiln import floorplan
+    ly = db.Layout()
+    ly.dbu = 0.001
+    Inst, m = _small(ly)
+    a = Inst("NA", m(), {"d": "x", "g": "y", "s": "vss", "b": "vss"})
+    with pytest.raises(floorplan.FloorplanError, match="differ in length"):
+        floorplan.assemble(ly, "t", [floorplan.Row(a=[a], b=[])], ["x", "y", "vss"])
+
+
+def test_mirror_of_another_geometry_is_refused(pdk):
+    from kiln import devices, floorplan
+    ly = db.Layout()
+    ly.dbu = 0.001
+    Inst, m = _small(ly)
+    a = Inst("NA", m(), {"d": "x", "g": "y", "s": "vss", "b": "vss"})
+    b = Inst("NB", devices.nfet(ly, w=2, l=0.5, nf=4), {"d": "z", "g": "y", "s": "vss", "b": "vss"})
+    with pytest.raises(floorplan.FloorplanError, match="not drawn alike"):
+        floorplan.assemble(ly, "t", [floorplan.Row(a=[a], b=[b])], ["x", "y", "z", "vss"])
+
+
+def test_net_mirrored_two_ways_is_refused(pdk):
+    from kiln import floorplan
+    ly = db.Layout()
+    ly.dbu = 0.001
+    Inst, m = _small(ly)
+    rows = [floorplan.Row(a=[Inst("NA", m(), {"d": "x", "g": "y", "s": "vss", "b": "vss"}),
+                             Inst("N2A", m(), {"d": "x", "g": "y", "s": "vss", "b": "vss"})],
+                          b=[Inst("NB", m(), {"d": "xb", "g": "y", "s": "vss", "b": "vss"}),
+                             Inst("N2B", m(), {"d": "xc", "g": "y", "s": "vss", "b": "vss"})])]
+    with pytest.raises(floorplan.FloorplanError, match="mirrors both"):
+        floorplan.assemble(ly, "t", rows, ["x", "y", "vss"])
