@@ -1018,7 +1018,8 @@ RES_WIDTHS = ("0p35", "0p69", "1p41", "2p85", "5p73")
 def res_high_po(layout, width="2p85", l=7.0, sides=None, workdir=None, col_w=0.3,
                 col_space=0.3, land_h=0.5, name=None):
     """sky130_fd_pr__res_high_po_<width> of body length ``l`` (um), p-tap guard ring b.
-    Terminals r0 (top end), r1 (bottom end), b."""
+    Terminals r0 (top end), r1 (bottom end), b. ``params["pads"]``: the met1 end pads (r0, r1;
+    macro coordinates), between which only the resistor body lies."""
     t0 = time.time()
     if width not in RES_WIDTHS:
         raise ValueError(f"res_high_po width must be one of {RES_WIDTHS}")
@@ -1048,8 +1049,9 @@ def res_high_po(layout, width="2p85", l=7.0, sides=None, workdir=None, col_w=0.3
     bars["b"] = _ring_bar(wr, "b", ring, sides["b"])
     terms = _columns(wr, bars, sides, dev.dbbox(), col_w, col_space, land_h)
     spice = [f"X{{name}} {{r0}} {{r1}} {{b}} {device} L={_fmt(l)} mult=1"]
-    return Macro(cell, "res_high_po", dict(width=width, l=l, sides=sides), terms, spice,
-                 cell.dbbox(), [], round(time.time() - t0, 2))
+    return Macro(cell, "res_high_po", dict(width=width, l=l, sides=sides,
+                                           pads={"r0": pads[1], "r1": pads[0]}),
+                 terms, spice, cell.dbbox(), [], round(time.time() - t0, 2))
 
 
 def cap_mim(layout, w=10.0, l=10.0, sides=None, workdir=None, col_w=0.3, land_h=0.5, name=None):

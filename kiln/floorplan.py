@@ -209,7 +209,6 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
         take(n, sx, w, *c_all)
         take(n, -sx, w, *c_all)
         sx = _snap(sx - w / 2 - R.m4_sp - 0.1)
-    left_edge = sx
     # then the other nets, widest first; an A net and its B partner together
     need = sorted((n for n in chans if n not in supplies and (len(chans[n]) > 1 or n in ports)),
                   key=lambda n: (-wid(n), n))
@@ -356,7 +355,5 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
         pb = db.DBox(box.left, box.bottom, box.right, box.bottom + min(2.0, box.height()))
         cell.shapes(pin4).insert(pb)
         cell.shapes(lab4).insert(db.DText(n, db.DTrans(pb.center() - db.DPoint())))
-    asm.axis = 0.0
-    asm.left_edge = left_edge
     cell.flatten(-1, True)
     return asm

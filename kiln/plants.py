@@ -5,6 +5,9 @@ short description of what it planted. The sign-off checks must catch every plant
 test_plants.py): a spacing cut must fail DRC, a shorted device must fail LVS and the spec, an
 opened net must fail LVS. (A mis-sized device is drawn by the block's own generator with
 ``resize``; LVS must report it.)
+
+Each plant touches nothing but its target: a short joins exactly the two pads it names, an
+open removes only the cuts on one stub.
 """
 from pathlib import Path
 
@@ -50,40 +53,36 @@ def spacing_cut(gds, top, out, layer="met1", rule="m1.2"):
     raise RuntimeError(f"no free place beside a {layer} shape in {gds}")
 
 
-def strap(gds, top, out, a, b, layer="met4"):
-    """Short the met2 landings ``a`` and ``b`` ([l, b, r, t] um) with a ``layer`` strap
-    (via stacks down to met2 at both ends, an L-shaped wire between): a net shorted in the
-    layout."""
+def short_pads(gds, top, out, a, b):
+    """Short a resistor in the layout: one met1 rectangle over the hull of its two met1 end
+    pads ``a`` and ``b`` ([l, b, r, t] um, e.g. the "<inst>.r0.pad" entries of the block's
+    landings). Between the pads lies only the resistor body (poly, no met1), so the plant joins
+    those two nets and nothing else."""
     ly, cell = _load(gds, top)
-    stack = {"met3": ["via2"], "met4": ["via2", "met3", "via3"]}[layer]
-    pts = []
-    for box in (a, b):
-        c = db.DBox(*box).center()
-        pts.append(c)
-        for lname in stack:
-            s = 0.2 if lname.startswith("via") else 0.5
-            cell.shapes(ly.layer(*rules.layer(lname))).insert(db.DBox(c.x - s / 2, c.y - s / 2,
-                                                                      c.x + s / 2, c.y + s / 2))
-    w = 0.6
-    m = ly.layer(*rules.layer(layer))
-    (p, q) = pts
-    cell.shapes(m).insert(db.DBox(p.x - w / 2, min(p.y, q.y) - w / 2, p.x + w / 2, max(p.y, q.y) + w / 2))
-    cell.shapes(m).insert(db.DBox(min(p.x, q.x) - w / 2, q.y - w / 2, max(p.x, q.x) + w / 2, q.y + w / 2))
+    pa, pb = db.DBox(*a), db.DBox(*b)
+    box = pa + pb
+    cell.shapes(ly.layer(*rules.layer("met1"))).insert(box)
     _save(ly, cell, out)
-    return f"{layer} strap from ({p.x:.2f}, {p.y:.2f}) to ({q.x:.2f}, {q.y:.2f})"
+    return f"met1 {box.width():.2f} x {box.height():.2f} um over the body from pad to pad at ({box.center().x:.2f}, {box.center().y:.2f})"
 
 
-def open_via(gds, top, out, landing, reach=20.0):
-    """Open the net at a terminal: delete the via2 cut(s) on the vertical line through the
-    met2 ``landing`` ([l, b, r, t] um) within ``reach`` um of it, where its stub meets the
-    met3 track. Returns what was removed."""
+def open_via(gds, top, out, landing, side="top", reach=20.0):
+    """Open the net at a terminal: delete the via2 cuts where the stub leaving the met2
+    ``landing`` ([l, b, r, t] um) on its ``side`` ("top": upward) meets its track: the nearest
+    row of cuts within ``reach`` um on the landing's vertical line, and no other. Returns what
+    was removed."""
     ly, cell = _load(gds, top)
     li = ly.layer(*rules.layer("via2"))
     lb = db.DBox(*landing)
-    probe = db.DBox(lb.left, lb.bottom - reach, lb.right, lb.top + reach)
-    gone = [s for s in cell.shapes(li).each() if probe.contains(s.dbbox().center())]
-    if not gone:
+    up = side == "top"
+    probe = (db.DBox(lb.left, lb.bottom, lb.right, lb.top + reach) if up else
+             db.DBox(lb.left, lb.bottom - reach, lb.right, lb.top))
+    cand = [s for s in cell.shapes(li).each() if probe.contains(s.dbbox().center())]
+    if not cand:
         raise RuntimeError(f"no via2 within {reach} um of the landing {landing} in {gds}")
+    dist = lambda s: abs(s.dbbox().center().y - (lb.bottom if up else lb.top))
+    near = min(dist(s) for s in cand)
+    gone = [s for s in cand if dist(s) <= near + 2.5]   # one crossing (tracks <= 2 um): its cuts
     where = [f"({s.dbbox().center().x:.2f}, {s.dbbox().center().y:.2f})" for s in gone]
     for s in gone:
         cell.shapes(li).erase(s)

@@ -72,7 +72,9 @@ def test_network_conductance_matches_ngspice_resistors(devices, ngspice_resistor
          if d.model.startswith("sky130_fd_pr__res_high_po_")}
     hand = sizing.network(devices, "tt")
     for code in range(32):
-        g = 1 / (r["RA"] + r["RB"]) + sum(1 / (r[f"R{k}A"] + r[f"R{k}B"])
+        ra = 1 / (1 / r["RA1"] + 1 / r["RA2"])
+        rb = 1 / (1 / r["RB1"] + 1 / r["RB2"])
+        g = 1 / (ra + rb) + sum(1 / (r[f"R{k}A"] + r[f"R{k}B"])
                                           for k in range(5) if (code >> k) & 1)
         assert hand[code] == pytest.approx(g, rel=5e-3), code
     assert sizing.network(devices, "tt", code=31) == hand[31]

@@ -5,7 +5,7 @@
 *   nulling resistor RZA) senses M1A's drain xa and drives the gate of the current injector
 *   M2A (nfet_01v8_lvt, source on sa), so M1A's current - and its Vgs - stays constant and sa
 *   copies inp. The differential input therefore appears across the degeneration network
-*   between sa and sb (RA + RB, and the switched trim segments), and M2A delivers the network's
+*   between sa and sb (RA + RB, each two parallel units, and the switched trim segments), and M2A delivers the network's
 *   current, i = vid / R, to the fold node fa. Tail MTA sinks I1 + I2 = 800 uA from sa.
 *   Fold: MFA sources 1.1 mA into fa; cascode MCA carries it, less M2A's current, to outn;
 *   cascoded sinks (MNCA over MNA + the CMFB-controlled MNVA) take 500 uA from outn. Input inp
@@ -56,9 +56,15 @@ XM2A fa ya sa vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200 nf=20
 XM2B fb yb sb vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200 nf=20
 XMTA sa nt vss vss sky130_fd_pr__nfet_01v8 L=4 W=640 nf=64
 XMTB sb nt vss vss sky130_fd_pr__nfet_01v8 L=4 W=640 nf=64
-* ---- degeneration: RA, RB to the centre node mid, and the trim segments (halves + switch)
-XRA sa mid vss sky130_fd_pr__res_high_po_5p73 L=13.1
-XRB sb mid vss sky130_fd_pr__res_high_po_5p73 L=13.1
+* ---- degeneration: RA, RB to the centre node mid, each two matched unit segments in parallel
+*   (RA1 RB1 .. RB2 RA2: common centroid about the axis in the layout), a dummy unit at each end
+*   of the row (all terminals on vss); and the trim segments (halves + switch)
+XRA1 sa mid vss sky130_fd_pr__res_high_po_5p73 L=26.2
+XRA2 sa mid vss sky130_fd_pr__res_high_po_5p73 L=26.2
+XRB1 sb mid vss sky130_fd_pr__res_high_po_5p73 L=26.2
+XRB2 sb mid vss sky130_fd_pr__res_high_po_5p73 L=26.2
+XRDL vss vss vss sky130_fd_pr__res_high_po_5p73 L=26.2
+XRDR vss vss vss sky130_fd_pr__res_high_po_5p73 L=26.2
 XR0A sa c0a vss sky130_fd_pr__res_high_po_0p35 L=32
 XR0B sb c0b vss sky130_fd_pr__res_high_po_0p35 L=32
 XS0 c0a t0 c0b vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1

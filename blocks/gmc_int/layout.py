@@ -10,12 +10,13 @@ current:
 * bottom: the tails (next to the axis, under the input pair) and the fixed output sinks, with
   their bias diodes on the axis; above them the cascoded sinks, the CMFB-controlled sinks and
   the loop amplifiers' sinks beside the nfet bias and the CMFB pairs on the axis;
-* the degeneration row: each half's RA and its five trim halves side by side, their far ends
-  facing the trim switches and the centre node on the axis, their near ends (sa) facing the
-  current injector M2A at the half's inner edge;
+* the degeneration row: on the axis the degeneration proper as matched unit segments in
+  common centroid, RA1 RB1 (trim switches) RB2 RA2, with a dummy unit at each end; beside it
+  each half's current injector M2A and its five trim halves, their far ends facing the
+  switches, their near ends (sa) the injector;
 * the input pair on the axis (common-centroid A B B A islands with dummies in one deep
   n-well), the followers' current sources, the loop amplifiers and their compensation beside it;
-* the fold cascodes, then the fold tops, with the pfet bias on the axis;
+* the fold cascodes, with the bias (nfet and pfet mirrors) on the axis; then the fold tops;
 * top: the integrating and CMFB capacitors, split left/right (C1A, C1B, CXN mirrored by
   C2A, C2B, CXP: each output sees the same MiM plates on both sides).
 
@@ -39,10 +40,11 @@ PAIR = ("M1A", "M1B", "M1DA", "M1DB")     # the pair macro also draws the dummie
 PLAN = [
     (["MT0", "MNS"], ["MTA", "MNA"]),
     ([], ["MCT2", "MC2A", "RE2A", "MC2B", "RE2B", "MSA", "MNVA", "MNCA"]),
-    (["MB0", "MB1", "MB2", "S4", "S3", "S2", "S1", "S0", "MB5", "MNC", "MCN"],
-     ["M2A", "RA", "R4A", "R3A", "R2A", "R1A", "R0A"]),
+    (["RDL", "RA1", "RB1", "S4", "S3", "S2", "S1", "S0", "RB2", "RA2", "RDR"],
+     ["M2A", "R4A", "R3A", "R2A", "R1A", "R0A"]),
     (["PAIR"], ["MP1A", "MAA", "RZA", "CCA"]),
-    (["MPB", "MPC", "MPN", "MPF", "MPS", "MPT", "MCX", "MCY", "MCX2"], ["MCA"]),
+    (["MB0", "MB1", "MB2", "MB5", "MNC", "MCN", "MPB", "MPC", "MPN", "MPF", "MPS", "MPT", "MCX",
+      "MCY", "MCX2"], ["MCA"]),
     ([], ["MFA"]),
     ([], ["C1A", "C1B", "CXN"]),
 ]

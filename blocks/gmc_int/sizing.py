@@ -181,12 +181,22 @@ def characterise(corner, items, folder, f_noise=None):
     return out
 
 
+def units_ohm(by, name, r):
+    """Resistance of degeneration resistor ``name`` (RA or RB): its unit segments ``name1``,
+    ``name2``, ... in parallel, each ``r(device)`` ohm."""
+    units = [d for n, d in by.items() if n.startswith(name) and n[len(name):].isdigit()]
+    if not units:
+        raise ValueError(f"{SCHEMATIC}: no unit segments {name}1, {name}2, ... of {name}")
+    return 1 / sum(1 / r(d) for d in units)
+
+
 def network(by, corner="tt", code=None, r_switch=None, temp_c=None):
-    """Differential conductance (S) between sa and sb of RA + RB and the trim segments whose
-    switch is on (``code``: int; None = every code: returns {code: G}). A segment is its two
-    res_high_po halves plus the switch's on-resistance ``r_switch`` ({name: ohm}, default 0)."""
+    """Differential conductance (S) between sa and sb of RA + RB (each its parallel units) and
+    the trim segments whose switch is on (``code``: int; None = every code: returns {code: G}).
+    A segment is its two res_high_po halves plus the switch's on-resistance ``r_switch``
+    ({name: ohm}, default 0)."""
     r = lambda d: degeneration_ohm(d.model.rsplit("_", 1)[1], d.params["L"], corner, temp_c)
-    g_main = 1 / (r(by["RA"]) + r(by["RB"]))
+    g_main = 1 / (units_ohm(by, "RA", r) + units_ohm(by, "RB", r))
     segs = []
     for k in range(5):
         rs = (r_switch or {}).get(f"S{k}", 0.0)

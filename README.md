@@ -38,8 +38,8 @@ suite then fails unless given `--allow-nokit` (CI never gives it: the kit is on 
 
 | path | what |
 |---|---|
-| `kiln/` | shared Python: kit lookup (`kit`), corners, batch ngspice through spicelib (`ngspice`), device macros from Magic's generators (`devices`), design rules looked up in the kit's deck (`rules`), placement and routing (`layout`), DRC (`drc`), LVS and extraction (`lvs`, `pex`), exact RC reduction of extracted netlists (`pexreduce`), planted layout faults (`plants`), the flow (`flow`), spec checker (`spec`), coefficient rescaling (`coeffs`) |
-| `blocks/gmc_int/` | front-end Gm-C integrator: `gmc_int.spice` (schematic netlist), `sizing.py` (hand analysis, printed beside the simulated figures by `make`), `bench.py` + `bench.yaml` (benches), `layout.py` (layout generator), `spec.yaml` |
+| `kiln/` | shared Python: kit lookup (`kit`), corners, batch ngspice through spicelib (`ngspice`), device macros from Magic's generators (`devices`), design rules looked up in the kit's deck (`rules`), the analog floorplan: halves mirrored about one axis, channels and local trunks (`floorplan`, on the types of `layout`), DRC (`drc`), LVS and extraction (`lvs`, `pex`), exact RC reduction of extracted netlists (`pexreduce`), planted layout faults (`plants`), the flow (`flow`), spec checker (`spec`), coefficient rescaling (`coeffs`) |
+| `blocks/gmc_int/` | front-end Gm-C integrator: `gmc_int.spice` (schematic netlist), `sizing.py` (hand analysis, printed beside the simulated figures by `make`), `bench.py` + `bench.yaml` (benches), `layout.py` (the floorplan: rows, mirror pairs, terminal sides, wire widths), `spec.yaml` |
 | `blocks/pad/`, `blocks/mux/` | the analog input pad (`pad_ana`: dual diodes, series res_high_po, secondary clamp) and the differential 2:1 transmission-gate mux (`mux2`, select inverter inside), schematic level: netlist, `sizing.py`, `bench.py` (pad capacitance and current balance; mux on-resistance) |
 | `blocks/path.py` | the pads and the mux in front of the integrator: the instance lines every integrator bench pastes, and the path's own bench (-0.1 dB bandwidth, noise) |
 | `sdm/` | the behavioural modulator, a package of its own: the loop read from Table I and its synthesis (`loop`), exact discretisation (`discrete`), the sample loop with quantizers, element DACs and DWA (`engine`), digital cancellation (`cancel`), coherent FFT and SQNR (`spectrum`), the front end's measured figures (`frontend`), `make model` (`report`), `make bench` (`bench`) |
@@ -66,6 +66,32 @@ sinks; a CMFB of two degenerated pairs against `vocm` sets the sinks' variable p
 1/R: it is tuned by five binary-weighted trim segments across the network, each split in two
 res_high_po halves with an nfet switch at its centre (the differential virtual ground: the
 switch sees no signal swing). The tune code pins `t0..t4` are driven by the bench.
+
+## The floorplan (issue 7)
+
+`blocks/gmc_int/layout.py` states the plan as a designer draws it, and `kiln.floorplan` builds
+it: one vertical axis of symmetry, the A half left of it and the B half its mirror image (each
+B device is its A device reflected, so the two signal halves are geometrically one another's
+mirror), the shared devices on the axis. Rows, bottom to top: tails (beside the axis, under
+the input pair) and fixed output sinks with their bias diodes; the CMFB pairs, the loop
+amplifiers' sinks and the cascoded output sinks; the degeneration row, whose centre holds
+RA and RB as matched unit segments in common centroid (RA1 RB1, the trim switches, RB2 RA2,
+a dummy unit at each end) with each half's current injector and trim halves beside them; the
+input pair on the axis (common-centroid A B B A islands with dummies in one deep n-well)
+with the followers' feeds, loop amplifiers and Miller capacitors mirrored beside it; the
+fold cascodes with the bias mirrors on the axis; the fold tops; the MiM capacitors split
+left/right so that each output sees the same plates on both sides.
+
+Wiring follows the current: every terminal faces the channel toward its net's other devices;
+a net owns a met3 track in each channel it lands in, a mirrored pair of nets shares one lane
+(A's track left of the axis, B's right of it, same height, same length); a net on more than
+one channel or a port owns a vertical met4 trunk straight across the rows between, placed at
+its landings' median and moved only as far as another trunk or a MiM plate requires (an A
+net's trunk left of the axis, its partner's the mirror image); via2/via3 arrays fill every
+crossing; the degeneration, tail, fold and output nets and the supplies get wide tracks and
+trunks, the supplies a mesh of a wide track in every channel they land in and 6 um met4
+trunks at both outer edges, with the pins on them. `tests/test_floorplan.py` holds the
+mirror placement and the mirror wiring of every net that no axis device touches.
 
 ## First milestone (issue 5): the table confirmed, one row revised
 
