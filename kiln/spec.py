@@ -5,6 +5,9 @@ schematic and extracted views and ``signoff.json`` for the layout rows (DRC, LVS
 row ids to numbers; null or absent means not measured. ``python -m kiln.spec <block>`` prints
 the table and the list of unmet binding rows, writes it to build/<block>/spec_report.txt and,
 once the repository has a release tag (or KILN_RELEASED=1), exits 1 while that list is not empty.
+An optional ``record:`` list in the spec names further figures (id, unit, description) that are
+printed per corner and view after the table: the figures of record behind the rows (the tune
+code, the systematic offset, the supply drop), with no limit and no verdict.
 """
 import json
 import math
@@ -64,10 +67,19 @@ class Row:
 
 
 @dataclass
+class Record:
+    """A figure printed beside the table, with no limit: ``id`` as in the measurement JSON."""
+    id: str
+    unit: str
+    description: str
+
+
+@dataclass
 class Spec:
     path: Path
     block: str
     rows: list
+    record: list = field(default_factory=list)
 
 
 @dataclass
@@ -219,7 +231,17 @@ def load(path):
         raise SpecError(f"{path}: row {lost[0]!r} of the brief's table is missing; every row "
                         "of the brief stays: restore it (a revision changes the limit, never "
                         "removes the row)")
-    return Spec(path, block, rows)
+    record = []
+    for i, r in enumerate(doc.get("record") or []):
+        where = f"{path}: record #{i + 1}"
+        if not isinstance(r, dict) or sorted(r) != ["description", "id", "unit"]:
+            raise SpecError(f"{where}: write `- {{id: ..., unit: ..., description: ...}}` "
+                            "(exactly these keys: a figure of record has no limit)")
+        if r["id"] in seen or r["id"] in (x.id for x in record):
+            raise SpecError(f"{where}: id {r['id']!r} is already a row or a record; "
+                            "give each its own id")
+        record.append(Record(str(r["id"]), str(r["unit"]), str(r["description"])))
+    return Spec(path, block, rows, record)
 
 
 def _check_limit(row, where):
@@ -336,8 +358,26 @@ def check(block_dir_or_name, spec_path=None, corners=None, build_dir=None):
         results.append(RowResult(row, cells, not reasons, reasons))
     unmet = [r for r in results if r.row.status == "binding" and not r.met]
     res = Result(spec, corners, results, unmet, _released(), "")
-    res.table = _table(res)
+    res.table = _table(res) + _record_table(spec, cnames, meas)
     return res
+
+
+def _record_table(spec, cnames, meas):
+    """The figures of record: one line a figure, schematic/extracted per corner."""
+    if not spec.record:
+        return ""
+    heads = ["figure", "unit"] + cnames
+    rows = []
+    for r in spec.record:
+        cells = ["/".join(_fmt(_value(meas[(c, v)], r.id)) for v in ("schematic", "extracted"))
+                 for c in cnames]
+        rows.append([r.id, r.unit] + cells)
+    w = [max(len(h), *(len(x[i]) for x in rows)) for i, h in enumerate(heads)]
+    out = ["", "FIGURES OF RECORD (no limit; schematic/extracted, - = not measured there)",
+           "  ".join(h.ljust(x) for h, x in zip(heads, w)).rstrip()]
+    out += ["  ".join(c.ljust(x) for c, x in zip(row, w)).rstrip() for row in rows]
+    out += [f"  {r.id}: {r.description}" for r in spec.record]
+    return "\n".join(out) + "\n"
 
 
 def _cell(rr, c):

@@ -274,6 +274,8 @@ def test_revised_noise_row_prints_brief_figure_beside_limit(tmp_path, monkeypatc
     ("two_revised.yaml", ["'noise'", "'dc_gain'", "keep one revision"]),
     ("project_claims_brief_row.yaml", ["row 'gm'", "row of the brief's table",
                                        "cannot be origin: project"]),
+    ("record_with_limit.yaml", ["record #1", "exactly these keys", "has no limit"]),
+    ("record_reuses_row_id.yaml", ["record #1", "'idd'", "already a row"]),
 ])
 def test_malformed_spec_gives_clear_error(case, words):
     with pytest.raises(spec.SpecError) as e:
@@ -422,3 +424,20 @@ def test_spec_rows_carry_the_briefs_figures():
     extra = set(by) - set(brief_rows())
     assert {r for r in extra if by[r].origin == "brief"} == {"drc_magic", "drc_klayout", "lvs"}
     assert {r for r in extra if by[r].origin == "project"} == {"loop_pm"}
+
+
+def test_figures_of_record_printed_without_verdict(tmp_path, monkeypatch):
+    """The spec's ``record:`` figures appear after the unmet list, schematic/extracted per
+    corner, and never enter it."""
+    sp = spec.load(SPEC)
+    assert [r.id for r in sp.record][:2] == ["code", "offset_mv"]
+    monkeypatch.setattr(spec, "_released", lambda: False)
+    d = tmp_path / "gmc_int" / "measure"
+    for v in ("schematic", "extracted"):
+        (d / v).mkdir(parents=True)
+        for c in ("tt",):
+            (d / v / f"{c}.json").write_text(json.dumps({"code": 14 if v == "schematic" else 16}))
+    res = spec.check("gmc_int", corners="tt", build_dir=tmp_path / "gmc_int")
+    tail = res.table.split("FIGURES OF RECORD")[1]
+    assert "code" in tail and "14/16" in tail
+    assert all(r.row.id != "code" for r in res.unmet)
