@@ -24,7 +24,8 @@ Wiring, as a designer routes an analog block:
 * the supplies own wide tracks in every channel they land in and wide trunks at both outer
   edges of the block (and on the axis where met4 is free), so the rails are a mesh whose
   resistance the extraction sees;
-* ports get a met4 pin shape and label on their trunk.
+* ports get a met4 pin shape and label on their trunk, at the end the plan names (a supply's
+  pin where most of its current is drawn) or else nearer most of the net's landings.
 
 Wire widths come from ``widths`` (net -> um): tracks and trunks that wide, via arrays filling
 every crossing. Every rule value comes from kiln.rules. The top cell is flattened at the end
@@ -95,12 +96,15 @@ def _has_met4(macro):
 
 def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap=1.0,
              row_gap=2.0, channel_margin=0.6, axis_gap=2.0, edge_margin=3.0,
-             supply_trunk_w=6.0):
+             supply_trunk_w=6.0, pins=None):
     """Place ``rows`` (bottom to top, each a Row) mirrored about x = 0 and wire every net.
 
     ``ports``: net names (pins on their trunks). ``widths``: net -> wire width (um) of its tracks
     and trunks; others get the narrowest width a via2 and a via3 allow. ``supplies``: nets given
-    trunks at both outer edges (``supply_trunk_w`` wide) and a track wherever they land."""
+    trunks at both outer edges (``supply_trunk_w`` wide) and a track wherever they land.
+    ``pins``: net -> "top"/"bottom", the end of its trunk that carries its pin (a supply's
+    pin where most of its current is drawn); others at the end nearer most of their
+    landings."""
     R = _R()
     widths = dict(widths or {})
     wmin = _snap(max(R.m3_w, R.m4_w, R.v2 + 2 * R.v2_m3, R.v3 + 2 * R.v3_m3_adj,
@@ -351,8 +355,17 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
         cell.shapes(L["met3"]).insert(b)
         asm.tracks.setdefault(n, []).append(b)
     for n in ports:
+        # the pin at one end of the net's leftmost trunk: the end ``pins`` names, else the one
+        # nearer most of the net's landings
         box = min(asm.trunks[n], key=lambda b: b.left)
-        pb = db.DBox(box.left, box.bottom, box.right, box.bottom + min(2.0, box.height()))
+        ys = [track_y[(ch, n)][0] for ch in chans[n] for _ in land[ch][n]]
+        h = min(2.0, box.height())
+        end = (pins or {}).get(n) or ("top" if sorted(ys)[len(ys) // 2] > box.center().y
+                                      else "bottom")
+        if end == "top":
+            pb = db.DBox(box.left, box.top - h, box.right, box.top)
+        else:
+            pb = db.DBox(box.left, box.bottom, box.right, box.bottom + h)
         cell.shapes(pin4).insert(pb)
         cell.shapes(lab4).insert(db.DText(n, db.DTrans(pb.center() - db.DPoint())))
     cell.flatten(-1, True)

@@ -73,6 +73,9 @@ COLS = {"PAIR": {"ga": "left", "da": "left", "sa": "left", "w": "left",
 # the longest devices are drawn as stacked parts (kiln.devices.nfet/pfet ``stack``)
 STACK = {"MFA": 4, "MTA": 4, "MNA": 2, "MSA": 2, "MP1A": 2}
 SUPPLIES = ("vdd", "vss")               # nets the benches drive from ideal sources
+# the supply pins where most of their current is drawn: vdd at the top (fold tops, 2.2 mA),
+# vss at the bottom (tails and sinks, 2.6 mA)
+PINS = {"vdd": "top", "vss": "bottom"}
 # wide wires: supplies; the nets whose wire resistance adds to the degeneration or carries
 # the tail currents (an asymmetric drop there is input offset); the fold nodes; the outputs
 WIDE = {"vdd": 4.0, "vss": 4.0, "sa": 2.0, "sb": 2.0, "mid": 2.0, "fa": 1.5, "fb": 1.5,
@@ -172,7 +175,8 @@ def cell(layout, workdir=None, resize=None):
                           a=[_inst(layout, n, by, workdir) for n in a],
                           b=[_inst(layout, mirror_name(n), by, workdir, n) for n in a])
             for mid, a in PLAN]
-    return floorplan.assemble(layout, TOP, rows, ports, widths=WIDE, supplies=SUPPLIES)
+    return floorplan.assemble(layout, TOP, rows, ports, widths=WIDE, supplies=SUPPLIES,
+                              pins=PINS)
 
 
 def _norm(line):
