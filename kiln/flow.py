@@ -97,36 +97,41 @@ def extracted(block):
 
 
 def extract(block, gds, workdir):
-    """Parasitic extraction of ``gds`` for the benches: R and C on every net but the block's
-    supplies (``SUPPLIES`` of its layout module: C only, since each bench drives them from an
-    ideal source), ports in the schematic's order, then the RC network reduced
-    (kiln.pexreduce) into ``workdir/<block>_pex_red.spice``. Returns pex's dict with
-    ``reduced``: {path, R, C, ...}."""
+    """Parasitic extraction of ``gds`` for the benches: R and C on every net, the supplies
+    too (each bench drives the supply pins; the rails' resistance inside is the block's: the
+    supplies, ``SUPPLIES`` of the block's bench module, are kiln.pex's ``rails``), ports in
+    the schematic's order, then the RC network reduced (kiln.pexreduce) into
+    ``workdir/<block>_pex_red.spice``. Returns pex's dict with ``reduced``: {path, R, C,
+    ..., seconds}."""
     from . import pexreduce
     from .netlist import subckt
     ports, _ = subckt(schematic(block), block)
-    supplies = getattr(_mod(block, "layout"), "SUPPLIES", ())
-    r = pex.pex(gds, block, workdir, tie_floating=None, port_order=ports, r_ignore=supplies)
+    supplies = getattr(_mod(block, "bench"), "SUPPLIES", ())
+    r = pex.pex(gds, block, workdir, tie_floating=None, port_order=ports, rails=supplies)
     red = Path(workdir) / f"{block}_pex_red.spice"
     st = pexreduce.reduce(r["path"], red)
     r["reduced"] = {"path": str(red), "R": st.r_out, "C": st.c_out,
-                    "shorted_below_ohm": st.r_short, "c_dropped_f": st.c_dropped_f}
+                    "shorted_below_ohm": st.r_short, "c_dropped_f": st.c_dropped_f,
+                    "seconds": st.seconds}
     return r
 
 
 def step_pex(block):
     b = _dirs(block)
     r = extract(block, gds_path(block), b / "pex")
-    supplies = r["r_ignored"]
     st = r["reduced"]
     # the simulated netlist must still be the schematic's circuit (wulffern tech_sky130A lpe)
     v = lvs.lvs_netlist(extracted(block), block, schematic(block), b / "pex" / "lvs")
-    r["lvs"] = {k: v[k] for k in ("match", "summary", "mismatches", "property_errors")}
+    r["lvs"] = {k: v[k] for k in ("match", "summary", "mismatches", "property_errors",
+                                  "seconds")}
     _write(b / "pex.json", r)
+    rails = r.get("rails", {})
     print(f"{block}: extraction {r['mode']} ({r['devices']} devices, {r['R']} R, {r['C']} C; "
-          f"supplies C only: {', '.join(supplies) or 'none'}), reduced to {st['R']} R, "
-          f"{st['C']} C{' - ' + r['note'] if r['note'] else ''}; LVS of the reduced netlist: "
-          f"{v['summary']}")
+          f"C only: {', '.join(r['r_ignored']) or 'no net'}; rails "
+          f"{', '.join(rails.get('nets', [])) or 'none'}: {rails.get('R', 0)} R without wells "
+          f"and taps; {r['seconds']:.0f} s), reduced "
+          f"to {st['R']} R, {st['C']} C ({st['seconds']:.0f} s)"
+          f"{' - ' + r['note'] if r['note'] else ''}; LVS of the reduced netlist: {v['summary']}")
     why = []
     if r["floating"]:
         why.append(f"floating nets in the layout: {', '.join(r['floating'][:5])}")

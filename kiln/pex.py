@@ -15,14 +15,24 @@ Nets held only by capacitors (unconnected metal, fill) make ngspice's operating 
 they are listed in ``floating`` and, unless ``tie_floating=None``, tied to VSUB through
 ``Rkiln_float<n> ... 1e12`` resistors (counted in "R"; ``kiln.lvs`` drops them).
 
+``rails`` (the supplies): their resistance comes from a second Magic pass, run at the same
+time, that leaves the wells and the substrate taps out (``RAIL_SKIP``, where the reason is);
+the main pass gives their capacitance (at the pin) and every other net's R and C, and the
+rails' resistors (``Rrail<n>``) and terminal sub-nodes are merged into it.
+
 Result: {"path", "mode": "RC"|"C", "note", "ports": [...], "devices", "R", "C", "floating",
-"tied", "seconds"}.
+"tied", "seconds", "rails": {"nets", "R", "skip"} (with ``rails``)}.
 To compare the parasitic netlist with the schematic use ``kiln.lvs.lvs_netlist`` (it shorts the
 parasitic R and drops the C before netgen, which would otherwise count them as devices).
+
+Reading it back: ``read(path)`` gives the ports, devices, R, C and each node's net (its
+R-connected component); ``dc_solve`` and ``resistance`` are nodal (Laplacian) solves of a
+resistor network (kiln.pairs, the supply-drop test).
 """
 import re
 import shutil
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from .lvs import (PORTS_TCL, TIE_PREFIX, LvsError, _logical_lines, _magic, _tcl, device_nodes,
@@ -33,12 +43,28 @@ class PexError(LvsError):
     pass
 
 
-def _script(gds, top, resistance, r_ignore=()):
+# The rails' own pass (``pex(rails=...)``) leaves these layers out of the resistance network
+# (`extresist skip`): the wells and the substrate taps (tap diffusion and its contacts). In a
+# single pass they put every well and the substrate sheet under a supply into its network: on
+# the integrator 117 k of its 191 k resistors, in meshes the exact reduction cannot shrink
+# (120 k resistors left), and ngspice's operating point took 5 to 9 minutes a corner instead
+# of 30 s. They carry only junction leakage. Measured against that single pass (row layout,
+# tt): every transistor's source drop within 0.5 mV, the largest vdd drop 20.7 against 20.4 mV,
+# vss 8.8 against 7.9 mV (the substrate's parallel path is left out: conservative). Skipping
+# them in the main pass is no option: a net named from a well tile (the input pair's
+# deep-n-well island) then loses its resistance altogether. Without wells a transistor's body
+# lands on the bare pin; ``_local_body`` puts it back by the device.
+RAIL_SKIP = ("pwell", "nwell", "dnwell", "psd", "nsd", "psc", "nsc", "mvpsd", "mvnsd", "mvpsc",
+             "mvnsc")
+
+
+def _script(gds, top, resistance, r_ignore=(), skip=()):
     # extresist does not need Magic's lumped-resistance pass (`extract do resistance`): on the
     # integrator it cost 40 of 68 s and left the R/C network and the held-output currents the
     # same to 5 digits (measured). R comes from extresist alone.
     flat = f"{top}__kiln_flat"
     ignore = "".join(f"\n  extresist ignore {_tcl(n)}" for n in r_ignore)
+    ignore += "".join(f"\n  extresist skip {n}" for n in skip)
     r_steps = ("""
 if {[catch {
   ext2sim labels on
@@ -144,16 +170,98 @@ def count(text):
 
 
 
-def pex(gds, top, workdir, resistance=True, tie_floating=1e12, port_order=None, r_ignore=()):
+AREA = ("ad", "as", "pd", "ps")
+
+
+def _local_body(tok, rails):
+    """A transistor line whose body is a rail's bare pin (the rail pass has no wells, so
+    Magic puts the body there) gets its source's (else drain's) node on that rail: the well or
+    substrate tap of a device sits by it (each device has its guard ring), so its body follows
+    the rail where the device lands, not the pin."""
+    nodes = device_nodes(tok)
+    model = [t for t in tok[1:] if "=" not in t][-1]
+    if "fet" not in model or len(nodes) != 4 or nodes[3] not in rails:
+        return tok
+    local = [n for n in (nodes[2], nodes[0]) if n.split(".")[0] == nodes[3] and n != nodes[3]]
+    return tok[:4] + local[:1] + tok[5:] if local else tok
+
+
+def _merge_rails(text, rail_text, rails):
+    """``text`` (the rails C only) with the rails' resistor networks from ``rail_text`` (their
+    own pass): every device's rail terminals take that pass's sub-node names and the rails'
+    resistors are added as ``Rrail<n>``. Both passes extract the same devices in the same
+    order; a device whose model, sizes or nets differ between them raises PexError (its
+    diffusion areas and perimeters may: extresist shares them out by the terminal's split)."""
+    def base(n):
+        return n.split(".")[0].rstrip("#")
+    devs, rs = {}, []
+    for ln in _logical_lines(strip_floating(rail_text)):
+        tok = ln.split()
+        if not tok or tok[0][0] in "*.+Cc":
+            continue
+        if tok[0][0] in "Rr":
+            if base(tok[1]) in rails:
+                rs.append(f"Rrail{len(rs)} {' '.join(tok[1:4])}")
+        else:
+            devs[tok[0]] = tok
+    out = []
+    for ln in _logical_lines(text):
+        tok = ln.split()
+        if tok and tok[0][0] not in "*.+RrCc":
+            b = devs.pop(tok[0], [])
+            if len(b) != len(tok) or any(base(x) != base(y) if "=" not in x else
+                                         x != y and x.split("=")[0] not in AREA
+                                         for x, y in zip(tok, b)):
+                raise PexError(f"the rails' extraction pass disagrees on device {tok[0]} "
+                               f"({' '.join(b) or 'missing'}); extract without rails=")
+            tok = [y if "=" not in y and base(y) in rails else x for x, y in zip(tok, b)]
+            ln = " ".join(_local_body(tok, rails))
+        elif tok and tok[0].lower() == ".ends":
+            out += rs
+        out.append(ln)
+    if devs:
+        raise PexError(f"the rails' extraction pass has devices the main pass has not: "
+                       f"{', '.join(list(devs)[:3])}")
+    return "\n".join(out) + "\n", len(rs)
+
+
+def _rail_pass(gds, top, sub):
+    """The rails' own Magic pass in ``sub`` (wells and taps skipped): its netlist text."""
+    if sub.exists():
+        shutil.rmtree(sub)
+    script, flat = _script(gds, top, True, skip=RAIL_SKIP)
+    log = _magic(script, sub, "pex")
+    m = re.search(r"(?m)^KILN_EXTRESIST_ERROR (.*)$", log)
+    if m or not (sub / f"{flat}.spice").is_file():
+        raise PexError(f"the rails' pass failed ({m.group(1) if m else 'no netlist'}); "
+                       f"read {sub}/pex.magic.log")
+    return (sub / f"{flat}.spice").read_text(errors="replace")
+
+
+def pex(gds, top, workdir, resistance=True, tie_floating=1e12, port_order=None, r_ignore=(),
+        rails=()):
     """Parasitic extraction of ``top`` (flattened) from ``gds``; see the module doc.
 
     ``port_order``: write the subcircuit ports in this order (same names as the layout's).
-    ``r_ignore``: nets extracted with capacitance only (no resistance network), e.g. the
-    supplies a bench drives from ideal sources.
+    ``r_ignore``: nets extracted with capacitance only (no resistance network).
+    ``rails``: nets (the supplies) whose capacitance comes from the main pass and whose
+    resistance from a second Magic pass, run at the same time, that leaves the wells and the
+    substrate taps out (``RAIL_SKIP``); the result says ``rails: {nets, R, skip}``.
     """
-    t0 = time.time()
+    from concurrent.futures import ThreadPoolExecutor
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    rails = tuple(rails) if resistance else ()
+    with ThreadPoolExecutor(1) as pool:
+        job = pool.submit(_rail_pass, gds, top, workdir / "rails") if rails else None
+        r = _pex(gds, top, workdir, resistance, tie_floating, port_order,
+                 tuple(r_ignore) + rails, job, rails)
+    r["r_ignored"] = [n for n in r["r_ignored"] if n not in rails]
+    return r
+
+
+def _pex(gds, top, workdir, resistance, tie_floating, port_order, r_ignore, rail_job, rails):
+    t0 = time.time()
     out = workdir / f"{top}_pex.spice"
     note = ""
     mode = "RC" if resistance else "C"
@@ -188,6 +296,10 @@ def pex(gds, top, workdir, resistance=True, tie_floating=1e12, port_order=None, 
                 raise PexError(f"layout ports {ports} are not the schematic's {list(port_order)}")
             ports = list(port_order)
         text = _fix_netlist(raw.read_text(errors="replace"), flat, top, ports)
+        rail = {}
+        if rail_job and res_on:
+            text, n = _merge_rails(text, rail_job.result(), rails)
+            rail = {"rails": {"nets": list(rails), "R": n, "skip": list(RAIL_SKIP)}}
         floating = floating_nets(text)
         if floating and tie_floating:
             # A net held only by capacitors makes the DC operating point singular (kiln.ngspice
@@ -205,5 +317,122 @@ def pex(gds, top, workdir, resistance=True, tie_floating=1e12, port_order=None, 
         return {"path": str(out), "mode": mode, "note": note, "ports": ports, **n,
                 "r_ignored": list(r_ignore) if mode == "RC" else [],
                 "floating": floating, "tied": len(floating) if tie_floating else 0,
-                "seconds": round(time.time() - t0, 2)}
+                "seconds": round(time.time() - t0, 2), **rail}
     raise PexError(last_err or "extraction failed")
+
+
+# ----------------------------------------------------------------------------- reading it back
+@dataclass
+class Extracted:
+    """A parasitic netlist read back: ``ports``; ``devices`` [(name, model, nodes, params)]
+    (params lower-case, numbers); ``rs`` [(a, b, ohm)] (floating-net ties left out); ``cs``
+    [(a, b, farad)]; ``net`` {node: net}: the R-connected component of a node, named by its
+    port, else by the shortest base name (Magic names a net's sub-nodes ``<net>.t<k>`` at
+    device terminals and ports, ``<net>.n<k>`` inside the wiring)."""
+    ports: list
+    devices: list
+    rs: list
+    cs: list
+    net: dict
+
+    def nodes(self, net):
+        return {n for n, m in self.net.items() if m == net}
+
+    def terminals(self, net):
+        """The nodes of ``net`` that sit on a device terminal."""
+        return {n for _, _, nodes, _ in self.devices for n in nodes if self.net[n] == net}
+
+
+def read(path):
+    """The first ``.subckt`` of the extracted (or reduced) netlist ``path`` as ``Extracted``."""
+    from .pexreduce import _nets, parse_value
+    ports, devices, rs, cs, inside = None, [], [], [], False
+    for ln in _logical_lines(Path(path).read_text(errors="replace")):
+        tok = ln.split("$")[0].split()
+        if not tok or tok[0][0] == "*":
+            continue
+        k = tok[0].lower()
+        if k == ".subckt" and ports is None:
+            ports, inside = [t for t in tok[2:] if "=" not in t], True
+        elif k.startswith(".ends"):
+            inside = False
+        elif not inside or k.startswith(".") or k.startswith(TIE_PREFIX.lower()):
+            continue
+        elif k[0] in "rc" and len(tok) >= 4:
+            (rs if k[0] == "r" else cs).append((tok[1], tok[2], parse_value(tok[3])))
+        else:
+            params = {p.split("=")[0].lower(): parse_value(p.split("=")[1])
+                      for p in tok[1:] if "=" in p}
+            devices.append((tok[0], [t for t in tok[1:] if "=" not in t][-1],
+                            device_nodes(tok), params))
+    if ports is None:
+        raise PexError(f"{path}: no .subckt in it; give an extracted netlist (kiln.pex)")
+    nodes = {n for a, b, _ in rs + cs for n in (a, b)} | {n for d in devices for n in d[2]}
+    return Extracted(ports, devices, rs, cs, _nets([(a, b) for a, b, _ in rs], nodes | set(ports),
+                                                   set(ports)))
+
+
+def dc_solve(rs, ground, inject, short=()):
+    """Node voltages of the resistor network ``rs`` [(a, b, ohm)] with the nodes ``ground``
+    at 0 V and currents ``inject`` {node: A} flowing in: a sparse nodal (Laplacian) solve.
+    Each set in ``short`` is one node (zero-ohm resistors are shorts too). Only the part of
+    the network connected to ``ground`` is solved; returns {node: volt} for it."""
+    import numpy as np
+    from scipy.sparse import coo_matrix
+    from scipy.sparse.csgraph import connected_components
+    from scipy.sparse.linalg import spsolve
+    parent = {}
+
+    def find(x):
+        parent.setdefault(x, x)
+        while parent[x] != x:
+            parent[x] = parent[parent[x]]
+            x = parent[x]
+        return x
+
+    for group in [set(ground), *short]:
+        group = list(group)
+        for n in group[1:]:
+            parent[find(n)] = find(group[0])
+    edges = []
+    for a, b, r in rs:
+        if r <= 0:
+            parent[find(a)] = find(b)
+        else:
+            edges.append((a, b, 1.0 / r))
+    for n in list(inject) + [n for a, b, _ in edges for n in (a, b)]:
+        find(n)
+    idx = {}
+    for n in parent:
+        idx.setdefault(find(n), len(idx))
+    g0 = idx[find(next(iter(ground)))]
+    i, j, g = (np.array(x) for x in zip(*[(idx[find(a)], idx[find(b)], g) for a, b, g in edges
+                                          if find(a) != find(b)] or [(0, 0, 0.0)]))
+    n = len(idx)
+    adj = coo_matrix((g, (i, j)), shape=(n, n)).tocsr()
+    _, comp = connected_components(adj, directed=False)
+    keep = np.nonzero(comp == comp[g0])[0]
+    lost = [m for m in inject if comp[idx[find(m)]] != comp[g0]]
+    if lost:
+        raise PexError(f"no resistive path from {lost[0]} to {sorted(ground)[0]}")
+    G = coo_matrix((np.r_[g, g, -g, -g], (np.r_[i, j, i, j], np.r_[i, j, j, i])),
+                   shape=(n, n)).tocsr()
+    free = keep[keep != g0]
+    pos = {k: p for p, k in enumerate(free)}
+    rhs = np.zeros(len(free))
+    for m, cur in inject.items():
+        if idx[find(m)] != g0:
+            rhs[pos[idx[find(m)]]] += cur
+    v = np.zeros(n)
+    if len(free):
+        v[free] = np.atleast_1d(spsolve(G[free][:, free].tocsc(), rhs))
+    return {m: float(v[idx[find(m)]]) for m in parent if comp[idx[find(m)]] == comp[g0]}
+
+
+def resistance(rs, a, b):
+    """Effective DC resistance between the node sets ``a`` and ``b`` (each set shorted) of
+    the resistor network ``rs``."""
+    if set(a) & set(b):
+        return 0.0
+    n = next(iter(a))
+    return dc_solve(rs, b, {n: 1.0}, short=[a])[n]

@@ -28,7 +28,10 @@ Decks, per corner and view (schematic netlist, or the reduced extraction):
         differential resistor, the servo frozen at its value: the quasi-static transfer curve,
         HD3 by FFT of the curve sampled on a sine, and gm as its slope at zero. (On the
         extracted netlist the tight sweep takes minutes a corner; the transient is the figure.)
-  op    each corner's operating point, written as the .nodeset of the other decks.
+  op    each corner's operating point, written as the .nodeset of the other decks; on the
+        extracted view also the supply drop (``supply_drops``): vdd_drop_mv, the largest
+        difference between the vdd pin and the vdd rail at a device terminal, and
+        vss_drop_mv, the vss rail's largest rise above its pin.
   hd3   HD3 in the modulator condition: the coherent 1 MHz, 0.3 V tone of
         tests/fixtures/test_tone.yaml at the pads, the outputs free on the integrating
         capacitance, and a bench DAC (ideal VCCS driven by the stimulus, g = the tuned gm)
@@ -52,6 +55,7 @@ from pathlib import Path
 
 import numpy as np
 from kiln import BUILD, FIXTURES, corners as _corners, kit, load_yaml, ngspice
+from kiln import pex as _pex
 from kiln import spec as _spec
 from kiln.bench import read_pairs, write_measure
 from kiln.signal import harmonic_dbc
@@ -60,6 +64,7 @@ HERE = Path(__file__).resolve().parent
 BLOCK = "gmc_int"
 SCHEMATIC = HERE / "gmc_int.spice"
 PINS = "vdd 0 inp inn outp outn vocm ibias t0 t1 t2 t3 t4"
+SUPPLIES = ("vdd", "vss")    # the pins every bench drives from an ideal source
 # loop probes: (tag, instances whose gate is broken together, terminal index of the gate)
 PROBES = (("a", ("XM2A",), 2), ("b", ("XM2B",), 2), ("cm", ("XMNVA", "XMNVB"), 2))
 
@@ -123,18 +128,15 @@ Gdn 0 outn vd 0 {g_dac:.6g}
 """
 
 
-def op_deck(corner, dut, cond):
+def op_deck(corner, dut, cond, extra=()):
     """The operating point at code 0, written by ``wrnodev`` into op.ic in the run folder (a
     relative name: ngspice lower-cases the paths of its control commands), from which ``run``
-    makes the .nodeset of the other decks of this corner: the trim segments carry no DC, so
-    every code shares it."""
-    return _head(corner.lib, corner, dut, cond, 0) + """.options klu
-.control
-op
-wrnodev op.ic
-.endc
-.end
-"""
+    makes the .nodeset of the other decks of this corner (the trim segments carry no DC, so
+    every code shares it) and, on the extracted view, reads the supply drop
+    (``supply_drops``). ``extra``: control lines run after it (a test's probes)."""
+    control = ["op", "wrnodev op.ic", *extra]
+    return _head(corner.lib, corner, dut, cond, 0) + ".options klu\n.control\n" \
+        + "".join(f"{x}\n" for x in control) + ".endc\n.end\n"
 
 
 def nodeset_lines(wrnodev_text):
@@ -147,6 +149,28 @@ def nodeset_lines(wrnodev_text):
     keep = re.compile(r"^\.ic v\((xs\.[^)]+|outp|outn)\) = (\S+)", re.M)
     return "".join(f".nodeset v({m.group(1)}) = {m.group(2)}\n" for m in keep.finditer(wrnodev_text)
                    if not re.search(r"\.[tn]\d+$", m.group(1)))
+
+
+def supply_drops(op_ic, dut):
+    """{"vdd_drop_mv", "vss_drop_mv"} at an operating point of the extracted ``dut`` (the
+    .ic lines ``wrnodev`` wrote): the largest difference between the vdd pin and a vdd node
+    at a device terminal, and between a vss node at a device terminal and the vss pin (bench
+    ground). Magic names a rail's sub-nodes ``vdd.t<k>`` (terminals) and ``vdd.n<k>``
+    (wiring); they are found here by resistive connection to the port (kiln.pex.read), so
+    no name is guessed. The subcircuit's nodes are ``xs.<node>`` in the bench."""
+    v = {m.group(1): float(m.group(2))
+         for m in re.finditer(r"^\.ic v\(([^)]+)\) = (\S+)", Path(op_ic).read_text(), re.M)}
+    ext = _pex.read(dut)
+    pins = dict(zip(ext.ports, PINS.split()))
+    v["0"] = 0.0
+
+    def volt(n):
+        return v[pins[n]] if n in pins else v[f"xs.{n.lower()}"]
+    out = {}
+    for net, sign in (("vdd", 1), ("vss", -1)):
+        drop = max(sign * (volt(net) - volt(n)) for n in ext.terminals(net))
+        out[f"{net}_drop_mv"] = 1e3 * drop + 0.0     # + 0.0: no "-0.0" when there is none
+    return out
 
 
 def tune_deck(corner, dut, cond, nodeset=None):
@@ -503,6 +527,8 @@ def run(corners, view="schematic", dut=None, out=None, mc=True):
     ngspice.run_all([(sim / f"op_{c.name}", op_deck(c, dut, cond), ["op.ic"]) for c in corners])
     for c in corners:
         ns[c.name].write_text(nodeset_lines((sim / f"op_{c.name}" / "op.ic").read_text()))
+    drops = {c.name: supply_drops(sim / f"op_{c.name}" / "op.ic", dut) if view == "extracted"
+             else {} for c in corners}
     # wave 1: the tune loop at every corner (and the full code table on the schematic)
     jobs = [(sim / f"sar_{c.name}", sar_deck(c, dut, cond, ns[c.name]), ["sar.txt"])
             for c in corners]
@@ -562,7 +588,7 @@ def run(corners, view="schematic", dut=None, out=None, mc=True):
              "cm_error_mv": m["cm_error"] * 1e3, "offset_mv": m["offset"] * 1e3,
              "code": code, "tune_in_range": bool(gms[0] <= cond["gm_target"] <= gms[top]),
              "gm_tuned_loop": gms[code] * 1e6, "gm_code_0": gms[0] * 1e6,
-             "gm_code_top": gms[top] * 1e6}
+             "gm_code_top": gms[top] * 1e6, **drops[c.name]}
         if view == "schematic":
             dc = np.loadtxt(sim / f"qs_{c.name}" / "dc.txt")
             r["hd3_qs"] = quasi_static_hd3(dc[:, 0], dc[:, 1], tone["amplitude_vdiff"])

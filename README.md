@@ -110,10 +110,17 @@ limits are fixed from here on.
   `loop_pm`, with the peaking of the closed-loop gm from 1 to 500 MHz printed beside it.
 - **Offset sigma**: 40 fixed seeds (`setseed N; mc_source`, `tt_mm`) split over 4 ngspice runs;
   the offset is the servo's voltage.
-- **Extraction** for the benches: Magic R and C on every net except the supplies (C only:
-  each bench drives them from an ideal source), reduced exactly by `kiln.pexreduce` (series,
-  parallel and star-mesh elimination; resistors under 0.5 ohm shorted), and LVS is run again
-  on the reduced netlist, which is the one simulated.
+- **Extraction** for the benches: Magic R and C on every net, the supplies too (the benches
+  drive the supply pins; the rails' resistance inside is the block's). The rails' resistance
+  comes from a second Magic pass, run beside the main one, that leaves the wells and the
+  substrate taps out (`kiln.pex.RAIL_SKIP`): in one pass they add ~117 k resistors of well
+  and substrate sheet that carry only leakage, no exact reduction shrinks them, and each
+  extracted operating point took 5-9 minutes. The network is reduced exactly by
+  `kiln.pexreduce` (series, parallel and star-mesh elimination; resistors under 0.5 ohm
+  shorted), and LVS is run again on the reduced netlist, which is the one simulated. The
+  extracted benches report the **supply drop** at each corner's operating point
+  (`vdd_drop_mv`: the largest difference between the vdd pin and the vdd rail at a device
+  terminal; `vss_drop_mv`: the vss rail's largest rise above its pin).
 - **Hand analysis** (`python -m blocks.gmc_int.sizing`): resistors from the kit's model
   equation, each transistor's gm, gds and drain noise from a one-run characterisation at its
   branch current, mismatch from the kit's `sw_mm_vth0` coefficients (Pelgrom), and textbook
