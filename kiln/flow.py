@@ -132,12 +132,26 @@ def step_pex(block):
           f"and taps; {r['seconds']:.0f} s), reduced "
           f"to {st['R']} R, {st['C']} C ({st['seconds']:.0f} s)"
           f"{' - ' + r['note'] if r['note'] else ''}; LVS of the reduced netlist: {v['summary']}")
+    _pairs(block)
     why = []
     if r["floating"]:
         why.append(f"floating nets in the layout: {', '.join(r['floating'][:5])}")
     if not v["match"]:
         why.append(f"extracted netlist does not match the schematic: {v['summary']}")
     _judge(block, "pex", not why, "; ".join(why))
+
+
+def _pairs(block):
+    """The matched-pair R/C table of the extraction (kiln.pairs), when the block has a
+    pairs.yaml: printed and written to build/<block>/pairs.json. It does not stop the flow
+    (tests/test_pairs.py gates it); an extraction that cannot be matched is reported."""
+    from . import pairs
+    if not (ROOT / "blocks" / block / "pairs.yaml").is_file():
+        return
+    try:
+        print(pairs.table(pairs.run(block)))
+    except pairs.PairsError as e:
+        print(f"{block}: pairs check not run: {e}")
 
 
 def step_sim(block, view, names=None):

@@ -1,0 +1,106 @@
+"""Matched-pair R/C check (kiln.pairs) on hand-written netlists and on the integrator's
+extraction.
+
+Hand cases (tests/cases/pairs/, figures worked out in each file's header): a small
+differential stage as Magic writes it (fingers apart, d/s swapped on one, sub-nodes .t/.n, an
+intra-net capacitor), every figure exactly at the tolerance (C 5.0 %, R 5.0 %, R 0.5 ohm on a
+25 % path): it passes and its R and C are the hand figures to 1e-12; one file per figure just
+past it (C 5.1 %, R 5.11 % / 4.6 ohm, R 0.51 ohm): each fails on that figure alone.
+
+The integrator (needs the kit; the layout, LVS and extraction are made if build/ lacks them,
+~2 min): the table is printed and every pair must be within blocks/gmc_int/pairs.yaml's
+tolerance (5 % on C, 5 % or 0.5 ohm on R: the reasons are in that file). Two independent
+checks of the figures: (1) the schematic-to-extraction map gives every schematic device the
+extracted fingers whose widths (fets, MiM) or lengths (resistors) add up to its own, exactly;
+(2) the same table on the reduced netlist (kiln.pexreduce: another network, exact but for
+its shorts under 0.5 ohm) agrees with the full one to 1e-4 on C (seen 1e-6), and on R it is
+never higher (a short only lowers R) and at most 15 % lower (seen: 0 to 2.39 ohm, up to
+9.0 %, on MFA.d>MCA.s: the shorts add up along a path between two multi-finger terminal
+groups; both halves lose the same ohms, so the pair differences stay).
+"""
+from pathlib import Path
+
+import pytest
+
+from kiln import BUILD, flow, pairs, pex
+from kiln.netlist import subckt
+
+CASES = Path(__file__).parent / "cases" / "pairs"
+BLOCK = "gmc_int"
+
+
+def _case(name, spec="dp_pairs.yaml"):
+    return pairs.check(CASES / f"{name}.spice", CASES / "dp.spice", "dp", CASES / spec)
+
+
+def _figures(res):
+    return {r["pair"]: (r["c_f"], [x["r_ohm"] for x in r["paths"]]) for r in res["pairs"]}
+
+
+def test_at_tolerance_passes_with_the_hand_figures():
+    res = _case("dp_at_tol")
+    print(pairs.table(res))
+    f = _figures(res)
+    assert f["input"][0] == pytest.approx([10e-15, 10.5e-15], rel=1e-12)
+    assert f["input"][1] == [pytest.approx([90.0, 94.5], rel=1e-12)]
+    assert f["source"][0] == pytest.approx([3e-15, 3e-15], rel=1e-12)
+    assert f["source"][1] == [pytest.approx([2.0, 2.5], rel=1e-12)]
+    assert res["ok"] and all(r["ok"] for r in res["pairs"])
+
+
+@pytest.mark.parametrize("name, pair, figure", [("dp_past_c", "input", "C"),
+                                                ("dp_past_r", "input", "R"),
+                                                ("dp_past_abs", "source", "R")])
+def test_just_past_tolerance_fails(name, pair, figure):
+    res = _case(name)
+    print(pairs.table(res))
+    assert not res["ok"]
+    bad = {(r["pair"], "C") for r in res["pairs"] if not r["c_ok"]}
+    bad |= {(r["pair"], "R") for r in res["pairs"] for x in r["paths"] if not x["ok"]}
+    assert bad == {(pair, figure)}
+
+
+def test_unmatched_extraction_and_bad_pairs_file_are_named():
+    with pytest.raises(pairs.PairsError, match="does not match the schematic"):
+        _case("dp_unmatched")
+    with pytest.raises(pairs.PairsError, match=r"dp_bad_pairs\.yaml.*no device 'M9A'"):
+        _case("dp_at_tol", "dp_bad_pairs.yaml")
+    with pytest.raises(pairs.PairsError, match=r"nope\.yaml: missing"):
+        _case("dp_at_tol", "nope.yaml")
+
+
+# ------------------------------------------------------------------------ the integrator
+@pytest.fixture(scope="module")
+def extraction(pdk):
+    full = BUILD / BLOCK / "pex" / f"{BLOCK}_pex.spice"
+    if not (full.is_file() and flow.extracted(BLOCK).is_file()):
+        flow.step_layout(BLOCK)
+        flow.step_lvs(BLOCK)
+        flow.step_pex(BLOCK)
+    return full, flow.extracted(BLOCK)
+
+
+def test_device_map_adds_up(extraction):
+    ext = pex.read(extraction[0])
+    ports, devs = subckt(flow.schematic(BLOCK), BLOCK)
+    _, devmap = pairs.match(ext, ports, devs)
+    for d in devs:
+        same = [x for x in devs if devmap[x.name] == devmap[d.name]]   # merged parallel ones
+        key = "L" if "res" in d.model else "W"
+        want = sum(x.params[key] for x in same)
+        got = sum(p[key.lower()] for _, _, _, p in devmap[d.name])
+        assert got == pytest.approx(want, rel=1e-9), d.name
+
+
+def test_integrator_pairs(extraction):
+    full, red = extraction
+    res = pairs.run(BLOCK)
+    print(pairs.table(res))
+    red_res = pairs.check(red, flow.schematic(BLOCK), BLOCK,
+                          flow.ROOT / "blocks" / BLOCK / "pairs.yaml")
+    for a, b in zip(res["pairs"], red_res["pairs"]):
+        assert b["c_f"] == pytest.approx(a["c_f"], rel=1e-4), a["pair"]
+        for x, y in zip(a["paths"], b["paths"]):
+            for full_r, red_r in zip(x["r_ohm"], y["r_ohm"]):
+                assert 0.85 * full_r <= red_r <= full_r * (1 + 1e-6), x["a"]
+    assert res["ok"], "pairs out of tolerance:\n" + pairs.table(res)

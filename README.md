@@ -38,8 +38,8 @@ suite then fails unless given `--allow-nokit` (CI never gives it: the kit is on 
 
 | path | what |
 |---|---|
-| `kiln/` | shared Python: kit lookup (`kit`), corners, batch ngspice through spicelib (`ngspice`), device macros from Magic's generators (`devices`), design rules looked up in the kit's deck (`rules`), placement and routing (`layout`), DRC (`drc`), LVS and extraction (`lvs`, `pex`), exact RC reduction of extracted netlists (`pexreduce`), planted layout faults (`plants`), the flow (`flow`), spec checker (`spec`), coefficient rescaling (`coeffs`) |
-| `blocks/gmc_int/` | front-end Gm-C integrator: `gmc_int.spice` (schematic netlist), `sizing.py` (hand analysis, printed beside the simulated figures by `make`), `bench.py` + `bench.yaml` (benches), `layout.py` (layout generator), `spec.yaml` |
+| `kiln/` | shared Python: kit lookup (`kit`), corners, batch ngspice through spicelib (`ngspice`), device macros from Magic's generators (`devices`), design rules looked up in the kit's deck (`rules`), placement and routing (`layout`), DRC (`drc`), LVS and extraction (`lvs`, `pex`), exact RC reduction of extracted netlists (`pexreduce`), matched-pair R/C check (`pairs`), planted layout faults (`plants`), the flow (`flow`), spec checker (`spec`), coefficient rescaling (`coeffs`) |
+| `blocks/gmc_int/` | front-end Gm-C integrator: `gmc_int.spice` (schematic netlist), `sizing.py` (hand analysis, printed beside the simulated figures by `make`), `bench.py` + `bench.yaml` (benches), `layout.py` (layout generator), `spec.yaml`, `pairs.yaml` (matched nets, kiln.pairs) |
 | `blocks/pad/`, `blocks/mux/` | the analog input pad (`pad_ana`: dual diodes, series res_high_po, secondary clamp) and the differential 2:1 transmission-gate mux (`mux2`, select inverter inside), schematic level: netlist, `sizing.py`, `bench.py` (pad capacitance and current balance; mux on-resistance) |
 | `blocks/path.py` | the pads and the mux in front of the integrator: the instance lines every integrator bench pastes, and the path's own bench (-0.1 dB bandwidth, noise) |
 | `sdm/` | the behavioural modulator, a package of its own: the loop read from Table I and its synthesis (`loop`), exact discretisation (`discrete`), the sample loop with quantizers, element DACs and DWA (`engine`), digital cancellation (`cancel`), coherent FFT and SQNR (`spectrum`), the front end's measured figures (`frontend`), `make model` (`report`), `make bench` (`bench`) |
@@ -121,6 +121,12 @@ limits are fixed from here on.
   extracted benches report the **supply drop** at each corner's operating point
   (`vdd_drop_mv`: the largest difference between the vdd pin and the vdd rail at a device
   terminal; `vss_drop_mv`: the vss rail's largest rise above its pin).
+- **Matched pairs** (`kiln.pairs`, `blocks/gmc_int/pairs.yaml`): on the full extraction, the
+  total capacitance of each net of a matched pair (inputs, source nodes, fold nodes, outputs)
+  and the resistance of named paths between device terminals (all fingers of a terminal
+  shorted; a nodal solve) must agree within 5 % (C) and 5 % or 0.5 ohm (R). Extracted nets
+  are found by matching the extraction to the schematic as LVS does. `make` prints the table
+  and writes `build/gmc_int/pairs.json`; `tests/test_pairs.py` gates it.
 - **Hand analysis** (`python -m blocks.gmc_int.sizing`): resistors from the kit's model
   equation, each transistor's gm, gds and drain noise from a one-run characterisation at its
   branch current, mismatch from the kit's `sw_mm_vth0` coefficients (Pelgrom), and textbook
