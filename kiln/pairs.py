@@ -1,10 +1,11 @@
 """Matched-pair R/C check of an extracted fully differential block.
 
-``check(block)`` reads ``blocks/<block>/pairs.yaml``, the block's schematic and its extracted
+``run(block)`` reads ``blocks/<block>/pairs.yaml``, the block's schematic and its extracted
 netlist (``build/<block>/pex/<block>_pex.spice``: the full R/C network, so the figures are
-exact) and returns, for each matched pair of nets, the total capacitance of each net and the
-resistance of each named path, with the relative differences and pass/fail. ``python -m
-kiln.pairs <block> [netlist]`` prints the table and writes ``build/<block>/pairs.json``.
+exact), writes ``build/<block>/pairs.json`` and returns ``check``'s result: for each matched
+pair of nets, the total capacitance of each net and the resistance of each named path, with
+the relative differences and pass/fail. ``python -m kiln.pairs <block> [netlist]`` prints
+the table (``table``).
 
 pairs.yaml::
 
@@ -33,6 +34,7 @@ matching the two netlists as LVS does: parallel devices (fingers, stacked parts)
 one, then nets and devices are coloured by iterative refinement from the port names (a net's
 colour from its devices' types and terminal roles, a device's from its nets'), symmetric
 ties broken one at a time. A netlist that does not match (LVS fails) raises PairsError.
+Parallel schematic devices (C1A and C1B between the same nets) share their extracted ones.
 """
 import json
 import sys
@@ -120,6 +122,8 @@ def match(ext, sch_ports, sch_devs):
     devmap = {}
     for (model, l, rn), names in s.items():
         key = (model, l, tuple(sorted((r, nets[n]) for r, n in rn)))
+        if key not in e:
+            raise PairsError(f"no extracted {model} like {names[0]}; LVS the layout first")
         for name in names:
             devmap[name] = [lines[x] for x in e[key]]
     return nets, devmap
