@@ -38,8 +38,8 @@ suite then fails unless given `--allow-nokit` (CI never gives it: the kit is on 
 
 | path | what |
 |---|---|
-| `kiln/` | shared Python: kit lookup (`kit`), corners, batch ngspice through spicelib (`ngspice`), device macros from Magic's generators (`devices`), design rules looked up in the kit's deck (`rules`), the analog floorplan: halves mirrored about one axis, channels and local trunks (`floorplan`, on the types of `layout`), DRC (`drc`), LVS and extraction (`lvs`, `pex`), exact RC reduction of extracted netlists (`pexreduce`), planted layout faults (`plants`), the flow (`flow`), spec checker (`spec`), coefficient rescaling (`coeffs`) |
-| `blocks/gmc_int/` | front-end Gm-C integrator: `gmc_int.spice` (schematic netlist), `sizing.py` (hand analysis, printed beside the simulated figures by `make`), `bench.py` + `bench.yaml` (benches), `layout.py` (the floorplan: rows, mirror pairs, terminal sides, wire widths), `spec.yaml` |
+| `kiln/` | shared Python: kit lookup (`kit`), corners, batch ngspice through spicelib (`ngspice`), device macros from Magic's generators (`devices`), design rules looked up in the kit's deck (`rules`), the analog floorplan: halves mirrored about one axis, channels and local trunks (`floorplan`, on the types of `layout`), DRC (`drc`), LVS and extraction (`lvs`, `pex`), exact RC reduction of extracted netlists (`pexreduce`), matched-pair R/C check (`pairs`), planted layout faults (`plants`), the flow (`flow`), spec checker (`spec`), coefficient rescaling (`coeffs`) |
+| `blocks/gmc_int/` | front-end Gm-C integrator: `gmc_int.spice` (schematic netlist), `sizing.py` (hand analysis, printed beside the simulated figures by `make`), `bench.py` + `bench.yaml` (benches), `layout.py` (the floorplan: rows, mirror pairs, terminal sides, wire widths), `spec.yaml`, `pairs.yaml` (matched nets, kiln.pairs) |
 | `blocks/pad/`, `blocks/mux/` | the analog input pad (`pad_ana`: dual diodes, series res_high_po, secondary clamp) and the differential 2:1 transmission-gate mux (`mux2`, select inverter inside), schematic level: netlist, `sizing.py`, `bench.py` (pad capacitance and current balance; mux on-resistance) |
 | `blocks/path.py` | the pads and the mux in front of the integrator: the instance lines every integrator bench pastes, and the path's own bench (-0.1 dB bandwidth, noise) |
 | `sdm/` | the behavioural modulator, a package of its own: the loop read from Table I and its synthesis (`loop`), exact discretisation (`discrete`), the sample loop with quantizers, element DACs and DWA (`engine`), digital cancellation (`cancel`), coherent FFT and SQNR (`spectrum`), the front end's measured figures (`frontend`), `make model` (`report`), `make bench` (`bench`) |
@@ -136,10 +136,23 @@ limits are fixed from here on.
   `loop_pm`, with the peaking of the closed-loop gm from 1 to 500 MHz printed beside it.
 - **Offset sigma**: 40 fixed seeds (`setseed N; mc_source`, `tt_mm`) split over 4 ngspice runs;
   the offset is the servo's voltage.
-- **Extraction** for the benches: Magic R and C on every net except the supplies (C only:
-  each bench drives them from an ideal source), reduced exactly by `kiln.pexreduce` (series,
-  parallel and star-mesh elimination; resistors under 0.5 ohm shorted), and LVS is run again
-  on the reduced netlist, which is the one simulated.
+- **Extraction** for the benches: Magic R and C on every net, the supplies too (the benches
+  drive the supply pins; the rails' resistance inside is the block's). The rails' resistance
+  comes from a second Magic pass, run beside the main one, that leaves the wells and the
+  substrate taps out (`kiln.pex.RAIL_SKIP`): in one pass they add ~117 k resistors of well
+  and substrate sheet that carry only leakage, no exact reduction shrinks them, and each
+  extracted operating point took 5-9 minutes. The network is reduced exactly by
+  `kiln.pexreduce` (series, parallel and star-mesh elimination; resistors under 0.5 ohm
+  shorted), and LVS is run again on the reduced netlist, which is the one simulated. The
+  extracted benches report the **supply drop** at each corner's operating point
+  (`vdd_drop_mv`: the largest difference between the vdd pin and the vdd rail at a device
+  terminal; `vss_drop_mv`: the vss rail's largest rise above its pin).
+- **Matched pairs** (`kiln.pairs`, `blocks/gmc_int/pairs.yaml`): on the full extraction, the
+  total capacitance of each net of a matched pair (inputs, source nodes, fold nodes, outputs)
+  and the resistance of named paths between device terminals (all fingers of a terminal
+  shorted; a nodal solve) must agree within 5 % (C) and 5 % or 0.5 ohm (R). Extracted nets
+  are found by matching the extraction to the schematic as LVS does. `make` prints the table
+  and writes `build/gmc_int/pairs.json`; `tests/test_pairs.py` gates it.
 - **Hand analysis** (`python -m blocks.gmc_int.sizing`): resistors from the kit's model
   equation, each transistor's gm, gds and drain noise from a one-run characterisation at its
   branch current, mismatch from the kit's `sw_mm_vth0` coefficients (Pelgrom), and textbook
