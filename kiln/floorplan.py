@@ -22,8 +22,9 @@ Wiring, as a designer routes an analog block:
   stays left of the axis and its B partner's is the mirror image. Nothing is routed around the
   block: a trunk runs straight across the rows between its channels;
 * the supplies own wide tracks in every channel they land in and wide trunks at both outer
-  edges of the block (and on the axis where met4 is free), so the rails are a mesh whose
-  resistance the extraction sees;
+  edges of the block (and, where the plan asks, one on the axis that carries the pin: the
+  current then enters between the two halves and reaches both alike), so the rails are a
+  mesh whose resistance the extraction sees;
 * ports get a met4 pin shape and label on their trunk, at the end the plan names (a supply's
   pin where most of its current is drawn) or else nearer most of the net's landings.
 
@@ -96,7 +97,7 @@ def _has_met4(macro):
 
 def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap=1.0,
              row_gap=2.0, channel_margin=0.6, axis_gap=2.0, edge_margin=3.0,
-             supply_trunk_w=6.0, pins=None):
+             supply_trunk_w=6.0, pins=None, axis=()):
     """Place ``rows`` (bottom to top, each a Row) mirrored about x = 0 and wire every net.
 
     ``ports``: net names (pins on their trunks). ``widths``: net -> wire width (um) of its tracks
@@ -104,7 +105,8 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
     trunks at both outer edges (``supply_trunk_w`` wide) and a track wherever they land.
     ``pins``: net -> "top"/"bottom", the end of its trunk that carries its pin (a supply's
     pin where most of its current is drawn); others at the end nearer most of their
-    landings."""
+    landings. ``axis``: supplies that also get a trunk on the axis (spanning their channels);
+    their pin is on it."""
     R = _R()
     widths = dict(widths or {})
     wmin = _snap(max(R.m3_w, R.m4_w, R.v2 + 2 * R.v2_m3, R.v3 + 2 * R.v3_m3_adj,
@@ -202,7 +204,8 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
                     return x
         raise FloorplanError("no room for a trunk")
 
-    # the supplies first: trunks at both outer edges, spanning every channel
+    # the supplies first: trunks at both outer edges, spanning every channel, and on the axis
+    # (spanning the supply's own channels) for those in ``axis``
     c_all = (0, 2 * len(rows) - 1)
     sx = xl
     for n in supplies:
@@ -213,6 +216,12 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
         take(n, sx, w, *c_all)
         take(n, -sx, w, *c_all)
         sx = _snap(sx - w / 2 - R.m4_sp - 0.1)
+    for n in axis or ():
+        w = max(wid(n), supply_trunk_w)
+        c0, c1 = min(chans[n]), max(chans[n])
+        if not free(0.0, w, c0, c1):
+            raise FloorplanError(f"no room on the axis for {n}'s trunk (a MiM plate crosses it)")
+        take(n, 0.0, w, c0, c1)
     # then the other nets, widest first; an A net and its B partner together
     need = sorted((n for n in chans if n not in supplies and (len(chans[n]) > 1 or n in ports)),
                   key=lambda n: (-wid(n), n))
@@ -357,7 +366,7 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
     for n in ports:
         # the pin at one end of the net's leftmost trunk: the end ``pins`` names, else the one
         # nearer most of the net's landings
-        box = min(asm.trunks[n], key=lambda b: b.left)
+        box = min(asm.trunks[n], key=lambda b: abs(b.center().x) if n in axis else b.left)
         ys = [track_y[(ch, n)][0] for ch in chans[n] for _ in land[ch][n]]
         h = min(2.0, box.height())
         end = (pins or {}).get(n) or ("top" if sorted(ys)[len(ys) // 2] > box.center().y

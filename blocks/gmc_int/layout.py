@@ -16,7 +16,8 @@ current:
   switches, their near ends (sa) the injector;
 * the input pair on the axis (common-centroid A B B A islands with dummies in one deep
   n-well), the followers' current sources, the loop amplifiers and their compensation beside it;
-* the fold cascodes, with the bias (nfet and pfet mirrors) on the axis; then the fold tops;
+* the fold cascodes, with the bias (nfet and pfet mirrors) on the axis; then the fold tops
+  with their bias diode MPF between them, on the same vdd rail;
 * top: the integrating and CMFB capacitors, split left/right (C1A, C1B, CXN mirrored by
   C2A, C2B, CXP: each output sees the same MiM plates on both sides).
 
@@ -28,6 +29,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from blocks.gmc_int import bench
 from kiln import devices, floorplan
 from kiln.layout import Inst
 from kiln.netlist import subckt
@@ -43,9 +45,9 @@ PLAN = [
     (["RDL", "RA1", "RB1", "S4", "S3", "S2", "S1", "S0", "RB2", "RA2", "RDR"],
      ["M2A", "R4A", "R3A", "R2A", "R1A", "R0A"]),
     (["PAIR"], ["MP1A", "MAA", "RZA", "CCA"]),
-    (["MB0", "MB1", "MB2", "MB5", "MNC", "MCN", "MPB", "MPC", "MPN", "MPF", "MPS", "MPT", "MCX",
+    (["MB0", "MB1", "MB2", "MB5", "MNC", "MCN", "MPB", "MPC", "MPN", "MPS", "MPT", "MCX",
       "MCY", "MCX2"], ["MCA"]),
-    ([], ["MFA"]),
+    (["MPF"], ["MFA"]),
     ([], ["C1A", "C1B", "CXN"]),
 ]
 # each A device's mirror image in the B half, where it is not the name ending in B: the CMFB
@@ -72,10 +74,11 @@ COLS = {"PAIR": {"ga": "left", "da": "left", "sa": "left", "w": "left",
         "S1": {"s": "right"}, "S2": {"s": "right"}, "S3": {"s": "right"}, "S4": {"s": "right"}}
 # the longest devices are drawn as stacked parts (kiln.devices.nfet/pfet ``stack``)
 STACK = {"MFA": 4, "MTA": 4, "MNA": 2, "MSA": 2, "MP1A": 2}
-SUPPLIES = ("vdd", "vss")               # nets the benches drive from ideal sources
-# the supply pins where most of their current is drawn: vdd at the top (fold tops, 2.2 mA),
-# vss at the bottom (tails and sinks, 2.6 mA)
+# the supply pins where most of their current is drawn: vdd on the axis at the top (the fold
+# tops' 2.2 mA, drawn at their inner edges, with their bias diode MPF between them on the
+# same rail), vss at the bottom (tails and sinks, 2.6 mA)
 PINS = {"vdd": "top", "vss": "bottom"}
+AXIS_SUPPLIES = ("vdd",)
 # wide wires: supplies; the nets whose wire resistance adds to the degeneration or carries
 # the tail currents (an asymmetric drop there is input offset); the fold nodes; the outputs
 WIDE = {"vdd": 4.0, "vss": 4.0, "sa": 2.0, "sb": 2.0, "mid": 2.0, "fa": 1.5, "fb": 1.5,
@@ -94,7 +97,7 @@ def mirror_name(a):
 
 
 def _col_w(nets, w=0.0):
-    wide = set(nets) & (set(WIDE) - set(SUPPLIES)) or w >= COL_W_WIDE_W
+    wide = set(nets) & (set(WIDE) - set(bench.SUPPLIES)) or w >= COL_W_WIDE_W
     return COL_W_WIDE if wide else 0.3
 
 
@@ -175,8 +178,8 @@ def cell(layout, workdir=None, resize=None):
                           a=[_inst(layout, n, by, workdir) for n in a],
                           b=[_inst(layout, mirror_name(n), by, workdir, n) for n in a])
             for mid, a in PLAN]
-    return floorplan.assemble(layout, TOP, rows, ports, widths=WIDE, supplies=SUPPLIES,
-                              pins=PINS)
+    return floorplan.assemble(layout, TOP, rows, ports, widths=WIDE, supplies=bench.SUPPLIES,
+                              pins=PINS, axis=AXIS_SUPPLIES)
 
 
 def _norm(line):
