@@ -902,7 +902,7 @@ def _tie_dummy_gates(w, island, ring):
 
 
 def dnw_pair(layout, w, l, nf=2, sides=None, workdir=None, col_w=0.3, col_space=0.3,
-             land_h=0.5, name=None, strip=None, dummies=1, cols=None):
+             land_h=0.5, name=None, strip=None, dummies=1, cols=None, order="abba"):
     """Matched nfet input pair A/B: four isolated p-well islands A B B A (nf/2 fingers each)
     in one deep n-well, n-well strips between islands. Each device's p-well is tied to its
     own source (A's body = sa, B's body = sb). ``nf`` = fingers per device (even).
@@ -913,7 +913,15 @@ def dnw_pair(layout, w, l, nf=2, sides=None, workdir=None, col_w=0.3, col_space=
     fingers' outer diffusions are sources (needs nf/2 even, i.e. nf % 4 == 0, when
     dummies > 0). The netlist lists them per device as one merged line each
     (``X{name}DA sa sa sa sa ... W=w*2*2*dummies nf=4*dummies``, likewise DB).
-    ``dummies=0`` is the plain layout. Terminals ga, gb, da, db, sa, sb, w (n-well / deep n-well)."""
+    ``dummies=0`` is the plain layout. Terminals ga, gb, da, db, sa, sb, w (n-well / deep n-well).
+
+    ``order="ab"`` draws half of a common-centroid pair: one island A and one island B (``nf``
+    fingers each: the fingers of each device in this half), whose bars each span their own
+    island only, so both gates share a pad row and A's and B's sources and drains share their
+    strap rows: the half is its own mirror image but for the devices' names. With ``cols`` A's
+    columns left and B's right, two halves placed as mirror images (A B | B A) give the
+    common-centroid pair with every island next to its own columns. The dummy lines then count
+    2 * dummies fingers a device, and the n-well ring comes out on both sides (w, w2)."""
     t0 = time.time()
     nf = int(nf)
     dummies = int(dummies)
@@ -921,7 +929,9 @@ def dnw_pair(layout, w, l, nf=2, sides=None, workdir=None, col_w=0.3, col_space=
         raise ValueError("dnw_pair: nf (fingers per device) must be even and >= 2")
     if dummies < 0:
         raise ValueError("dnw_pair: dummies must be >= 0")
-    half = nf // 2
+    if order not in ("abba", "ab"):
+        raise ValueError(f"dnw_pair: order {order!r}; use 'abba' (the whole pair) or 'ab' (a half)")
+    half = nf // 2 if order == "abba" else nf       # fingers of a device in one island
     if dummies and half % 2:
         raise ValueError("dnw_pair: with dummies each island's active fingers must start and "
                          "end on a source diffusion: nf/2 must be even (nf % 4 == 0)")
@@ -933,14 +943,14 @@ def dnw_pair(layout, w, l, nf=2, sides=None, workdir=None, col_w=0.3, col_space=
                     "sb": "bottom", "w": "top"}, sides, names)
     dtag = f"_d{dummies}" if dummies else ""
     cell = layout.create_cell(_uniq(layout, name or
-                                    f"dnw_pair_w{_tag(w)}_l{_tag(l)}_nf{nf}{dtag}"))
+                                    f"dnw_pair_w{_tag(w)}_l{_tag(l)}_nf{nf}{dtag}_{order}"))
     # islands: the nwell strip between islands is a nwell ring side of deep_nwell_draw's width
     # would be wasteful; use 2 x (tap-to-nwell margin) + nwell.1 width.
     strip = strip or R.NW_W
     gap_margin = ISLAND_NW_GAP       # island edge to n-well strip, as for the outer ring
     bb = dev.dbbox()
     pitch = snap_up(bb.width() + 2 * gap_margin + strip)
-    order = ["a", "b", "b", "a"]
+    order = list(order)
     fets = []
     for i, who in enumerate(order):
         dx = snap(i * pitch)
@@ -955,7 +965,7 @@ def dnw_pair(layout, w, l, nf=2, sides=None, workdir=None, col_w=0.3, col_space=
     nw_boxes = _boxes(dnw, "nwell")
     nw_hull = _hull(nw_boxes)
     wr = _W(cell)
-    for i in range(3):
+    for i in range(len(fets) - 1):
         x0 = fets[i][1].bbox.right + gap_margin
         wr.box("nwell", x0, nw_hull.bottom, x0 + strip, nw_hull.top)
     rings = [(who, _PairIsland(f, dummies), _Ring(wr, f.ring_li)) for who, f in fets]
@@ -964,11 +974,13 @@ def dnw_pair(layout, w, l, nf=2, sides=None, workdir=None, col_w=0.3, col_space=
     for _, isl, r in rings:
         _tie_dummy_gates(wr, isl, r)
     bars = {}
-    # gates: each gate takes the top or bottom row of pads; both may not share a row
+    # gates: each gate takes the top or bottom row of pads; in the whole pair both may not
+    # share a row (their bars cross each other's islands), in a half they may
     rows = {}
     for g in ("ga", "gb"):
         want = sides[g]
-        rows[g] = want if want not in rows.values() else ("bottom" if want == "top" else "top")
+        clash = want in rows.values() and len(fets) > 2
+        rows[g] = ("bottom" if want == "top" else "top") if clash else want
     for g, who in (("ga", "a"), ("gb", "b")):
         xs, y = [], None
         for w_, gr in gate_rows:
@@ -976,10 +988,17 @@ def dnw_pair(layout, w, l, nf=2, sides=None, workdir=None, col_w=0.3, col_space=
                 xs += gr[rows[g]][0]
                 y = gr[rows[g]][1]
         bars[g] = _bar_over(wr, g, xs, y)
-    # sources and drains: four rows on the strips, top-side terminals higher
+    # sources and drains: four rows on the strips, top-side terminals higher; in a half, A's
+    # and B's terminal of a kind share a row (their bars stay on their own islands)
     sd = sorted(["sa", "sb", "da", "db"], key=lambda t: (0 if sides[t] == "top" else 1, t))
-    levels = _sd_levels(fets[0][1], 4)
-    for t, (yl, hl) in zip(sd, levels):
+    if len(fets) > 2:
+        at = dict(zip(sd, _sd_levels(fets[0][1], 4)))
+    else:
+        kinds = sorted("ds", key=lambda k: (0 if sides[k + "a"] == "top" else 1, k))
+        lv = dict(zip(kinds, _sd_levels(fets[0][1], 2)))
+        at = {t: lv[t[0]] for t in sd}
+    for t in sd:
+        yl, hl = at[t]
         who = t[1]
         strips, tie_x = [], []
         for w_, isl, r in rings:
@@ -995,14 +1014,22 @@ def dnw_pair(layout, w, l, nf=2, sides=None, workdir=None, col_w=0.3, col_space=
                 wr.rect("via", x, yl, R.V1, R.V1)
             extra = (min(tie_x) - R.V1 / 2 - R.V1_M2_ADJ, max(tie_x) + R.V1 / 2 + R.V1_M2_ADJ)
         bars[t] = _strap_strips(wr, t, strips, yl, extra, hl)
-    bars["w"] = _ring_bar(wr, "w", oring, sides["w"])
+    if len(fets) > 2:
+        bars["w"] = _ring_bar(wr, "w", oring, sides["w"])
+    else:       # a half: the n-well ring brought out on both sides (w left, w2 right)
+        a, b = oring.xl + oring.m1_w, oring.xr - oring.m1_w
+        mid = (a + b) / 2
+        bars["w"] = _ring_bar(wr, "w", oring, sides["w"], span=(a, mid - R.M2_SP))
+        bars["w2"] = _ring_bar(wr, "w2", oring, sides["w"], span=(mid + R.M2_SP, b))
+        sides = dict(sides, w2=sides["w"])
+        cols = dict(cols or {}, w2="right" if (cols or {}).get("w") == "left" else "left")
     terms = _columns(wr, bars, sides, cell.dbbox(), col_w, col_space, land_h, cols=cols)
     W = _fmt(w * nf)
     L = _fmt(l)
     spice = [f"X{{name}}A {{da}} {{ga}} {{sa}} {{sa}} sky130_fd_pr__nfet_01v8 L={L} W={W} nf={nf}",
              f"X{{name}}B {{db}} {{gb}} {{sb}} {{sb}} sky130_fd_pr__nfet_01v8 L={L} W={W} nf={nf}"]
     if dummies:
-        nd = 4 * dummies          # 2 islands x 2 sides x dummies per device
+        nd = 2 * dummies * (len(fets) // 2)     # islands of a device x 2 sides x dummies
         WD = _fmt(round(w * nd, 6))
         spice += [f"X{{name}}DA {{sa}} {{sa}} {{sa}} {{sa}} sky130_fd_pr__nfet_01v8 L={L} W={WD} nf={nd}",
                   f"X{{name}}DB {{sb}} {{sb}} {{sb}} {{sb}} sky130_fd_pr__nfet_01v8 L={L} W={WD} nf={nd}"]

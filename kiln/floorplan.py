@@ -2,7 +2,8 @@
 by channels and local trunks (klayout.db).
 
 A plan is a list of rows, bottom to top. Each row holds the instances on the axis (``mid``,
-left to right, centred on x = 0) and the A half's instances (``a``, from the axis outward); the
+left to right, centred on x = 0; one with ``Inst.mirror`` drawn reflected, as the right half of
+a common-centroid device) and the A half's instances (``a``, from the axis outward); the
 B half is the mirror image: instance ``b[i]`` is placed as ``a[i]`` reflected about x = 0 (its
 macro drawn mirrored), so the two signal halves are geometrically one another's mirror.
 Which net of B mirrors which net of A follows from the instance pairs (terminal by terminal):
@@ -22,9 +23,9 @@ Wiring, as a designer routes an analog block:
   stays left of the axis and its B partner's is the mirror image. Nothing is routed around the
   block: a trunk runs straight across the rows between its channels;
 * the supplies own wide tracks in every channel they land in and wide trunks at both outer
-  edges of the block (and, where the plan asks, one on the axis that carries the pin: the
-  current then enters between the two halves and reaches both alike), so the rails are a
-  mesh whose resistance the extraction sees;
+  edges of the block (and, where the plan asks, a short one on the axis in the channel at
+  the pin's end, carrying the pin: the current then enters between the two halves and
+  reaches both alike), so the rails are a mesh whose resistance the extraction sees;
 * ports get a met4 pin shape and label on their trunk, at the end the plan names (a supply's
   pin where most of its current is drawn) or else nearer most of the net's landings.
 
@@ -105,8 +106,8 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
     trunks at both outer edges (``supply_trunk_w`` wide) and a track wherever they land.
     ``pins``: net -> "top"/"bottom", the end of its trunk that carries its pin (a supply's
     pin where most of its current is drawn); others at the end nearer most of their
-    landings. ``axis``: supplies that also get a trunk on the axis (spanning their channels);
-    their pin is on it."""
+    landings. ``axis``: supplies that also get a trunk on the axis, in their channel at the
+    pin's end; their pin is on it (the feed point between the halves)."""
     R = _R()
     widths = dict(widths or {})
     wmin = _snap(max(R.m3_w, R.m4_w, R.v2 + 2 * R.v2_m3, R.v3 + 2 * R.v3_m3_adj,
@@ -127,7 +128,10 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
         total = sum(e.width() for e in effs) + gap * max(len(effs) - 1, 0)
         x = -total / 2
         for inst, e in zip(row.mid, effs):
-            items.append((inst, db.DTrans(_snap(x - e.left), 0.0)))
+            if inst.mirror:         # reflected: its left edge is -e.right
+                items.append((inst, db.DTrans(db.DTrans.M90, db.DVector(_snap(x + e.right), 0.0))))
+            else:
+                items.append((inst, db.DTrans(_snap(x - e.left), 0.0)))
             x += e.width() + gap
         x = -(total / 2 + gap) if row.mid else -axis_gap / 2
         for ia, ib in zip(row.a, row.b):
@@ -216,9 +220,9 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
         take(n, sx, w, *c_all)
         take(n, -sx, w, *c_all)
         sx = _snap(sx - w / 2 - R.m4_sp - 0.1)
-    for n in axis or ():
+    for n in axis or ():     # only in the channel at its pin's end: the feed point
         w = max(wid(n), supply_trunk_w)
-        c0, c1 = min(chans[n]), max(chans[n])
+        c0 = c1 = max(chans[n]) if (pins or {}).get(n) == "top" else min(chans[n])
         if not free(0.0, w, c0, c1):
             raise FloorplanError(f"no room on the axis for {n}'s trunk (a MiM plate crosses it)")
         take(n, 0.0, w, c0, c1)

@@ -15,10 +15,12 @@ def _snap(x):
 
 @dataclass
 class Inst:
-    """One macro to place: instance name, the Macro, and terminal -> net."""
+    """One macro to place: instance name, the Macro, and terminal -> net; ``mirror``: drawn
+    reflected about its vertical axis (an axis device's right half)."""
     name: str
     macro: object
     nets: dict
+    mirror: bool = False
 
 
 @dataclass

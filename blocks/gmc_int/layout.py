@@ -44,7 +44,7 @@ PLAN = [
     ([], ["MCT2", "MC2A", "RE2A", "MC2B", "RE2B", "MSA", "MNVA", "MNCA"]),
     (["RDL", "RA1", "RB1", "S4", "S3", "S2", "S1", "S0", "RB2", "RA2", "RDR"],
      ["M2A", "R4A", "R3A", "R2A", "R1A", "R0A"]),
-    (["PAIR"], ["MP1A", "MAA", "RZA", "CCA"]),
+    (["PAIR", "PAIR_R"], ["MP1A", "MAA", "RZA", "CCA"]),
     (["MB0", "MB1", "MB2", "MB5", "MNC", "MCN", "MPB", "MPC", "MPN", "MPS", "MPT", "MCX",
       "MCY", "MCX2"], ["MCA"]),
     (["MPF"], ["MFA"]),
@@ -65,20 +65,23 @@ SIDES = {
     "S4": {"d": "bottom"},
     "C1A": {"c0": "bottom"}, "C1B": {"c0": "bottom"}, "CXN": {"c0": "bottom"},
     "RZA": {"r1": "top"},
+    "PAIR": {"ga": "top", "gb": "top"},        # both inputs on one channel (a half allows it)
 }
 # met2 columns on the other side of a macro than its default (top-side terminals right of the
 # core, bottom-side ones left): the pair's and the trim switches' A terminals left of the
 # axis, their B terminals right of it
 COLS = {"PAIR": {"ga": "left", "da": "left", "sa": "left", "w": "left",
-                 "gb": "right", "db": "right", "sb": "right"},
+                 "gb": "right", "db": "right", "sb": "right"},     # w2 opposite w
         "S1": {"s": "right"}, "S2": {"s": "right"}, "S3": {"s": "right"}, "S4": {"s": "right"}}
 # the longest devices are drawn as stacked parts (kiln.devices.nfet/pfet ``stack``)
 STACK = {"MFA": 4, "MTA": 4, "MNA": 2, "MSA": 2, "MP1A": 2}
-# the supply pins where most of their current is drawn: vdd on the axis at the top (the fold
+# the supply pins on the axis, where most of their current is drawn: vdd at the top (the fold
 # tops' 2.2 mA, drawn at their inner edges, with their bias diode MPF between them on the
-# same rail), vss at the bottom (tails and sinks, 2.6 mA)
+# same rail), vss at the bottom (tails and output sinks, 2.6 mA). Fed on the axis, each rail
+# reaches both halves alike: a pin at one edge left the far half's output sink 3 mV higher
+# on vss, 2.4 % less current, 14.8 mV of input offset (measured, extracted, tt)
 PINS = {"vdd": "top", "vss": "bottom"}
-AXIS_SUPPLIES = ("vdd",)
+AXIS_SUPPLIES = ("vdd", "vss")
 # wide wires: supplies; the nets whose wire resistance adds to the degeneration or carries
 # the tail currents (an asymmetric drop there is input offset); the fold nodes; the outputs
 WIDE = {"vdd": 4.0, "vss": 4.0, "sa": 2.0, "sb": 2.0, "mid": 2.0, "fa": 1.5, "fb": 1.5,
@@ -123,22 +126,25 @@ def _macro(layout, dev, workdir, name):
 
 
 def _pair(layout, by, workdir):
+    """One half of the input pair (dnw_pair order "ab": an A island left, a B island right,
+    half of each device's fingers); the plan places it and its mirror image on the axis."""
     a, b, da, _ = (by[n] for n in PAIR)
     nf = int(a.params["NF"])
     dummies = int(da.params["NF"]) // 4      # per island side
-    mac = devices.dnw_pair(layout, w=a.params["W"] / nf, l=a.params["L"], nf=nf,
+    mac = devices.dnw_pair(layout, w=a.params["W"] / nf, l=a.params["L"], nf=nf // 2,
                            dummies=dummies, workdir=workdir, cols=COLS["PAIR"],
+                           sides=SIDES["PAIR"], order="ab",
                            col_w=_col_w([a.nets[2], b.nets[2], a.nets[0], b.nets[0]]))
     nets = {"da": a.nets[0], "ga": a.nets[1], "sa": a.nets[2],
-            "db": b.nets[0], "gb": b.nets[1], "sb": b.nets[2], "w": "vdd"}
+            "db": b.nets[0], "gb": b.nets[1], "sb": b.nets[2], "w": "vdd", "w2": "vdd"}
     return mac, nets
 
 
 def _inst(layout, name, by, workdir, plan_name=None):
     """Inst of schematic instance ``name``, drawn with the plan entries of ``plan_name``
     (the A device it mirrors; default itself)."""
-    if name == "PAIR":
-        return Inst("M1", *_pair(layout, by, workdir))
+    if name in ("PAIR", "PAIR_R"):      # the input pair's halves: A B | B A
+        return Inst("M1", *_pair(layout, by, workdir), mirror=name == "PAIR_R")
     return Inst(name, *_macro(layout, by[name], workdir, plan_name or name))
 
 
@@ -154,7 +160,7 @@ def cell(layout, workdir=None, resize=None):
         by[name].model = params.pop("model", by[name].model)
         by[name].params.update(params)
     placed = [n for mid, a in PLAN for n in mid + a + [mirror_name(x) for x in a]
-              if n != "PAIR"] + list(PAIR)
+              if n not in ("PAIR", "PAIR_R")] + list(PAIR)
     lost = sorted(set(by) - set(placed))
     if lost:
         raise ValueError(f"{SCHEMATIC}: instances not in the layout plan: {', '.join(lost)}")
@@ -169,7 +175,7 @@ def cell(layout, workdir=None, resize=None):
     first = {}
     for n, pn in todo:
         d = by.get(n)
-        key = "PAIR" if n == "PAIR" else (d.model, tuple(sorted(d.params.items())),
+        key = n if n.startswith("PAIR") else (d.model, tuple(sorted(d.params.items())),
                                            STACK.get(pn, 1), str(SIDES.get(pn)))
         first.setdefault(key, (n, pn))
     devices.warm([lambda ly, n=n, pn=pn: _inst(ly, n, by, workdir, pn)
@@ -182,11 +188,21 @@ def cell(layout, workdir=None, resize=None):
                               pins=PINS, axis=AXIS_SUPPLIES)
 
 
-def _norm(line):
-    tok = line.split()
-    ps = ((k.upper(), round(float(v), 4)) for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t))
-    return (tok[0].upper(), tuple(t for t in tok[1:] if "=" not in t),
-            tuple(sorted(p for p in ps if not (p[0] in ("MF", "MULT") and p[1] == 1))))
+def _norm(lines):
+    """Netlist lines as comparable tuples; lines of one instance name (the input pair's two
+    halves each draw half of M1A, M1B and their dummies) merge, their W and nf summed."""
+    out = {}
+    for line in lines:
+        tok = line.split()
+        ps = {k.upper(): round(float(v), 4) for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t)}
+        ps = {k: v for k, v in ps.items() if not (k in ("MF", "MULT") and v == 1)}
+        key = (tok[0].upper(), tuple(t for t in tok[1:] if "=" not in t),
+               tuple(sorted((k, v) for k, v in ps.items() if k not in ("W", "NF"))))
+        acc = out.setdefault(key, {})
+        for k in ("W", "NF"):
+            if k in ps:
+                acc[k] = round(acc.get(k, 0.0) + ps[k], 4)
+    return sorted(k[:2] + (tuple(sorted(k[2] + tuple(v.items()))),) for k, v in out.items())
 
 
 def build(gds, workdir=None, resize=None):
@@ -198,8 +214,8 @@ def build(gds, workdir=None, resize=None):
     asm = cell(layout, workdir, resize)
     top, lines = asm.cell, asm.netlist
     _, devs = subckt(SCHEMATIC, TOP)
-    want = sorted(_norm(d.line()) for d in devs)
-    got = sorted(_norm(l) for l in lines)
+    want = _norm(d.line() for d in devs)
+    got = _norm(lines)
     if want != got and not resize:
         extra = sorted(set(got) - set(want))[:4]
         miss = sorted(set(want) - set(got))[:4]
