@@ -57,12 +57,16 @@ def test_half_nets_are_wired_as_mirror_images(asm, a, b):
         assert _key(d.get(a, [])) == _key([_mirror(x) for x in d.get(b, [])]), (what, a, b)
 
 
-def test_source_nodes_trunks_mirror(asm):
-    """sa and sb (the degeneration's ends) run on trunks that are mirror images. Their tracks
-    are not: the common-centroid units put RA's on the outside (RA1 ... RA2) and RB's inside
-    (RB1 ... RB2), so sa's track is longer by about two unit pitches; the resistance that
-    matters (follower source to the units) is held in tests/test_pairs.py."""
-    assert _key(asm.trunks["sa"]) == _key([_mirror(x) for x in asm.trunks["sb"]])
+def test_input_pair_is_two_mirrored_halves_on_the_axis(asm):
+    """The common-centroid input pair: two halves (A B | B A), the right one the left one
+    reflected about the axis, each with its own deep n-well; sa's and sb's wiring then each
+    mirror themselves (their resistances are held in tests/test_pairs.py)."""
+    halves = [(inst, t) for inst, t in asm.placed if inst.name == "M1"]
+    assert len(halves) == 2
+    (ia, ta), (ib, tb) = sorted(halves, key=lambda h: h[0].macro.bbox.transformed(h[1]).left)
+    assert not ta.is_mirror() and tb.is_mirror()
+    assert _key([ia.macro.bbox.transformed(ta)]) == _key([_mirror(ib.macro.bbox.transformed(tb))])
+    assert ia.macro.params["dummies"] >= 1
 
 
 def test_ports_are_pins_on_met4(asm):
