@@ -16,45 +16,58 @@ ll; 2026-12, the loop-held follower design of gmc_int.spice):
     unity-gain frequency 0.5 %, phase margin 0.1 deg, |T(3 MHz)| 0.01 dB (seen: 1e-4,
     0.003 deg, 1e-9 dB).
   * gm at 1 MHz (AC, output AC-shorted) vs gm_slope (slope at 0 of the DC sweep into 100 ohm):
-    0.1 % (seen: at most 0.010 %, 852.48 vs 852.55 uA/V at tt).
+    0.1 % (seen: at most 0.011 %, 853.35 vs 853.42 uA/V at tt).
   * open-loop DC gain (1 Hz, outputs free) vs gm(1 Hz) x Zout(1 Hz): 0.1 dB (seen < 1e-4 dB:
-    66.10 .. 71.11 dB).
+    66.06 .. 71.11 dB).
   * HD3 transient (modulator condition) vs quasi-static (DC sweep): within 3 dB at tt,
-    ff_cold_high, hh, ll (seen: transient worse by 2.12, -0.05, 2.38, 1.70 dB: the transient
-    adds the loop's finite gain at 3 MHz, which the static sweep cannot see); a factor of 2
+    ff_cold_high, hh, ll (seen: transient worse by 2.47, 0.11, 2.73, 2.01 dB: the transient
+    adds the charge currents at 3 MHz, which the static sweep cannot see); a factor of 2
     in the current's third harmonic (6 dB) or a sign slip falls outside. Everywhere, the
-    transient is not better than the quasi-static figure by more than 1 dB. At ss_hot_low the
-    transient is ~11 dB worse (-72.85 vs -83.88 dBc). The loop gain at 3 MHz is not the
-    whole cause: the loop bench measures t3_a_db 36.7 dB there against 36.9 dB at hh (where
-    the two HD3 figures agree within 2.4 dB); the swing stress figure hd3_swing is worst there
-    too (-66.9 dBc, -74.2 .. -77.3 elsewhere), which points at the headroom of the 1.71 V,
-    85 C corner under signal, which the quasi-static bench (outputs into 100 ohm) does not
-    exercise.
-  * tuned gm within +-2 % of 852 uA/V (seen -0.40 .. +0.06 %; a code step is 12.6 .. 23.7 uA/V,
+    transient is not better than the quasi-static figure by more than 1 dB. ss_hot_low is
+    exempt from the 3 dB band: there the static third-order terms of the output current
+    cancel (the tail's channel-length modulation under the swing of sa against the fold
+    top's under the swing of fa and the network's own curvature), so the quasi-static figure
+    is a cancellation (-108.2 dBc; -83.9 with the old loop) while the transient keeps the
+    dynamic terms (-77.08 dBc). Measured with the devices' terminal currents in the
+    transient (diff units, ss_hot_low, old loop -72.85 dBc): tail MTA -69.5 dBc static, fold
+    top MFA -74.5 static of the other sign, network and sa -74.2; dynamic: the follower M1's
+    current error -80.1 (the loop amplifier at its triode edge at the positive peak, 32 mV
+    of margin: its gate xa carried 1.34 mV of third harmonic against 0.29 at tt, and the
+    Miller and gate capacitances on xa take their charging current from M1), the cascode
+    MCA's and the injector M2's gate charge -83.8 and -93.2, the junctions on sa. The new loop (MAA W 360,
+    M2 W 300) halves M1's term (-85.9 dBc); the wider tail cuts its own by 2.1 dB.
+  * tuned gm within +-2 % of 852 uA/V (seen -0.29 .. +0.16 %; a code step is 12.6 .. 23.7 uA/V,
     so half a step is at most 1.4 %); the code is pick_code of the tune table, the table is
     strictly monotone, and the meas deck's gm equals the table's entry for the code (0.1 %).
   * tune range with margin: gm at code 0 <= 0.9 x 852 and at the top code >= 1.1 x 852 at
-    every CI corner (seen: worst low end ll 726.0, worst top hh 973.6 uA/V).
+    every CI corner (seen: worst low end ll 726.8, worst top hh 974.5 uA/V).
   * hand tune range over all seven corners of corners.yaml (sizing.network, kit resistor
     sections, temperature from the kit's tc1/tc2): code 0 <= 0.9 x 852, top >= 1.1 x 852
     (hand: tt/sf/fs 613.8..1125.0, ss_hot_low 593.9..1088.5, ff_cold_high 631.9..1158.1,
     hh 544.0..994.6, ll 711.3..1308.0 uA/V; it is ~2 % wider than the simulated range at each
-    end: tt simulated 622.5..1102.7).
-  * input noise vs hand: +-6 % (seen: simulated above hand by 1.5 .. 3.4 %, 25.40 .. 27.77
+    end: tt simulated 623.3..1103.6).
+  * input noise vs hand: +-6 % (seen: simulated above hand by 1.1 .. 2.6 %, 25.65 .. 28.17
     nV/rtHz; removing the smallest transistor share of the hand budget, the input
     followers' 13 % of the power, moves it 7 %).
-  * offset sigma (40 seeds, tt_mm) vs Pelgrom hand figure: ratio in [1.0, 2.0] (seen 1.385 /
-    0.987 mV = 1.40: the kit's mismatch has more than the vth0 term; the band is 1.4/sqrt2 ..
+  * offset sigma (40 seeds, tt_mm) vs Pelgrom hand figure: ratio in [1.0, 2.0] (seen 1.381 /
+    0.984 mV = 1.40: the kit's mismatch has more than the vth0 term; the band is 1.4/sqrt2 ..
     1.4 x sqrt2, so a factor of 2 either way in either figure falls outside).
-  * supply current vs hand (mirror ratios): +-5 % (seen: hand 3.675 mA, simulated 3.544 ..
-    3.574 mA, 2.7 .. 3.6 % below).
+  * supply current vs hand (mirror ratios): +-5 % (seen: hand 3.675 mA, simulated 3.543 ..
+    3.573 mA, 2.8 .. 3.6 % below).
   * local loop gain at 3 MHz (t3_a_db, Tian) vs the hand figure loop_3MHz_db (one-pole Miller:
     gm1 alpha / (2 pi f Cc)): the hand figure ignores the non-dominant poles and the loads
     that only lower |T|, so it must lie above the simulated one, by at most 4 dB (seen: hand
-    above by 3.1 dB at tt with Cc 0.895 pF). A factor of 2 either way (6 dB) falls outside:
-    a loop gain twice the hand's lands below zero, half of it above 4 dB.
-  * Monte Carlo: one seed run alone gives the offset it gave inside the 40-seed run to the
-    printed precision (1e-5 relative; seen identical).
+    above by 3.2 .. 3.6 dB, 3.4 at tt with Cc 0.89 pF). A factor of 2 either way (6 dB)
+    falls outside: a loop gain twice the hand's lands below zero, half of it above 4 dB.
+  * Monte Carlo: one seed run alone, from the same starting point (the run's nodeset,
+    op_tt.ns), gives the offset it gave inside the 40-seed run to the printed precision
+    (1e-5 relative; seen identical). From another starting point the operating point moves
+    within ngspice's own Newton tolerance (seen: seed 7, 0.437185 without the nodeset against
+    0.437168 mV with it, 4e-5 relative), which is not what this test is about.
+  * the hand's quiescent stack at the input (sizing.headroom: sa = vcm - Vgs1, ya = sa + Vgs2
+    with M2's body effect) against the bench's operating point (op deck, wrnodev): 10 mV
+    (seen: sa 1.5 .. 2.1 mV, ya 1.2 .. 1.7 mV; leaving out M2's body effect moves ya by
+    83 mV at tt).
 """
 import json
 import math
@@ -70,7 +83,7 @@ from kiln.netlist import subckt
 BLOCK = "gmc_int"
 TARGET = 852.0
 KEYS = ("gm", "gm_slope", "dc_gain", "dc_gain_gmgout", "hd3", "hd3_qs", "noise", "idd", "code",
-        "tune_in_range", "gm_code_0", "gm_code_top", "t3_a_db")
+        "tune_in_range", "gm_code_0", "gm_code_top", "t3_a_db", "op_sa", "op_ya")
 # corners where the transient HD3 is known not to track the quasi-static figure (see above)
 HD3_TRACK_EXEMPT = {"ss_hot_low"}
 
@@ -285,7 +298,7 @@ def test_loop_gain_at_3mhz_matches_hand(schematic_results, hand):
 
 def test_monte_carlo_seed_is_repeatable(schematic_results, tmp_path):
     """Seeds 38 and 7 (from two different workers of the 40-seed run), run together in a
-    fresh deck, give the offsets (-v(svc)) they gave in the 40-seed run."""
+    fresh deck from the run's nodeset, give the offsets (-v(svc)) they gave in the 40-seed run."""
     mc = np.loadtxt(BUILD / BLOCK / "measure" / "schematic" / "mc_offset.txt", ndmin=2)
     assert len(mc) == schematic_results["tt"]["mc_runs"] == 40
     assert sorted(mc[:, 0].astype(int)) == list(range(1, 41))
@@ -294,7 +307,8 @@ def test_monte_carlo_seed_is_repeatable(schematic_results, tmp_path):
     tt = corners.pick("tt")[0]
     _, mcset = corners.load()
     deck = bench.mc_deck(tt, mcset["lib"], flow.schematic(BLOCK), cond,
-                         int(schematic_results["tt"]["code"]), [38, 7])
+                         int(schematic_results["tt"]["code"]), [38, 7],
+                         (BUILD / BLOCK / "sim" / "schematic" / "op_tt.ns").resolve())
     folder = ngspice.run_one(tmp_path / "mc", deck, expect=["mc.txt"])
     got = {int(s): float(v) * 1e3 for s, v in
            (l.split() for l in (folder / "mc.txt").read_text().splitlines() if l.strip())}
@@ -302,3 +316,15 @@ def test_monte_carlo_seed_is_repeatable(schematic_results, tmp_path):
     for s, v in got.items():
         print(f"seed {s}: {v:.6g} mV alone, {mc[mc[:, 0] == s, 1][0]:.6g} mV in the 40-seed run")
         assert v == pytest.approx(mc[mc[:, 0] == s, 1][0], rel=1e-5, abs=1e-6), s
+
+
+def test_quiescent_nodes_match_hand(schematic_results, hand):
+    """The hand analysis' stack at the input (sizing.headroom): sa = vcm - Vgs1 and
+    ya = sa + Vgs2 (M2's body effect included) against the bench's operating point, 10 mV."""
+    for name, r in schematic_results.items():
+        pk = hand[name]["headroom_V"]
+        print(f"{name}: sa {r['op_sa']:.4f} V (hand {pk['sa0']:.4f}), ya {r['op_ya']:.4f} V "
+              f"(hand {pk['ya0']:.4f}); loop amplifier margin at +peak "
+              f"{pk['maa_margin'] * 1e3:.0f} mV")
+        assert pk["sa0"] == pytest.approx(r["op_sa"], abs=0.01), name
+        assert pk["ya0"] == pytest.approx(r["op_ya"], abs=0.01), name

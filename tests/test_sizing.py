@@ -13,14 +13,26 @@ Tolerances and the measured values they rest on (tt, 27 C, one ngspice run):
     netlist's W/L, and the design values the netlist's comments state (I1 200 uA, tail
     800 uA, fold 1.1 mA, output sink 500 uA); linear in the reference current.
   * avt(): equal to the kit's sw_mm_vth0_<model> read here from models_global.spice.
+  * headroom at the signal peaks (sizing.headroom), ss_hot_low (1.71 V, 85 C, ss): the loop
+    amplifier keeps at least LOOP_AMP_MARGIN_V = 0.1 V of Vsd over Vdsat at the positive peak.
+    The limit rests on the transient HD3 (modulator condition) of the schematic at
+    ss_hot_low against the supply: the old loop (MAA W 120, M2 W 200; hand margin 55 mV,
+    transient 32 mV) gave -76.5, -75.4, -72.9, -69.6, -65.4 dBc at 1.80, 1.75, 1.71, 1.68,
+    1.65 V; the present one (hand 165 mV at 1.71 V, transient 154 mV) -78.5, -77.9, -77.1,
+    -76.1, -74.6 dBc (transient margin at 1.65 V 90 mV). The old sizes are held just
+    past the limit: their hand margin must come out below it. The hand's quiescent sa and ya
+    are held against the bench's operating point in test_bench.py.
 """
+import dataclasses
 import re
 
 import pytest
 
-from blocks.gmc_int import sizing
+from blocks.gmc_int import bench, sizing
 from kiln import kit, ngspice
 from kiln.netlist import subckt
+
+LOOP_AMP_MARGIN_V = 0.1
 
 
 @pytest.fixture(scope="module")
@@ -114,3 +126,26 @@ def test_avt_reads_the_kits_mismatch_coefficients(pdk):
         assert 1e-3 < sizing.avt(model) < 2e-2          # V um: mV um in the few-to-ten range
     with pytest.raises(ValueError, match="sw_mm_vth0_nofet"):
         sizing.avt("nofet")
+
+
+def test_loop_amplifier_headroom_at_the_signal_peak(pdk, devices, tmp_path):
+    """At the low-supply corner the loop amplifier MAA keeps LOOP_AMP_MARGIN_V at the positive
+    signal peak (M2 at I2 + i_pk); the old loop sizes (MAA W 120, M2 W 200) are just past it."""
+    h = sizing.analyse("ss_hot_low", folder=tmp_path / "now")
+    pk = h["headroom_V"]
+    print(f"ss_hot_low: ya {pk['ya0']:.3f} V, at +peak {pk['ya_hi']:.3f} V; loop amplifier margin "
+          f"{pk['maa_margin'] * 1e3:.0f} mV, tail margin at -peak {pk['mta_margin'] * 1e3:.0f} mV")
+    assert pk["maa_margin"] >= LOOP_AMP_MARGIN_V
+    assert pk["mta_margin"] >= LOOP_AMP_MARGIN_V
+    old = dict(devices)
+    for name, w in (("MAA", 120.0), ("M2A", 200.0)):
+        d = devices[name]
+        old[name] = dataclasses.replace(d, params={**d.params, "W": w, "NF": w / 10})
+    corner = sizing._corners.pick("ss_hot_low")[0]
+    cond = bench.conditions()
+    cur = sizing.branch_currents(old, cond["ibias_a"])
+    was = sizing.headroom(corner, old, cur, h["gm"] * 1e-6, cond["vcm_in_v"],
+                          cond["vcm_in_v"] - pk["sa0"], tmp_path / "old")
+    print(f"old sizes: at +peak ya {was['ya_hi']:.3f} V, loop amplifier margin "
+          f"{was['maa_margin'] * 1e3:.0f} mV")
+    assert was["maa_margin"] < LOOP_AMP_MARGIN_V

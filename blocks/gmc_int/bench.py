@@ -149,6 +149,18 @@ def nodeset_lines(wrnodev_text):
                    if not re.search(r"\.[tn]\d+$", m.group(1)))
 
 
+def op_voltages(wrnodev_text, nets):
+    """{net: V} of the block's nets ``nets`` (a subset may be missing, e.g. on an extracted
+    netlist that names them otherwise) in ``wrnodev``'s .ic lines: the quiescent node
+    voltages the hand analysis predicts (sizing.headroom: sa, ya)."""
+    out = {}
+    for net in nets:
+        m = re.search(rf"^\.ic v\(xs\.{re.escape(net)}\) = (\S+)", wrnodev_text, re.M)
+        if m:
+            out[net] = float(m.group(1))
+    return out
+
+
 def tune_deck(corner, dut, cond, nodeset=None):
     """gm at 1 MHz for every trim code: the table the tune loop searches."""
     f = cond["gm_freq_hz"]
@@ -501,8 +513,11 @@ def run(corners, view="schematic", dut=None, out=None, mc=True):
     # wave 0: each corner's operating point, as the nodeset of all its other decks
     ns = {c.name: (sim / f"op_{c.name}.ns").resolve() for c in corners}
     ngspice.run_all([(sim / f"op_{c.name}", op_deck(c, dut, cond), ["op.ic"]) for c in corners])
+    op_nodes = {}
     for c in corners:
-        ns[c.name].write_text(nodeset_lines((sim / f"op_{c.name}" / "op.ic").read_text()))
+        ic = (sim / f"op_{c.name}" / "op.ic").read_text()
+        ns[c.name].write_text(nodeset_lines(ic))
+        op_nodes[c.name] = op_voltages(ic, ("sa", "ya"))
     # wave 1: the tune loop at every corner (and the full code table on the schematic)
     jobs = [(sim / f"sar_{c.name}", sar_deck(c, dut, cond, ns[c.name]), ["sar.txt"])
             for c in corners]
@@ -563,6 +578,7 @@ def run(corners, view="schematic", dut=None, out=None, mc=True):
              "code": code, "tune_in_range": bool(gms[0] <= cond["gm_target"] <= gms[top]),
              "gm_tuned_loop": gms[code] * 1e6, "gm_code_0": gms[0] * 1e6,
              "gm_code_top": gms[top] * 1e6}
+        r.update({f"op_{k}": v for k, v in op_nodes[c.name].items()})
         if view == "schematic":
             dc = np.loadtxt(sim / f"qs_{c.name}" / "dc.txt")
             r["hd3_qs"] = quasi_static_hd3(dc[:, 0], dc[:, 1], tone["amplitude_vdiff"])

@@ -16,6 +16,13 @@
 * CMFB: two resistively degenerated nfet_01v8_lvt pairs compare outp and outn with vocm; the
 *   output-side current (cmx) is mirrored into cmn, which sets the variable part of the sinks.
 *   CXP/CXN give the common-mode loop its dominant pole.
+* Headroom under signal (1.71 V corner): at the positive peak M2A carries I2 + 256 uA, so the
+*   loop amplifier's output ya = sa + 0.15 V + Vgs2 must stay a margin below VDD - Vdsat(MAA);
+*   MAA (W 360) and M2A (W 300) are wide for a low Vdsat and a low Vgs2 (hand margin 165 mV
+*   at ss_hot_low; at W 120 / 200 it was 55 mV and the transient HD3 fell to -72.9 dBc there,
+*   -65.4 dBc at 1.65 V). The tail MTA (W 800, same 800 uA: MT0 W 25) is wide for a low
+*   Vdsat at the negative peak of sa: its channel-length modulation under the 0.3 V swing of
+*   sa is the largest single third-order term of the output current.
 * Sizes: blocks/gmc_int/sizing.py (hand analysis). L, W in um (the kit's lib sets scale=1u);
 * W is the total width of nf fingers.
 * Pins: supply, ground/substrate, inputs, outputs, output common-mode reference, bias reference
@@ -34,7 +41,7 @@ XMPF pf pf vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=60 nf=3
 XMPS ns pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=30 nf=3
 XMNS ns ns vss vss sky130_fd_pr__nfet_01v8 L=4 W=40 nf=2
 XMPT nt pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=30 nf=3
-XMT0 nt nt vss vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=2
+XMT0 nt nt vss vss sky130_fd_pr__nfet_01v8 L=4 W=25 nf=2
 * ---- input followers: deep n-well, body = source; dummies on the island's source/body net
 XM1A xa inp sa sa sky130_fd_pr__nfet_01v8 L=1 W=80 nf=16
 XM1B xb inn sb sb sky130_fd_pr__nfet_01v8 L=1 W=80 nf=16
@@ -43,8 +50,8 @@ XM1DB sb sb sb sb sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4
 XMP1A xa pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=240 nf=24
 XMP1B xb pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=240 nf=24
 * ---- loop amplifiers: common source, Miller capacitance with nulling resistor
-XMAA ya xa vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=120 nf=12
-XMAB yb xb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=120 nf=12
+XMAA ya xa vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=360 nf=36
+XMAB yb xb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=360 nf=36
 XMSA ya ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=120 nf=24
 XMSB yb ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=120 nf=24
 XRZA ya yza vss sky130_fd_pr__res_high_po_5p73 L=11.1
@@ -52,10 +59,10 @@ XRZB yb yzb vss sky130_fd_pr__res_high_po_5p73 L=11.1
 XCCA yza xa sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 XCCB yzb xb sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 * ---- current injectors and tails
-XM2A fa ya sa vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200 nf=20
-XM2B fb yb sb vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200 nf=20
-XMTA sa nt vss vss sky130_fd_pr__nfet_01v8 L=4 W=640 nf=64
-XMTB sb nt vss vss sky130_fd_pr__nfet_01v8 L=4 W=640 nf=64
+XM2A fa ya sa vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=300 nf=30
+XM2B fb yb sb vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=300 nf=30
+XMTA sa nt vss vss sky130_fd_pr__nfet_01v8 L=4 W=800 nf=80
+XMTB sb nt vss vss sky130_fd_pr__nfet_01v8 L=4 W=800 nf=80
 * ---- degeneration: RA, RB to the centre node mid, and the trim segments (halves + switch)
 XRA sa mid vss sky130_fd_pr__res_high_po_5p73 L=13.1
 XRB sb mid vss sky130_fd_pr__res_high_po_5p73 L=13.1

@@ -22,6 +22,9 @@ Half circuit A (B mirrors it; a single-side current i at an output is a circulat
   sigma(Vos)^2 = 2 sigma_Vt(M1)^2 + sum over the same sources of 2 (gm_k sigma_Vt,k / 2 gm)^2,
           sigma_Vt = A_Vt / sqrt(W L) (Pelgrom; A_Vt = the kit's sw_mm_vth0_<model>)
   idd = every branch that starts at vdd, from the mirror ratios of the netlist
+  headroom at the signal peaks (``headroom``): sa = vcm - Vgs1, ya = sa + Vgs2 (body effect);
+          at the positive peak ya_hi = sa + 0.15 V + Vgs2(I2 + i_pk), loop amplifier margin
+          VDD - ya_hi - Vdsat(MAA); at the negative peak tail margin sa - 0.15 V - Vdsat(MTA)
 """
 import functools
 import json
@@ -40,7 +43,7 @@ IBIAS = 25e-6          # the bias reference current (bench.yaml's ibias_a)
 # planned node voltages at the typical corner (V): the drain voltages each device is
 # characterised at. sa: input common mode 1.27 V less Vgs1; xa: VDD less Vsg of the loop
 # amplifier; fa: set by the fold cascode's bias; ka: set by the sink cascode's bias.
-PLAN = {"sa": 0.55, "xa": 1.08, "fa": 1.38, "ka": 0.34, "out": 0.80}
+PLAN = {"sa": 0.55, "xa": 1.29, "fa": 1.38, "ka": 0.34, "out": 0.80}
 SIGNAL_VPK = 0.3       # differential peak input (the HD3 row)
 
 
@@ -121,6 +124,10 @@ def branch_currents(by, ibias=IBIAS):
     return c
 
 
+# the operating-point parameters characterise() reads of each device
+CHAR = ("gm", "gds", "id", "vdsat", "cgd", "vgs")
+
+
 # device, current key, |Vds| (V), polarity
 def _devices(plan, vdd):
     return [("M1A", "I1", plan["xa"] - plan["sa"], "n"),
@@ -136,18 +143,26 @@ def _devices(plan, vdd):
 
 
 def characterise(corner, items, folder, f_noise=None):
-    """One ngspice run: each (tag, device, current, |Vds|, polarity) alone; return
-    {tag: {gm, gds, id, vdsat, cgd[, in2]}} from the device's own operating-point parameters and,
-    with ``f_noise``, its drain-current noise density in2 (A^2/Hz: thermal and flicker, from
-    the kit model) at that frequency, its gate held by a 1 F capacitor."""
+    """One ngspice run: each (tag, device, current, |Vds|, polarity[, Vs]) alone; return
+    {tag: {gm, gds, id, vdsat, cgd, vgs[, in2]}} from the device's own operating-point
+    parameters and, with ``f_noise``, its drain-current noise density in2 (A^2/Hz: thermal and
+    flicker, from the kit model) at that frequency, its gate held by a 1 F capacitor. ``Vs``
+    (nfet only, default 0): the source potential over the body at vss, for a device whose
+    source rides above ground (the current injector M2 on sa): its Vgs then carries the body
+    effect. ``vgs`` is |Vgs| (V)."""
     lines = [f"* gmc_int sizing: device characterisation, corner {corner.name}",
              f'.lib "{kit.spice_lib()}" {corner.lib}', f".temp {corner.temp_c}",
              f"Vdd vdd 0 {corner.vdd_v}"]
     saves, noise = [], []
-    for i, (tag, dev, cur, vds, pol) in enumerate(items):
+    for i, (tag, dev, cur, vds, pol, *vs) in enumerate(items):
         p = dev.params
         size = f"{dev.model} L={p['L']:g} W={p['W']:g} nf={int(p.get('NF', 1))}"
-        if pol == "n":
+        vs = float(vs[0]) if vs else 0.0
+        if pol == "n" and vs:
+            lines += [f"Vs{i} s{i} 0 {vs:.4g}", f"Ir{i} vdd g{i} {cur:.6g}",
+                      f"XR{i} g{i} g{i} s{i} 0 {size}", f"Vd{i} d{i} 0 {vs + vds:.4g} ac 1",
+                      f"XD{i} d{i} g{i} s{i} 0 {size}", f"Cg{i} g{i} 0 1"]
+        elif pol == "n":
             lines += [f"Ir{i} vdd g{i} {cur:.6g}", f"XR{i} g{i} g{i} 0 0 {size}",
                       f"Vd{i} d{i} 0 {vds:.4g} ac 1", f"XD{i} d{i} g{i} 0 0 {size}",
                       f"Cg{i} g{i} 0 1"]
@@ -157,14 +172,15 @@ def characterise(corner, items, folder, f_noise=None):
                       f"Cg{i} g{i} vdd 1"]
         lines.append(f"Hn{i} hn{i} 0 Vd{i} 1")
         dm = f"@m.xd{i}.m{dev.model}"
-        saves += [f"{dm}[{k}]" for k in ("gm", "gds", "id", "vdsat", "cgd")]
+        saves += [f"{dm}[{k}]" for k in CHAR]
         if f_noise:
             noise += [f"noise v(hn{i}) Vd{i} dec 10 {f_noise / 10:g} {f_noise * 10:g}",
                       "setplot previous", "let n = onoise_spectrum[10]",
                       f'echo "n{i} $&n" >> noise.txt']
     lines += [".control"] + noise + ["save " + " ".join(saves), "op", "echo > char.txt"]
+    k = len(CHAR)
     lines += [f'echo "{i} $&{s}" >> char.txt' for i in range(len(items))
-              for s in saves[5 * i:5 * i + 5]]
+              for s in saves[k * i:k * i + k]]
     lines += [".endc", ".end"]
     ngspice.run_one(folder, "\n".join(lines) + "\n",
                     expect=["char.txt"] + (["noise.txt"] if f_noise else []))
@@ -174,11 +190,39 @@ def characterise(corner, items, folder, f_noise=None):
            if l.strip()] if f_noise else [])
     out = {}
     for i, (tag, *_rest) in enumerate(items):
-        gm, gds, idd, vdsat, cgd = vals[5 * i:5 * i + 5]
-        out[tag] = {"gm": gm, "gds": gds, "id": abs(idd), "vdsat": abs(vdsat), "cgd": abs(cgd)}
+        gm, gds, idd, vdsat, cgd, vgs = vals[k * i:k * i + k]
+        out[tag] = {"gm": gm, "gds": gds, "id": abs(idd), "vdsat": abs(vdsat), "cgd": abs(cgd),
+                    "vgs": abs(vgs)}
         if nz:
             out[tag]["in2"] = nz[i] ** 2
     return out
+
+
+def headroom(corner, by, cur, G, vcm, vgs1, folder):
+    """Headroom (V) of the two devices the signal peaks squeeze between the rails, at one
+    corner (its supply and models). The follower puts sa at vcm - Vgs1 and swings it by half
+    the differential peak; the current injector M2 then carries I2 + i_pk at the positive
+    peak, so the loop amplifier's output must rise to ya = sa_hi + Vgs2(I2 + i_pk) (with
+    M2's body effect: its source is sa, its body vss). Margins (Vds - Vdsat):
+      loop amplifier MAA at the positive peak:  VDD - ya_hi - Vdsat(MAA at its bias)
+      tail MTA at the negative peak:            sa_lo - Vdsat(MTA at the tail current)
+    A loop amplifier driven to its triode edge loses gain just where M2 needs the most drive:
+    its gate (the follower's drain xa) then moves nonlinearly, and the charging current of
+    the Miller and gate capacitances on xa is taken from M1, whose current the loop was to
+    hold (the transient HD3 at ss_hot_low, 1.71 V, falls off a cliff as this margin goes).
+    Returns sa0, ya0 (quiescent), sa_hi, ya_hi, sa_lo and the two margins."""
+    i_pk = G * SIGNAL_VPK
+    sa0 = vcm - vgs1
+    hi, lo = sa0 + SIGNAL_VPK / 2, sa0 - SIGNAL_VPK / 2
+    d = characterise(corner, [("M2_0", by["M2A"], cur["I2"], PLAN["fa"] - sa0, "n", sa0),
+                              ("M2_pk", by["M2A"], cur["I2"] + i_pk, PLAN["fa"] - hi, "n", hi),
+                              ("MTA_lo", by["MTA"], cur["tail"], lo, "n")], Path(folder) / "m2")
+    ya0, ya_hi = sa0 + d["M2_0"]["vgs"], hi + d["M2_pk"]["vgs"]
+    maa = characterise(corner, [("MAA_pk", by["MAA"], cur["cs"], corner.vdd_v - ya_hi, "p")],
+                       Path(folder) / "maa")["MAA_pk"]
+    return {"sa0": sa0, "ya0": ya0, "sa_hi": hi, "ya_hi": ya_hi, "sa_lo": lo,
+            "maa_margin": corner.vdd_v - ya_hi - maa["vdsat"],
+            "mta_margin": lo - d["MTA_lo"]["vdsat"]}
 
 
 def network(by, corner="tt", code=None, r_switch=None, temp_c=None):
@@ -252,6 +296,7 @@ def analyse(corner_name="tt", folder=None):
                       ("MNV CMFB sinks", "MNVA"), ("MP1 follower feeds", "MP1A")):
         off[name] = 2 * (d[key]["gm"] * sig(key) / (2 * G)) ** 2
     i_pk = G * SIGNAL_VPK
+    peak = headroom(corner, by, cur, G, cond["vcm_in_v"], d["M1A"]["vgs"], folder / "peak")
     return {"corner": corner.name, "code": code, "gm": G * 1e6,
             "R_main_ohm": 1 / table[0],
             "R_pad_ohm": r_pad, "gm_code_0": table[0] * 1e6, "gm_code_top": table[31] * 1e6,
@@ -266,6 +311,7 @@ def analyse(corner_name="tt", folder=None):
             "offset_sigma": math.sqrt(sum(off.values())) * 1e3,
             "offset_mV": {k: math.sqrt(v) * 1e3 for k, v in off.items()},
             "idd": cur["idd"] * 1e3,
+            "headroom_V": peak,
             "branch_uA": {k: v * 1e6 for k, v in cur.items() if k != "idd"}}
 
 
@@ -296,6 +342,7 @@ def report(corner_name="tt"):
     h = analyse(corner_name)
     sim = read_measure("gmc_int", "schematic", corner_name)
     b = h["branch_uA"]
+    pk = h["headroom_V"]
     out = [f"gmc_int hand analysis at {corner_name}: network R (code 0) {h['R_main_ohm']:.0f} ohm, "
            f"gm range {h['gm_code_0']:.0f}..{h['gm_code_top']:.0f} uA/V over the codes; "
            f"pad series R {h['R_pad_ohm']:.0f} ohm",
@@ -305,6 +352,11 @@ def report(corner_name="tt"):
            f"T(1 MHz) {h['loop_1MHz_db']:.1f} dB (sim {sim.get('t1_a_db', float('nan')):.1f}), T(3 MHz) {h['loop_3MHz_db']:.1f} dB "
            f"(sim {sim.get('t3_a_db', float('nan')):.1f}), fu {h['loop_fu_MHz']:.0f} MHz "
            f"(sim {sim.get('fu_a_mhz') or float('nan'):.0f})",
+           f"  headroom at the signal peaks (VDD {_corners.pick(corner_name)[0].vdd_v:g} V): "
+           f"sa {pk['sa0']:.3f} V (sim {sim.get('op_sa', float('nan')):.3f}), ya {pk['ya0']:.3f} V "
+           f"(sim {sim.get('op_ya', float('nan')):.3f}); at +peak ya {pk['ya_hi']:.3f} V, loop amplifier "
+           f"margin {pk['maa_margin'] * 1e3:.0f} mV; at -peak sa {pk['sa_lo']:.3f} V, tail margin "
+           f"{pk['mta_margin'] * 1e3:.0f} mV",
            f"  modulation: peak signal {h['signal_peak_uA']:.0f} uA = {h['m_M2']:.2f} of M2's bias, "
            f"{h['m_cascode']:.2f} of the fold cascode's; Rout {h['rout_Mohm']:.2f} Mohm a side",
            "  noise budget (nV/rtHz, input): " + ", ".join(

@@ -118,7 +118,8 @@ limits are fixed from here on.
   equation, each transistor's gm, gds and drain noise from a one-run characterisation at its
   branch current, mismatch from the kit's `sw_mm_vth0` coefficients (Pelgrom), and textbook
   formulas for the block figures: tune range, loop gain at 1 and 3 MHz, modulation ratios,
-  noise and offset budgets device by device, DC gain, supply current.
+  noise and offset budgets device by device, DC gain, supply current, and the headroom
+  of the loop amplifier and the tail at the signal peaks.
 
 ## The behavioural modulator (`sdm/`, `make model`)
 
