@@ -29,7 +29,8 @@ Wiring, as a designer routes an analog block:
 * ports get a met4 pin shape and label on their trunk, at the end the plan names (a supply's
   pin where most of its current is drawn) or else nearer most of the net's landings.
 
-Wire widths come from ``widths`` (net -> um): tracks and trunks that wide, via arrays filling
+Nets named in ``match`` (a common-centroid device's outer and inner nets) get tracks of equal
+length in every channel they share. Wire widths come from ``widths`` (net -> um): tracks and trunks that wide, via arrays filling
 every crossing. Every rule value comes from kiln.rules. The top cell is flattened at the end
 (Magic's hierarchical extraction would merge the isolated p-wells of deep n-well devices).
 
@@ -98,7 +99,7 @@ def _has_met4(macro):
 
 def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap=1.0,
              row_gap=2.0, channel_margin=0.6, axis_gap=2.0, edge_margin=3.0,
-             supply_trunk_w=6.0, pins=None, axis=()):
+             supply_trunk_w=6.0, pins=None, axis=(), match=()):
     """Place ``rows`` (bottom to top, each a Row) mirrored about x = 0 and wire every net.
 
     ``ports``: net names (pins on their trunks). ``widths``: net -> wire width (um) of its tracks
@@ -107,7 +108,10 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
     ``pins``: net -> "top"/"bottom", the end of its trunk that carries its pin (a supply's
     pin where most of its current is drawn); others at the end nearer most of their
     landings. ``axis``: supplies that also get a trunk on the axis, in their channel at the
-    pin's end; their pin is on it (the feed point between the halves)."""
+    pin's end; their pin is on it (the feed point between the halves). ``match``: pairs of
+    nets whose tracks in a channel they share (in lanes of their own) are drawn equally long,
+    the shorter one carried on past its last stub (equal wire capacitance: a common-centroid
+    device's inner and outer nets)."""
     R = _R()
     widths = dict(widths or {})
     wmin = _snap(max(R.m3_w, R.m4_w, R.v2 + 2 * R.v2_m3, R.v3 + 2 * R.v3_m3_adj,
@@ -360,10 +364,17 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
                     cuts("via3", x - w / 2, x + w / 2, t - tw / 2, t + tw / 2,
                          max(R.v3_m4, R.v3_m3_adj), R.v3_m3_adj)
                     conns.setdefault((ch, n), []).append((x - w / 2, x + w / 2))
-    for (ch, n), cs in conns.items():
+    span = {k: (min(a for a, _ in cs), max(b for _, b in cs)) for k, cs in conns.items()}
+    for a, b in match or ():       # matched nets: their tracks as long as each other's
+        for ch in range(2 * len(rows)):
+            ka, kb = (ch, a), (ch, b)
+            if ka in span and kb in span and track_y[ka][0] != track_y[kb][0]:
+                u = (min(span[ka][0], span[kb][0]), max(span[ka][1], span[kb][1]))
+                span[ka] = span[kb] = u
+    for (ch, n), (lo, hi) in span.items():
         ty, w = track_y[(ch, n)]
-        x0 = _snap(min(a for a, _ in cs) - 0.1)
-        x1 = _snap(max(b for _, b in cs) + 0.1)
+        x0 = _snap(lo - 0.1)
+        x1 = _snap(hi + 0.1)
         b = db.DBox(x0, ty - w / 2, x1, ty + w / 2)
         cell.shapes(L["met3"]).insert(b)
         asm.tracks.setdefault(n, []).append(b)

@@ -74,7 +74,7 @@ COLS = {"PAIR": {"ga": "left", "da": "left", "sa": "left", "w": "left",
                  "gb": "right", "db": "right", "sb": "right"},     # w2 opposite w
         "S1": {"s": "right"}, "S2": {"s": "right"}, "S3": {"s": "right"}, "S4": {"s": "right"}}
 # the longest devices are drawn as stacked parts (kiln.devices.nfet/pfet ``stack``)
-STACK = {"MFA": 4, "MTA": 4, "MNA": 2, "MSA": 2, "MP1A": 2}
+STACK = {"MFA": 4, "MTA": 5, "MNA": 2, "MSA": 2, "MP1A": 2}
 # the supply pins on the axis, where most of their current is drawn: vdd at the top (the fold
 # tops' 2.2 mA, drawn at their inner edges, with their bias diode MPF between them on the
 # same rail), vss at the bottom (tails and output sinks, 2.6 mA). Fed on the axis, each rail
@@ -85,7 +85,10 @@ AXIS_SUPPLIES = ("vdd", "vss")
 # wide wires: supplies; the nets whose wire resistance adds to the degeneration or carries
 # the tail currents (an asymmetric drop there is input offset); the fold nodes; the outputs
 WIDE = {"vdd": 4.0, "vss": 4.0, "sa": 2.0, "sb": 2.0, "mid": 2.0, "fa": 1.5, "fb": 1.5,
-        "outp": 1.5, "outn": 1.5, "ka": 1.0, "kb": 1.0}
+        "outp": 1.5, "outn": 1.5, "ka": 1.0, "kb": 1.0, "inp": 2.0, "inn": 2.0}
+# the common-centroid pair's nets: A's (outer islands, outer resistor units) and B's (inner)
+# tracks drawn equally long in every channel they share, for equal wire capacitance
+MATCH = [("inp", "inn"), ("sa", "sb"), ("xa", "xb")]
 # a device whose current flows through a wide signal net (a transistor's source or drain, a
 # resistor's end on one), or a transistor of W >= COL_W_WIDE_W um (100 uA and more here), gets
 # met2 columns this wide, and so landings and stubs this wide: a 0.3 um column or stub is about
@@ -185,7 +188,7 @@ def cell(layout, workdir=None, resize=None):
                           b=[_inst(layout, mirror_name(n), by, workdir, n) for n in a])
             for mid, a in PLAN]
     return floorplan.assemble(layout, TOP, rows, ports, widths=WIDE, supplies=bench.SUPPLIES,
-                              pins=PINS, axis=AXIS_SUPPLIES)
+                              pins=PINS, axis=AXIS_SUPPLIES, match=MATCH)
 
 
 def _norm(lines):
