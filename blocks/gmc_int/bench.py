@@ -54,7 +54,7 @@ import re
 from pathlib import Path
 
 import numpy as np
-from kiln import BUILD, FIXTURES, corners as _corners, kit, load_yaml, ngspice
+from kiln import BUILD, FIXTURES, corners as _corners, kit, load_yaml, loopprobe, ngspice
 from kiln import pex as _pex
 from kiln import spec as _spec
 from kiln.bench import read_pairs, write_measure
@@ -373,36 +373,21 @@ wrdata swing.txt vo
 """
 
 
-def probed(src, dst, probes=PROBES):
-    """Copy of the netlist ``src`` with a loop probe at each (tag, instances, terminal): the
-    instances' terminal is moved to a new net ``<net>_pr<tag>`` and a 0 V source Vpr<tag>
-    (load side +) and a 0 A source Ipr<tag> (into the driver side) join it to the old net,
-    inside the subcircuit. Returns dst."""
-    lines = Path(src).read_text().splitlines()
-    add = []
-    for tag, insts, k in probes:
-        net = None
-        for i, line in enumerate(lines):
-            tok = line.split()
-            if tok and tok[0] in insts:
-                if net is not None and tok[k] != net:
-                    raise ValueError(f"{src}: {insts} do not share terminal {k}")
-                net = tok[k]
-                tok[k] = f"{net}_pr{tag}"
-                lines[i] = " ".join(tok)
-        if net is None:
-            raise ValueError(f"{src}: no instance {insts[0]} to probe")
-        add += [f"Vpr{tag} {net}_pr{tag} {net} dc 0 ac 0", f"Ipr{tag} 0 {net} dc 0 ac 0"]
-    end = max(i for i, l in enumerate(lines) if l.lower().startswith(".ends"))
-    lines[end:end] = add
-    Path(dst).parent.mkdir(parents=True, exist_ok=True)
-    Path(dst).write_text("\n".join(lines) + "\n")
-    return dst
+def probed(src, dst, probes=PROBES, mode="wire"):
+    """Copy of the netlist ``src`` (the schematic, or the extracted netlist) with a loop probe
+    at each (tag, schematic instances, terminal): a 0 V source Vpr<tag> (load side +) and a 0 A
+    source Ipr<tag> (into the driver side), inside the subcircuit. On the schematic the
+    instances' gates move to a new net ``<net>_pr<tag>``; on the extraction the instances'
+    fingers are found by model, size and nets and the probe goes into the single wire that
+    feeds their gates, so every parasitic R and C of the gates stays in the loop
+    (kiln.loopprobe says how and what ``mode="fingers"`` leaves out). Returns dst."""
+    return loopprobe.probed(src, dst, probes, SCHEMATIC, BLOCK, mode=mode)[0]
 
 
-def loop_deck(corner, dut_probed, cond, code):
+def loop_deck(corner, dut_probed, cond, code, nodeset=None):
     """Tian's double injection at each probe: a voltage run (Tv = -v(driver) / v(load)) and a
-    current run (Ti = 1 / i(load) - 1); T = (Tv Ti - 1) / (Tv + Ti + 2) (Middlebrook)."""
+    current run (Ti = 1 / i(load) - 1); T = (Tv Ti - 1) / (Tv + Ti + 2) (Middlebrook). AC
+    only; the probes carry no DC, so the corner's .nodeset (``op_deck``) holds."""
     lp = cond["loop"]
     sweep = f"ac dec {int(lp['points_per_decade'])} {lp['f_start_hz']:.6g} {lp['f_stop_hz']:.6g}"
     text = Path(dut_probed).read_text()
@@ -416,8 +401,9 @@ def loop_deck(corner, dut_probed, cond, code):
                  f"let ti = 1 / (-i(v.xs.vpr{tag})) - 1",
                  f"let t = ({tv} * ti - 1) / ({tv} + ti + 2)",
                  f"wrdata loop_{tag}.txt t", f"alter {i}=0"]
-    return _head(corner.lib, corner, dut_probed, cond, code, vd="Vd vd 0 dc 0 ac 0") + \
-        ".control\nop\n" + "\n".join(body) + "\n.endc\n.end\n"
+    return _head(corner.lib, corner, dut_probed, cond, code, vd="Vd vd 0 dc 0 ac 0",
+                 nodeset=nodeset) + ".options klu\n.control\nop\n" + "\n".join(body) + \
+        "\n.endc\n.end\n"
 
 
 def mc_deck(corner, lib, dut, cond, code, seeds, nodeset=None):
@@ -550,7 +536,7 @@ def run(corners, view="schematic", dut=None, out=None, mc=True):
             jobs.append((sim / f"qs_{c.name}", qs_deck(c, dut, cond, code, n), ["dc.txt"]))
             jobs.append((sim / f"swing_{c.name}", swing_deck(c, dut, cond, code), ["swing.txt"]))
             pd = probed(dut, sim / f"loop_{c.name}_dut.spice")
-            jobs.append((sim / f"loop_{c.name}", loop_deck(c, pd, cond, code),
+            jobs.append((sim / f"loop_{c.name}", loop_deck(c, pd, cond, code, n),
                          [f"loop_{t}.txt" for t, _, _ in PROBES]))
     mc_corner = next((c for c in corners if c.name == "tt"), None) if mc else None
     groups = []
