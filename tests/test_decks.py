@@ -2,7 +2,7 @@
 
 Decks: every deck of every CI corner of tests/fixtures/corners.yaml, in both views, as the
 bench wrote it under build/gmc_int/sim/<view>/<deck>_<corner>/deck.spice (decks tune, meas,
-hd3 in both views; swing and loop on the schematic only) and the offset Monte Carlo decks
+hd3 and loop in both views, swing on the schematic only) and the offset Monte Carlo decks
 mc_<i>; a deck that is not there (no `make` yet, or a stale build from an older bench) is
 generated into a temporary folder by the bench's own *_deck functions, so the check always
 covers the bench as it stands. Each deck must load exactly one model section, the corner's
@@ -31,7 +31,8 @@ from kiln.netlist import NetlistError, subckt
 BLOCK = "gmc_int"
 CI = corners.pick()
 TABLE, MC = corners.load()
-DECKS = {"schematic": ("tune", "meas", "hd3", "swing", "loop"), "extracted": ("tune", "meas", "hd3")}
+DECKS = {"schematic": ("tune", "meas", "hd3", "swing", "loop"),
+         "extracted": ("tune", "meas", "hd3", "loop")}
 BENCH_YAML = ROOT / "blocks" / BLOCK / "bench.yaml"
 
 
@@ -151,10 +152,10 @@ def test_decks_include_their_views_netlist(decks):
                if s.lower().startswith(".include")]
         dut = [i for i in inc if i.parent.name not in ("pad", "mux") and i.suffix != ".ns"]
         assert len(dut) == 1, f"{p}: {inc}"
-        if view == "extracted":
-            assert dut[0] == flow.extracted(BLOCK), p
-        elif kind == "loop":
+        if kind == "loop":
             assert dut[0].name == f"loop_{c.name}_dut.spice", p       # the probed copy
+        elif view == "extracted":
+            assert dut[0] == flow.extracted(BLOCK), p
         else:
             assert dut[0] == flow.schematic(BLOCK), p
 

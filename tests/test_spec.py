@@ -194,7 +194,7 @@ def test_not_measured_row_is_unmet(tmp_path, monkeypatch):
 def test_partly_measured_row_is_unmet(tmp_path, monkeypatch):
     write(tmp_path, views=("schematic",))
     res = run(tmp_path, monkeypatch)
-    assert "gm" in unmet_ids(res) and "loop_pm" not in unmet_ids(res)   # loop_pm: schematic only
+    assert "gm" in unmet_ids(res) and "loop_pm" in unmet_ids(res)   # both rows: both views
     gm = next(r for r in res.unmet if r.row.id == "gm")
     assert gm.reasons[0].startswith("not measured at tt/e")
 

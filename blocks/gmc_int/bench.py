@@ -40,10 +40,12 @@ Decks, per corner and view (schematic netlist, or the reduced extraction):
         the same deck); HD3 = i3 / (|gm| A).
   swing (schematic view; a stress figure, no row) the same tone with the outputs into a
         differential resistor of 1/gm: the full 0.3 V in-phase output swing.
-  loop  (schematic view) Tian's double injection at the gate of each half's current injector
-        (XM2A, XM2B) and at the CMFB's sink gates (XMNVA and XMNVB together): loop gain,
-        unity-gain frequency, phase margin. The probes are 0 V / 0 A sources inserted into a
-        copy of the netlist (``probed``), as a simulator's loop probe is.
+  loop  Tian's double injection at the gate of each half's current injector (XM2A, XM2B) and
+        at the CMFB's sink gates (XMNVA and XMNVB together): loop gain, unity-gain frequency,
+        phase margin, on both views (AC only). The probes are 0 V / 0 A sources inserted into
+        a copy of the netlist (``probed``), as a simulator's loop probe is; on the extraction
+        the devices are found by model, size and nets (kiln.pairs.match gives them) and the
+        probe goes into the wire feeding their finger gates (kiln.loopprobe).
   mc    offset Monte Carlo (the corner file's monte_carlo: lib tt_mm, seeds first_seed..): per
         seed ``setseed; mc_source; op`` in one run per worker; offset = -servo voltage.
 
@@ -444,6 +446,23 @@ def loop_margin(f, t, at=3e6):
     return float(fu), float(pm), t3
 
 
+def loop_figures(folder):
+    """Per probe: phase margin ``pm_<tag>``, unity-gain frequency ``fu_<tag>_mhz``, |T| at 3 and
+    1 MHz (``t3_<tag>_db``, ``t1_<tag>_db``) from the loop deck's loop_<tag>.txt in
+    ``folder``; ``loop_pm``: the smallest margin (None if a loop never crosses unity)."""
+    r, pms = {}, []
+    for tag, _, _ in PROBES:
+        fl, t = _cplx(Path(folder) / f"loop_{tag}.txt")
+        fu, pm, t3 = loop_margin(fl, t)
+        pms.append(pm)
+        r[f"pm_{tag}"] = pm
+        r[f"fu_{tag}_mhz"] = fu / 1e6 if fu else None
+        r[f"t3_{tag}_db"] = t3
+        r[f"t1_{tag}_db"] = loop_margin(fl, t, at=1e6)[2]
+    r["loop_pm"] = min(pms) if all(p is not None for p in pms) else None
+    return r
+
+
 def quasi_static_hd3(vin, iout, amp, n=64):
     """HD3 (dBc) of the DC transfer curve ``iout(vin)`` driven by ``amp * sin``: the curve,
     interpolated by a cubic spline, sampled at n points of one period and Fourier analysed."""
@@ -535,9 +554,9 @@ def run(corners, view="schematic", dut=None, out=None, mc=True):
         if view == "schematic":
             jobs.append((sim / f"qs_{c.name}", qs_deck(c, dut, cond, code, n), ["dc.txt"]))
             jobs.append((sim / f"swing_{c.name}", swing_deck(c, dut, cond, code), ["swing.txt"]))
-            pd = probed(dut, sim / f"loop_{c.name}_dut.spice")
-            jobs.append((sim / f"loop_{c.name}", loop_deck(c, pd, cond, code, n),
-                         [f"loop_{t}.txt" for t, _, _ in PROBES]))
+        pd = probed(dut, sim / f"loop_{c.name}_dut.spice")
+        jobs.append((sim / f"loop_{c.name}", loop_deck(c, pd, cond, code, n),
+                     [f"loop_{t}.txt" for t, _, _ in PROBES]))
     mc_corner = next((c for c in corners if c.name == "tt"), None) if mc else None
     groups = []
     if mc_corner:
@@ -583,17 +602,8 @@ def run(corners, view="schematic", dut=None, out=None, mc=True):
             r["hd3_swing"] = float(harmonic_dbc(sw[:, 0], sw[:, 1], tone["f_hz"],
                                                 tone["periods_record"],
                                                 cond["tran"]["samples_per_period"], order=3))
-            pms = {}
-            for tag, _, _ in PROBES:
-                fl, t = _cplx(sim / f"loop_{c.name}" / f"loop_{tag}.txt")
-                fu, pm, t3 = loop_margin(fl, t)
-                pms[tag] = pm
-                r[f"pm_{tag}"] = pm
-                r[f"fu_{tag}_mhz"] = fu / 1e6 if fu else None
-                r[f"t3_{tag}_db"] = t3
-                r[f"t1_{tag}_db"] = loop_margin(fl, t, at=1e6)[2]
-            r["loop_pm"] = min(pms.values()) if all(p is not None for p in pms.values()) else None
             r.update(extra.get(c.name, {}))
+        r.update(loop_figures(sim / f"loop_{c.name}"))
         results[c.name] = r
     if mc_corner:
         mc = np.array([row for i in range(len(groups)) for row in _rows(sim / f"mc_{i}" / "mc.txt")])

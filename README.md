@@ -38,7 +38,7 @@ suite then fails unless given `--allow-nokit` (CI never gives it: the kit is on 
 
 | path | what |
 |---|---|
-| `kiln/` | shared Python: kit lookup (`kit`), corners, batch ngspice through spicelib (`ngspice`), device macros from Magic's generators (`devices`), design rules looked up in the kit's deck (`rules`), the analog floorplan: halves mirrored about one axis, channels and local trunks (`floorplan`, on the types of `layout`), DRC (`drc`), LVS and extraction (`lvs`, `pex`), exact RC reduction of extracted netlists (`pexreduce`), matched-pair R/C check (`pairs`), planted layout faults (`plants`), the flow (`flow`), spec checker (`spec`), coefficient rescaling (`coeffs`) |
+| `kiln/` | shared Python: kit lookup (`kit`), corners, batch ngspice through spicelib (`ngspice`), device macros from Magic's generators (`devices`), design rules looked up in the kit's deck (`rules`), the analog floorplan: halves mirrored about one axis, channels and local trunks (`floorplan`, on the types of `layout`), DRC (`drc`), LVS and extraction (`lvs`, `pex`), exact RC reduction of extracted netlists (`pexreduce`), matched-pair R/C check and the schematic's nets found in an extraction (`pairs`), loop probes on either view (`loopprobe`), planted layout faults (`plants`), the flow (`flow`), spec checker (`spec`), coefficient rescaling (`coeffs`) |
 | `blocks/gmc_int/` | front-end Gm-C integrator: `gmc_int.spice` (schematic netlist), `sizing.py` (hand analysis, printed beside the simulated figures by `make`), `bench.py` + `bench.yaml` (benches), `layout.py` (the floorplan: rows, mirror pairs, terminal sides, wire widths), `spec.yaml`, `pairs.yaml` (matched nets, kiln.pairs) |
 | `blocks/pad/`, `blocks/mux/` | the analog input pad (`pad_ana`: dual diodes, series res_high_po, secondary clamp) and the differential 2:1 transmission-gate mux (`mux2`, select inverter inside), schematic level: netlist, `sizing.py`, `bench.py` (pad capacitance and current balance; mux on-resistance) |
 | `blocks/path.py` | the pads and the mux in front of the integrator: the instance lines every integrator bench pastes, and the path's own bench (-0.1 dB bandwidth, noise) |
@@ -132,8 +132,12 @@ limits are fixed from here on.
   printed too (no row).
 - **Noise** input-referred at 1 MHz, outputs free, pads and mux included.
 - **Stability**: Tian's double injection at each half's M2 gate and at the CMFB's sink gates
-  (loop probes inserted into a copy of the netlist); the smaller phase margin is the row
-  `loop_pm`, with the peaking of the closed-loop gm from 1 to 500 MHz printed beside it.
+  (loop probes inserted into a copy of the netlist), on both views; the smaller phase margin
+  is the row `loop_pm`, with the peaking of the closed-loop gm from 1 to 500 MHz printed
+  beside it. On the extraction the probed devices are found by model, size and nets
+  (`kiln.pairs.match` finds each schematic net among Magic's anonymous ones by refinement
+  from the ports) and the probe goes into the single wire feeding their finger gates
+  (`kiln.loopprobe`), so the gates' poly, straps and wiring stay in the loop.
 - **Offset sigma**: 40 fixed seeds (`setseed N; mc_source`, `tt_mm`) split over 4 ngspice runs;
   the offset is the servo's voltage.
 - **Extraction** for the benches: Magic R and C on every net, the supplies too (the benches
