@@ -40,10 +40,12 @@ Decks, per corner and view (schematic netlist, or the reduced extraction):
         the same deck); HD3 = i3 / (|gm| A).
   swing (schematic view; a stress figure, no row) the same tone with the outputs into a
         differential resistor of 1/gm: the full 0.3 V in-phase output swing.
-  loop  (schematic view) Tian's double injection at the gate of each half's current injector
-        (XM2A, XM2B) and at the CMFB's sink gates (XMNVA and XMNVB together): loop gain,
-        unity-gain frequency, phase margin. The probes are 0 V / 0 A sources inserted into a
-        copy of the netlist (``probed``), as a simulator's loop probe is.
+  loop  Tian's double injection at the gate of each half's current injector (XM2A, XM2B) and
+        at the CMFB's sink gates (XMNVA and XMNVB together): loop gain, unity-gain frequency,
+        phase margin, on both views (AC only). The probes are 0 V / 0 A sources inserted into
+        a copy of the netlist (``probed``), as a simulator's loop probe is; on the extraction
+        the devices are found by model, size and nets (kiln.pairs.match gives them) and the
+        probe goes into the wire feeding their finger gates (kiln.loopprobe).
   mc    offset Monte Carlo (the corner file's monte_carlo: lib tt_mm, seeds first_seed..): per
         seed ``setseed; mc_source; op`` in one run per worker; offset = -servo voltage.
 
@@ -54,7 +56,7 @@ import re
 from pathlib import Path
 
 import numpy as np
-from kiln import BUILD, FIXTURES, corners as _corners, kit, load_yaml, ngspice
+from kiln import BUILD, FIXTURES, corners as _corners, kit, load_yaml, loopprobe, ngspice
 from kiln import pex as _pex
 from kiln import spec as _spec
 from kiln.bench import read_pairs, write_measure
@@ -385,36 +387,21 @@ wrdata swing.txt vo
 """
 
 
-def probed(src, dst, probes=PROBES):
-    """Copy of the netlist ``src`` with a loop probe at each (tag, instances, terminal): the
-    instances' terminal is moved to a new net ``<net>_pr<tag>`` and a 0 V source Vpr<tag>
-    (load side +) and a 0 A source Ipr<tag> (into the driver side) join it to the old net,
-    inside the subcircuit. Returns dst."""
-    lines = Path(src).read_text().splitlines()
-    add = []
-    for tag, insts, k in probes:
-        net = None
-        for i, line in enumerate(lines):
-            tok = line.split()
-            if tok and tok[0] in insts:
-                if net is not None and tok[k] != net:
-                    raise ValueError(f"{src}: {insts} do not share terminal {k}")
-                net = tok[k]
-                tok[k] = f"{net}_pr{tag}"
-                lines[i] = " ".join(tok)
-        if net is None:
-            raise ValueError(f"{src}: no instance {insts[0]} to probe")
-        add += [f"Vpr{tag} {net}_pr{tag} {net} dc 0 ac 0", f"Ipr{tag} 0 {net} dc 0 ac 0"]
-    end = max(i for i, l in enumerate(lines) if l.lower().startswith(".ends"))
-    lines[end:end] = add
-    Path(dst).parent.mkdir(parents=True, exist_ok=True)
-    Path(dst).write_text("\n".join(lines) + "\n")
-    return dst
+def probed(src, dst, probes=PROBES, mode="wire"):
+    """Copy of the netlist ``src`` (the schematic, or the extracted netlist) with a loop probe
+    at each (tag, schematic instances, terminal): a 0 V source Vpr<tag> (load side +) and a 0 A
+    source Ipr<tag> (into the driver side), inside the subcircuit. On the schematic the
+    instances' gates move to a new net ``<net>_pr<tag>``; on the extraction the instances'
+    fingers are found by model, size and nets and the probe goes into the single wire that
+    feeds their gates, so every parasitic R and C of the gates stays in the loop
+    (kiln.loopprobe says how and what ``mode="fingers"`` leaves out). Returns dst."""
+    return loopprobe.probed(src, dst, probes, SCHEMATIC, BLOCK, mode=mode)[0]
 
 
-def loop_deck(corner, dut_probed, cond, code):
+def loop_deck(corner, dut_probed, cond, code, nodeset=None):
     """Tian's double injection at each probe: a voltage run (Tv = -v(driver) / v(load)) and a
-    current run (Ti = 1 / i(load) - 1); T = (Tv Ti - 1) / (Tv + Ti + 2) (Middlebrook)."""
+    current run (Ti = 1 / i(load) - 1); T = (Tv Ti - 1) / (Tv + Ti + 2) (Middlebrook). AC
+    only; the probes carry no DC, so the corner's .nodeset (``op_deck``) holds."""
     lp = cond["loop"]
     sweep = f"ac dec {int(lp['points_per_decade'])} {lp['f_start_hz']:.6g} {lp['f_stop_hz']:.6g}"
     text = Path(dut_probed).read_text()
@@ -428,8 +415,9 @@ def loop_deck(corner, dut_probed, cond, code):
                  f"let ti = 1 / (-i(v.xs.vpr{tag})) - 1",
                  f"let t = ({tv} * ti - 1) / ({tv} + ti + 2)",
                  f"wrdata loop_{tag}.txt t", f"alter {i}=0"]
-    return _head(corner.lib, corner, dut_probed, cond, code, vd="Vd vd 0 dc 0 ac 0") + \
-        ".control\nop\n" + "\n".join(body) + "\n.endc\n.end\n"
+    return _head(corner.lib, corner, dut_probed, cond, code, vd="Vd vd 0 dc 0 ac 0",
+                 nodeset=nodeset) + ".options klu\n.control\nop\n" + "\n".join(body) + \
+        "\n.endc\n.end\n"
 
 
 def mc_deck(corner, lib, dut, cond, code, seeds, nodeset=None):
@@ -468,6 +456,23 @@ def loop_margin(f, t, at=3e6):
     fu = f[k] * (f[k + 1] / f[k]) ** x
     pm = 180.0 + ph[k] + x * (ph[k + 1] - ph[k])
     return float(fu), float(pm), t3
+
+
+def loop_figures(folder):
+    """Per probe: phase margin ``pm_<tag>``, unity-gain frequency ``fu_<tag>_mhz``, |T| at 3 and
+    1 MHz (``t3_<tag>_db``, ``t1_<tag>_db``) from the loop deck's loop_<tag>.txt in
+    ``folder``; ``loop_pm``: the smallest margin (None if a loop never crosses unity)."""
+    r, pms = {}, []
+    for tag, _, _ in PROBES:
+        fl, t = _cplx(Path(folder) / f"loop_{tag}.txt")
+        fu, pm, t3 = loop_margin(fl, t)
+        pms.append(pm)
+        r[f"pm_{tag}"] = pm
+        r[f"fu_{tag}_mhz"] = fu / 1e6 if fu else None
+        r[f"t3_{tag}_db"] = t3
+        r[f"t1_{tag}_db"] = loop_margin(fl, t, at=1e6)[2]
+    r["loop_pm"] = min(pms) if all(p is not None for p in pms) else None
+    return r
 
 
 def quasi_static_hd3(vin, iout, amp, n=64):
@@ -564,9 +569,9 @@ def run(corners, view="schematic", dut=None, out=None, mc=True):
         if view == "schematic":
             jobs.append((sim / f"qs_{c.name}", qs_deck(c, dut, cond, code, n), ["dc.txt"]))
             jobs.append((sim / f"swing_{c.name}", swing_deck(c, dut, cond, code), ["swing.txt"]))
-            pd = probed(dut, sim / f"loop_{c.name}_dut.spice")
-            jobs.append((sim / f"loop_{c.name}", loop_deck(c, pd, cond, code),
-                         [f"loop_{t}.txt" for t, _, _ in PROBES]))
+        pd = probed(dut, sim / f"loop_{c.name}_dut.spice")
+        jobs.append((sim / f"loop_{c.name}", loop_deck(c, pd, cond, code, n),
+                     [f"loop_{t}.txt" for t, _, _ in PROBES]))
     mc_corner = next((c for c in corners if c.name == "tt"), None) if mc else None
     groups = []
     if mc_corner:
@@ -613,17 +618,8 @@ def run(corners, view="schematic", dut=None, out=None, mc=True):
             r["hd3_swing"] = float(harmonic_dbc(sw[:, 0], sw[:, 1], tone["f_hz"],
                                                 tone["periods_record"],
                                                 cond["tran"]["samples_per_period"], order=3))
-            pms = {}
-            for tag, _, _ in PROBES:
-                fl, t = _cplx(sim / f"loop_{c.name}" / f"loop_{tag}.txt")
-                fu, pm, t3 = loop_margin(fl, t)
-                pms[tag] = pm
-                r[f"pm_{tag}"] = pm
-                r[f"fu_{tag}_mhz"] = fu / 1e6 if fu else None
-                r[f"t3_{tag}_db"] = t3
-                r[f"t1_{tag}_db"] = loop_margin(fl, t, at=1e6)[2]
-            r["loop_pm"] = min(pms.values()) if all(p is not None for p in pms.values()) else None
             r.update(extra.get(c.name, {}))
+        r.update(loop_figures(sim / f"loop_{c.name}"))
         results[c.name] = r
     if mc_corner:
         mc = np.array([row for i in range(len(groups)) for row in _rows(sim / f"mc_{i}" / "mc.txt")])
