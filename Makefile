@@ -14,6 +14,9 @@ FIXTURES := tests/fixtures/corners.yaml tests/fixtures/test_tone.yaml
 # the input path in front of the integrator (pads and mux, schematic level) and its benches
 PATHSRC := blocks/path.py $(wildcard blocks/pad/*.py blocks/pad/*.spice blocks/mux/*.py blocks/mux/*.spice)
 FLOW = $(PY) -m kiln.flow
+# independent steps side by side (the schematic benches beside DRC, LVS and extraction); each
+# step's output in one piece
+MAKEFLAGS += --jobs=3 --output-sync=target
 
 .PHONY: all test setup help clean coeffs model bench $(BLOCKS:%=check-%)
 .SECONDARY:
@@ -33,13 +36,13 @@ setup: .venv/.done  ## venv with numpy, scipy, pytest, spicelib, klayout, pyyaml
 coeffs: .venv/.done  ## print the loop coefficients rescaled to 120 MHz
 	$(PY) -m kiln.coeffs
 
-# ---- the behavioural modulator (sdm/): reads the front end's measurements if make wrote them --
+# ---- the behavioural modulator (sdm/): reads the front end's extracted measurements --------
 FRONTEND_JSON := $(wildcard build/gmc_int/measure/extracted/*.json)
 
 model: build/model/summary.txt  ## behavioural model: NTF zeros, peak SQNR, test tone, FFT plot, DWA and sensitivity tables
 	@cat $<
 
-build/model/summary.txt: $(SDM) kiln/coeffs.py data/coefficients.yaml $(FIXTURES) $(FRONTEND_JSON) | .venv/.done
+build/model/summary.txt: $(SDM) kiln/coeffs.py data/coefficients.yaml $(FIXTURES) $(FRONTEND_JSON) | .venv/.done build/gmc_int/sim_extracted.ok
 	$(PY) -m sdm.report > /dev/null
 
 bench: .venv/.bench  ## samples/s of the compiled modulator loop against pydsm's simulateDSM

@@ -51,6 +51,17 @@ def _extracted_at(gds, folder, corner):
                      mc=False)[corner]
 
 
+@pytest.fixture(scope="module")
+def benched(shorted, halfwidth):
+    """The two plants that need the benches (the shorted resistor at tt, the half-width one at
+    hh), extracted and simulated at the same time, each in its own folder: {plant: results}."""
+    from concurrent.futures import ThreadPoolExecutor
+    plan = {"short": (shorted, "tt"), "halfwidth": (halfwidth, "hh")}
+    with ThreadPoolExecutor(len(plan)) as ex:
+        futs = {k: ex.submit(_extracted_at, p[1], p[0], c) for k, (p, c) in plan.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
 def test_spacing_cut_fails_drc(layout):
     d = BUILD / BLOCK / "plants" / "spacing_cut"
     gds = d / f"{BLOCK}.gds"
@@ -78,9 +89,9 @@ def test_shorted_degeneration_fails_lvs(shorted):
     assert not r["match"]
 
 
-def test_shorted_degeneration_breaks_gm_and_hd3(shorted, rows):
+def test_shorted_degeneration_breaks_gm_and_hd3(shorted, benched, rows):
     d, gds, what = shorted
-    t = _extracted_at(gds, d, "tt")
+    t = benched["short"]
     print(f"planted {what}: extracted after tune: gm {t['gm']:.1f} uA/V (limit "
           f"{rows['gm'].limit_text()}), HD3 {t['hd3']:.1f} dBc (limit {rows['hd3'].limit_text()}), "
           f"tune code {t['code']} (in range: {t['tune_in_range']})")
@@ -128,9 +139,9 @@ def test_halfwidth_degeneration_fails_lvs(halfwidth):
     assert not r["match"] and r["mismatches"] + r["property_errors"] >= 1
 
 
-def test_halfwidth_degeneration_fails_gm_at_hh(halfwidth, rows):
+def test_halfwidth_degeneration_fails_gm_at_hh(halfwidth, benched, rows):
     d, gds, what = halfwidth
-    t = _extracted_at(gds, d, "hh")
+    t = benched["halfwidth"]
     print(f"planted {what}: extracted at hh after tune: gm {t['gm']:.1f} uA/V (limit "
           f"{rows['gm'].limit_text()}), code {t['code']} (in range: {t['tune_in_range']}), "
           f"HD3 {t['hd3']:.1f} dBc (limit {rows['hd3'].limit_text()}; not asserted, see the "

@@ -77,10 +77,13 @@ the input pair) and fixed output sinks with their bias diodes; the CMFB pairs, t
 amplifiers' sinks and the cascoded output sinks; the degeneration row, whose centre holds
 RA and RB as matched unit segments in common centroid (RA1 RB1, the trim switches, RB2 RA2,
 a dummy unit at each end) with each half's current injector and trim halves beside them; the
-input pair on the axis (common-centroid A B B A islands with dummies in one deep n-well)
-with the followers' feeds, loop amplifiers and Miller capacitors mirrored beside it; the
-fold cascodes with the bias mirrors on the axis; the fold tops; the MiM capacitors split
-left/right so that each output sees the same plates on both sides.
+input pair on the axis in common centroid, A B | B A: two halves, the right one the left one
+reflected, each an A island and a B island with dummy fingers in a deep n-well of its own
+(`kiln.devices.dnw_pair(order="ab")`), every island next to its own terminals' columns (A's at
+the outer edges, B's at the centre), with the followers' feeds, loop amplifiers and Miller
+capacitors mirrored beside it; the fold cascodes with the bias mirrors on the axis; the fold
+tops with their bias diode between them; the MiM capacitors split left/right so that each
+output sees the same plates on both sides.
 
 Wiring follows the current: every terminal faces the channel toward its net's other devices;
 a net owns a met3 track in each channel it lands in, a mirrored pair of nets shares one lane
@@ -89,9 +92,14 @@ one channel or a port owns a vertical met4 trunk straight across the rows betwee
 its landings' median and moved only as far as another trunk or a MiM plate requires (an A
 net's trunk left of the axis, its partner's the mirror image); via2/via3 arrays fill every
 crossing; the degeneration, tail, fold and output nets and the supplies get wide tracks and
-trunks, the supplies a mesh of a wide track in every channel they land in and 6 um met4
-trunks at both outer edges, with the pins on them. `tests/test_floorplan.py` holds the
-mirror placement and the mirror wiring of every net that no axis device touches.
+trunks; the common-centroid nets (inp/inn, sa/sb, xa/xb) get tracks of equal length. The
+supplies are a mesh of a wide track in every channel they land in and 6 um met4 trunks at
+both outer edges, fed on the axis: the vdd pin at the top between the fold tops (2.2 mA),
+the vss pin at the bottom between the tails and sinks (2.6 mA), so each rail reaches both
+halves alike (with the vss pin at one edge, the far half's output sink sat 3 mV higher and
+the extracted offset was 14.8 mV). `tests/test_floorplan.py` holds the mirror placement, the
+mirror wiring of every net that no axis device touches, and the pair's mirrored halves;
+`tests/test_pairs.py` the extracted R and C of the matched nets (`blocks/gmc_int/pairs.yaml`).
 
 ## First milestone (issue 5): the table confirmed, one row revised
 
