@@ -55,6 +55,9 @@ PLAN = [
 # side mirrors the plate on outp's side
 MIRROR = {"C1A": "C2A", "C1B": "C2B", "CXN": "CXP", "MCT2": "MCT1", "MC2A": "MC1A",
           "RE2A": "RE1A", "MC2B": "MC1B", "RE2B": "RE1B"}
+# axis devices right of the axis drawn reflected, so that a common-centroid row is its own
+# mirror image (RA2's terminals mirror RA1's, RB2's RB1's)
+MID_MIRRORED = {"RB2", "RA2", "RDR"}
 # terminal sides (kiln.devices: "top"/"bottom" edge of the macro) where the defaults (g, d top;
 # s, b bottom; r0 top, r1 and b bottom; c0 top, c1 bottom) face away from the net's devices
 SIDES = {
@@ -148,7 +151,8 @@ def _inst(layout, name, by, workdir, plan_name=None):
     (the A device it mirrors; default itself)."""
     if name in ("PAIR", "PAIR_R"):      # the input pair's halves: A B | B A
         return Inst("M1", *_pair(layout, by, workdir), mirror=name == "PAIR_R")
-    return Inst(name, *_macro(layout, by[name], workdir, plan_name or name))
+    return Inst(name, *_macro(layout, by[name], workdir, plan_name or name),
+                mirror=name in MID_MIRRORED)
 
 
 def cell(layout, workdir=None, resize=None):
