@@ -7,8 +7,10 @@ shared devices on the axis. ``PLAN`` reads bottom to top, each row as (on the ax
 from the axis outward); ``MIRROR`` names each A device's B image. The floorplan follows the
 current:
 
-* bottom: the tails (next to the axis, under the input pair) and the fixed output sinks, with
-  their bias diodes on the axis; above them the cascoded sinks, the CMFB-controlled sinks and
+* bottom: the fixed output sinks next to their bias diode on the axis (their sources on the
+  same vss track, beside the vss pin: a sink's current follows its diode only if their
+  sources sit at one potential; with the sinks' sources 165 um out on the track the
+  extracted output common mode sat 112 mV above vocm), then the tails; above them the cascoded sinks, the CMFB-controlled sinks and
   the loop amplifiers' sinks beside the nfet bias and the CMFB pairs on the axis;
 * the degeneration row: on the axis the degeneration proper as matched unit segments in
   common centroid, RA1 RB1 (trim switches) RB2 RA2, with a dummy unit at each end; beside it
@@ -40,7 +42,7 @@ SCHEMATIC = HERE / "gmc_int.spice"
 PAIR = ("M1A", "M1B", "M1DA", "M1DB")     # the pair macro also draws the dummies
 # rows bottom to top: (on the axis, left to right; the A half from the axis outward)
 PLAN = [
-    (["MT0", "MNS"], ["MTA", "MNA"]),
+    (["MT0", "MNS"], ["MNA", "MTA"]),
     ([], ["MCT2", "MC2A", "RE2A", "MC2B", "RE2B", "MSA", "MNVA", "MNCA"]),
     (["RDL", "RA1", "RB1", "S4", "S3", "S2", "S1", "S0", "RB2", "RA2", "RDR"],
      ["M2A", "R4A", "R3A", "R2A", "R1A", "R0A"]),
@@ -68,6 +70,7 @@ SIDES = {
     "S4": {"d": "bottom"},
     "C1A": {"c0": "bottom"}, "C1B": {"c0": "bottom"}, "CXN": {"c0": "bottom"},
     "RZA": {"r1": "top"},
+    "MPF": {"s": "top", "b": "top", "d": "top", "g": "top"},   # on the fold tops' vdd track
     "PAIR": {"ga": "top", "gb": "top"},        # both inputs on one channel (a half allows it)
 }
 # met2 columns on the other side of a macro than its default (top-side terminals right of the
@@ -75,7 +78,8 @@ SIDES = {
 # axis, their B terminals right of it
 COLS = {"PAIR": {"ga": "left", "da": "left", "sa": "left", "w": "left",
                  "gb": "right", "db": "right", "sb": "right"},     # w2 opposite w
-        "S1": {"s": "right"}, "S2": {"s": "right"}, "S3": {"s": "right"}, "S4": {"s": "right"}}
+        "S1": {"s": "right"}, "S2": {"s": "right"}, "S3": {"s": "right"}, "S4": {"s": "right"},
+        "MNA": {"s": "right"}}       # the output sink's source next to its bias diode MNS
 # the longest devices are drawn as stacked parts (kiln.devices.nfet/pfet ``stack``)
 STACK = {"MFA": 4, "MTA": 5, "MNA": 2, "MSA": 2, "MP1A": 2}
 # the supply pins on the axis, where most of their current is drawn: vdd at the top (the fold
@@ -87,7 +91,7 @@ PINS = {"vdd": "top", "vss": "bottom"}
 AXIS_SUPPLIES = ("vdd", "vss")
 # wide wires: supplies; the nets whose wire resistance adds to the degeneration or carries
 # the tail currents (an asymmetric drop there is input offset); the fold nodes; the outputs
-WIDE = {"vdd": 4.0, "vss": 4.0, "sa": 2.0, "sb": 2.0, "mid": 2.0, "fa": 1.5, "fb": 1.5,
+WIDE = {"vdd": 6.0, "vss": 6.0, "sa": 2.0, "sb": 2.0, "mid": 2.0, "fa": 1.5, "fb": 1.5,
         "outp": 1.5, "outn": 1.5, "ka": 1.0, "kb": 1.0, "inp": 2.0, "inn": 2.0}
 # the common-centroid pair's nets: A's (outer islands, outer resistor units) and B's (inner)
 # tracks drawn equally long in every channel they share, for equal wire capacitance
