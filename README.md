@@ -165,6 +165,17 @@ limits are fixed from here on.
   shorted; a nodal solve) must agree within 5 % (C) and 5 % or 0.5 ohm (R). Extracted nets
   are found by matching the extraction to the schematic as LVS does. `make` prints the table
   and writes `build/gmc_int/pairs.json`; `tests/test_pairs.py` gates it.
+- **Planted faults** (`tests/test_plants.py`, each on its own copy in
+  `build/gmc_int/plants/<plant>/`): a met1 spacing cut must fail both DRC decks; one
+  degeneration resistor shorted pad to pad in met1 must fail LVS and, extracted and tuned at
+  tt, the gm and HD3 rows; one unit drawn 15 % short must be an LVS property error; the cuts
+  of one stub removed (an opened net) must fail LVS; one side's degeneration drawn at half
+  width must fail LVS and, at hh, run the tune out of range and fail the gm row. Its HD3 is
+  printed, not asserted: the brief's "halving one side's degeneration resistor width must
+  fail HD3" does not hold in this kit and topology. RA and RB sit in series on the floating
+  centre node, so only their sum sets gm and the tune restores it with more trim, and the
+  kit's res_high_po model is linear (its voltage coefficient is commented out in the kit),
+  so a narrower resistor adds no distortion of its own.
 - **Hand analysis** (`python -m blocks.gmc_int.sizing`): resistors from the kit's model
   equation, each transistor's gm, gds and drain noise from a one-run characterisation at its
   branch current, mismatch from the kit's `sw_mm_vth0` coefficients (Pelgrom), and textbook
