@@ -9,7 +9,7 @@ the table (``table``).
 
 pairs.yaml::
 
-    tolerance: {c_rel: 0.05, r_rel: 0.05, r_abs_ohm: 0.5}
+    tolerance: {c_rel: 0.05, r_rel: 0.05, r_abs_ohm: 0.5}   # optional: c_abs_ff (0)
     pairs:
       source:                                  # a pair: two nets, the same number of paths
         sa: [{from: M1A.s, to: RA.r0}]         # path i of one net is held against path i
@@ -26,8 +26,10 @@ transistor's body on the same net as its source is not its source). Figures:
   and coupling to other nets; one with both ends on the net is internal and left out);
 * R of a path: the effective DC resistance between its two ends' node sets on the net's
   resistor network (a sparse nodal solve, kiln.pex.resistance);
-* a pair passes when |a - b| <= c_rel * min(a, b) for C and, for each path,
-  |a - b| <= max(r_rel * min(a, b), r_abs_ohm) for R.
+* a pair passes when |a - b| <= max(c_rel * min(a, b), c_abs_ff) for C and, for each path,
+  |a - b| <= max(r_rel * min(a, b), r_abs_ohm) for R. A pair may carry a ``tolerance:`` of
+  its own (any of these keys, the rest from the file's): a common-centroid device's inner
+  and outer nets cannot be mirror images, and the file says what its tolerance is worth.
 
 Extracted nets carry Magic's names (``a_2189_31711``), so the schematic's nets are found by
 matching the two netlists as LVS does: parallel devices (fingers, stacked parts) merge into
@@ -155,7 +157,8 @@ def terminal_nodes(end, sch, nets, devmap, ext, where):
 
 
 def load(path):
-    """pairs.yaml as (tolerance, {pair: {net: [(from, to)]}}); errors name the file."""
+    """pairs.yaml as ({pair: tolerance}, {pair: {net: [(from, to)]}}): each pair's tolerance is
+    the file's, with the keys its own ``tolerance:`` names replaced; errors name the file."""
     fix = "see kiln/pairs.py for the format"
     try:
         doc = load_yaml(path)
@@ -163,8 +166,16 @@ def load(path):
         raise PairsError(f"{path}: missing; write the block's matched nets ({fix})") from None
     try:
         tol = {k: float(doc["tolerance"][k]) for k in ("c_rel", "r_rel", "r_abs_ohm")}
-        pairs = {}
+        tol["c_abs_ff"] = float(doc["tolerance"].get("c_abs_ff", 0.0))
+        pairs, tols = {}, {}
         for pname, p in doc["pairs"].items():
+            p = dict(p)
+            own = p.pop("tolerance", None) or {}
+            bad = sorted(set(own) - set(tol))
+            if bad:
+                raise PairsError(f"{path}: pair {pname!r}: unknown tolerance key {bad[0]!r}; "
+                                 f"use {', '.join(sorted(tol))}")
+            tols[pname] = {**tol, **{k: float(v) for k, v in own.items()}}
             if len(p) != 2 or len({len(v) for v in p.values()}) != 1:
                 raise PairsError(f"{path}: pair {pname!r} needs two nets with as many paths "
                                  f"each; {fix}")
@@ -175,7 +186,7 @@ def load(path):
             raise
         raise PairsError(f"{path}: malformed ({type(e).__name__}: {e}); it needs `tolerance:` "
                          f"with c_rel, r_rel, r_abs_ohm and `pairs:`; {fix}") from None
-    return tol, pairs
+    return tols, pairs
 
 
 def _within(a, b, rel, floor=0.0):
@@ -189,10 +200,10 @@ def _rel(a, b):
 
 
 def check(netlist, schematic, top, pairs_path):
-    """The pair table of the extracted ``netlist`` (see the module doc): {"tolerance",
-    "pairs": [{"pair", "nets", "c_f": [a, b], "c_rel", "c_ok", "paths": [{"a", "b",
+    """The pair table of the extracted ``netlist`` (see the module doc): {"netlist",
+    "pairs": [{"pair", "nets", "tolerance", "c_f": [a, b], "c_rel", "c_ok", "paths": [{"a", "b",
     "r_ohm": [a, b], "r_rel", "ok"}], "ok"}], "ok"}."""
-    tol, pairs = load(pairs_path)
+    tols, pairs = load(pairs_path)
     ext = read(netlist)
     sch = subckt(schematic, top)
     try:
@@ -217,32 +228,35 @@ def check(netlist, schematic, top, pairs_path):
                                      f"net {net}")
                 r[net].append(resistance(sub, a, b))
         n1, n2 = p
-        row = {"pair": pname, "nets": [n1, n2], "c_f": [c[n1], c[n2]],
-               "c_rel": _rel(c[n1], c[n2]), "c_ok": _within(c[n1], c[n2], tol["c_rel"]),
+        tol = tols[pname]
+        row = {"pair": pname, "nets": [n1, n2], "c_f": [c[n1], c[n2]], "tolerance": tol,
+               "c_rel": _rel(c[n1], c[n2]),
+               "c_ok": _within(c[n1], c[n2], tol["c_rel"], tol["c_abs_ff"] * 1e-15),
                "paths": [{"a": ">".join(e1), "b": ">".join(e2), "r_ohm": [r1, r2],
                           "r_rel": _rel(r1, r2),
                           "ok": _within(r1, r2, tol["r_rel"], tol["r_abs_ohm"])}
                          for e1, e2, r1, r2 in zip(p[n1], p[n2], r[n1], r[n2])]}
         row["ok"] = row["c_ok"] and all(x["ok"] for x in row["paths"])
         rows.append(row)
-    return {"netlist": str(netlist), "tolerance": tol, "pairs": rows,
-            "ok": all(x["ok"] for x in rows)}
+    return {"netlist": str(netlist), "pairs": rows, "ok": all(x["ok"] for x in rows)}
 
 
 def table(res):
     """The pair table as text, one line a figure."""
-    t = res["tolerance"]
-
-    def line(pair, what, a, b, rel, ok):
-        return f"  {pair:<9}{what:<34}{a:>11.3f}{b:>11.3f}{rel:>9.1%}  {'ok' if ok else 'FAIL'}"
-    out = [f"matched pairs of {Path(res['netlist']).name}: C within {t['c_rel']:.0%}, R within "
-           f"{t['r_rel']:.0%} or {t['r_abs_ohm']:g} ohm",
-           f"  {'pair':<9}{'figure (first net; its mirror)':<34}{'a':>11}{'b':>11}{'diff':>9}"]
+    def line(pair, what, a, b, rel, ok, lim=""):
+        return (f"  {pair:<9}{what:<34}{a:>11.3f}{b:>11.3f}{rel:>9.1%}  {'ok' if ok else 'FAIL':<5}"
+                f"{lim}").rstrip()
+    out = [f"matched pairs of {Path(res['netlist']).name}",
+           f"  {'pair':<9}{'figure (first net; its mirror)':<34}{'a':>11}{'b':>11}{'diff':>9}"
+           f"  {'':<5}tolerance"]
     for r in res["pairs"]:
+        t = r["tolerance"]
+        cl = f"{t['c_rel']:.0%}" + (f" or {t['c_abs_ff']:g} fF" if t["c_abs_ff"] else "")
+        rl = f"{t['r_rel']:.0%} or {t['r_abs_ohm']:g} ohm"
         ca, cb = (x * 1e15 for x in r["c_f"])
         what = f"C {' / '.join(r['nets'])} (fF)"
-        out.append(line(r["pair"], what, ca, cb, r["c_rel"], r["c_ok"]))
-        out += [line("", f"R {x['a']} (ohm)", *x["r_ohm"], x["r_rel"], x["ok"])
+        out.append(line(r["pair"], what, ca, cb, r["c_rel"], r["c_ok"], cl))
+        out += [line("", f"R {x['a']} (ohm)", *x["r_ohm"], x["r_rel"], x["ok"], rl)
                 for x in r["paths"]]
     bad = [r["pair"] for r in res["pairs"] if not r["ok"]]
     out.append("  pairs: " + ("FAIL: " + ", ".join(bad) if bad else "all within tolerance"))

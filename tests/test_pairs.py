@@ -9,7 +9,9 @@ past it (C 5.1 %, R 5.11 % / 4.6 ohm, R 0.51 ohm): each fails on that figure alo
 
 The integrator (needs the kit; the layout, LVS and extraction are made if build/ lacks them,
 ~2 min): the table is printed and every pair must be within blocks/gmc_int/pairs.yaml's
-tolerance (5 % on C, 5 % or 0.5 ohm on R: the reasons are in that file). Two independent
+tolerance (5 % on C, 5 % or 0.5 ohm on R; the common-centroid input and source pairs C 5 %
+or 10 fF and R 5 % or 1 ohm: the reasons are in that file). A pair's own tolerance is tested
+at and just past its figure on the hand cases. Two independent
 checks of the figures: (1) the schematic-to-extraction map gives every schematic device the
 extracted fingers whose widths (fets, MiM) or lengths (resistors) add up to its own, exactly;
 (2) the same table on the reduced netlist (kiln.pexreduce: another network, exact but for
@@ -58,6 +60,35 @@ def test_just_past_tolerance_fails(name, pair, figure):
     bad = {(r["pair"], "C") for r in res["pairs"] if not r["c_ok"]}
     bad |= {(r["pair"], "R") for r in res["pairs"] for x in r["paths"] if not x["ok"]}
     assert bad == {(pair, figure)}
+
+
+@pytest.mark.parametrize("name, pair, key, scale", [("dp_past_c", "input", "c_abs_ff", 1e15),
+                                                    ("dp_past_abs", "source", "r_abs_ohm", 1.0)])
+def test_a_pairs_own_tolerance_at_and_just_past(tmp_path, name, pair, key, scale):
+    """A pair's own ``tolerance:`` replaces the file's keys it names for that pair alone: set
+    to the failing figure's difference the pair passes, 1 % under it fails again, and the
+    other pair keeps the file's tolerance."""
+    import yaml
+    res = _case(name)
+    row = next(r for r in res["pairs"] if r["pair"] == pair)
+    a, b = row["c_f"] if key == "c_abs_ff" else row["paths"][0]["r_ohm"]
+    diff = abs(a - b) * scale
+    doc = yaml.safe_load((CASES / "dp_pairs.yaml").read_text())
+    for lim, ok in ((diff, True), (0.99 * diff, False)):
+        doc["pairs"][pair]["tolerance"] = {key: lim}
+        f = tmp_path / f"own_{ok}.yaml"
+        f.write_text(yaml.safe_dump(doc))
+        got = pairs.check(CASES / f"{name}.spice", CASES / "dp.spice", "dp", f)
+        r = {x["pair"]: x for x in got["pairs"]}
+        assert r[pair]["ok"] is ok and got["ok"] is ok, (lim, ok)
+        assert r[pair]["tolerance"][key] == lim
+        other = next(p for p in r if p != pair)
+        assert r[other]["tolerance"][key] == pairs.load(CASES / "dp_pairs.yaml")[0][other][key]
+    doc["pairs"][pair]["tolerance"] = {"c_relative": 0.1}
+    f = tmp_path / "bad_key.yaml"
+    f.write_text(yaml.safe_dump(doc))
+    with pytest.raises(pairs.PairsError, match=r"bad_key\.yaml: pair .* unknown tolerance key 'c_relative'"):
+        pairs.load(f)
 
 
 def test_unmatched_extraction_and_bad_pairs_file_are_named():
