@@ -25,6 +25,35 @@ def pdk():
         pytest.skip(str(e))
 
 
+def _measured(view):
+    """{corner: figures} of the integrator's benches on ``view`` at every CI corner, as `make`
+    wrote them (build/gmc_int/measure/<view>/); the view's flow runs once when a file or a
+    figure read by the tests (the Monte Carlo record, the loop margin) is missing."""
+    import json
+    from kiln import BUILD, corners, flow
+    d = BUILD / "gmc_int" / "measure" / view
+    cs = corners.pick()
+    files = [d / f"{c.name}.json" for c in cs]
+    if not (all(f.is_file() and "loop_pm" in json.loads(f.read_text()) for f in files)
+            and (d / "mc_offset.txt").is_file()):
+        if view == "extracted" and not flow.extracted("gmc_int").is_file():
+            flow.step_pex("gmc_int")
+        flow.step_sim("gmc_int", view)
+    return {c.name: json.loads((d / f"{c.name}.json").read_text()) for c in cs}
+
+
+@pytest.fixture(scope="session")
+def ext(pdk):
+    """The integrator's extracted-view figures at every CI corner (see ``_measured``)."""
+    return _measured("extracted")
+
+
+@pytest.fixture(scope="session")
+def sch(pdk):
+    """The integrator's schematic-view figures at every CI corner (see ``_measured``)."""
+    return _measured("schematic")
+
+
 def _nokit_reports(terminalreporter):
     out = []
     for rep in terminalreporter.stats.get("skipped", []):

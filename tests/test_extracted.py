@@ -3,7 +3,7 @@ floorplan, supplies included), cross-checked against independent measurements of
 netlist and against the schematic.
 
 Reads build/gmc_int/measure/extracted/<corner>.json and mc_offset.txt as `make` leaves them;
-when they are missing, the extracted flow runs once (flow.step_sim(BLOCK, "extracted"), a few
+when they are missing, the extracted flow runs once (tests/conftest.py: ext, sch; a few
 minutes). Tolerances:
   * open-loop DC gain (1 Hz, outputs free) vs gm(1 Hz) x Zout(1 Hz) of the same deck: 0.1 dB
     (a factor of 2 in either is 6 dB).
@@ -21,35 +21,14 @@ minutes). Tolerances:
     (4 steps = 6 .. 11 % of gm): the wiring adds ohms to the degeneration, it must not add
     tens of them.
 """
-import json
 
 import numpy as np
 import pytest
 
-from kiln import BUILD, corners, flow
+from kiln import BUILD
 
 BLOCK = "gmc_int"
 TARGET = 852.0
-
-
-def _load(view):
-    d = BUILD / BLOCK / "measure" / view
-    cs = corners.pick()
-    if not all((d / f"{c.name}.json").is_file() for c in cs) or not (d / "mc_offset.txt").is_file():
-        flow.step_sim(BLOCK, view)
-    return {c.name: json.loads((d / f"{c.name}.json").read_text()) for c in cs}
-
-
-@pytest.fixture(scope="module")
-def ext(pdk):
-    if not flow.extracted(BLOCK).is_file():
-        flow.step_pex(BLOCK)
-    return _load("extracted")
-
-
-@pytest.fixture(scope="module")
-def sch(pdk):
-    return _load("schematic")
 
 
 def test_dc_gain_open_loop_matches_gm_times_zout(ext):

@@ -54,7 +54,6 @@ once (flow.step_sim, a few minutes). Checks, at every CI corner:
    PM is at most 2 deg above the wire's (leaving R out removes a pole, it cannot lower PM
    by more than 0.5 deg of numerical noise).
 """
-import json
 import math
 
 import pytest
@@ -92,26 +91,6 @@ def pm_of_peak(db):
         return pm_of_zeta(2 ** -0.5), False
     x = 10 ** (-db / 20)                         # 2 zeta sqrt(1 - zeta^2) = 1 / M_p
     return pm_of_zeta(math.sqrt((1 - math.sqrt(1 - x * x)) / 2)), True
-
-
-def _load(view):
-    d = BUILD / BLOCK / "measure" / view
-    files = [d / f"{c.name}.json" for c in CI]
-    if not all(f.is_file() and "loop_pm" in json.loads(f.read_text()) for f in files):
-        flow.step_sim(BLOCK, view)
-    return {c.name: json.loads((d / f"{c.name}.json").read_text()) for c in CI}
-
-
-@pytest.fixture(scope="module")
-def ext(pdk):
-    if not flow.extracted(BLOCK).is_file():
-        flow.step_pex(BLOCK)
-    return _load("extracted")
-
-
-@pytest.fixture(scope="module")
-def sch(pdk):
-    return _load("schematic")
 
 
 def _table(ext, sch):
