@@ -111,7 +111,8 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
     pin's end; their pin is on it (the feed point between the halves). ``match``: pairs of
     nets whose tracks in a channel they share (in lanes of their own) are drawn equally long,
     the shorter one carried on past its last stub (equal wire capacitance: a common-centroid
-    device's inner and outer nets)."""
+    device's inner and outer nets); a matched pair of mirror nets also gets trunks on both
+    sides of the axis, each net the mirror image of itself."""
     R = _R()
     widths = dict(widths or {})
     wmin = _snap(max(R.m3_w, R.m4_w, R.v2 + 2 * R.v2_m3, R.v3 + 2 * R.v3_m3_adj,
@@ -251,6 +252,13 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
             x = search(min(x0, 0.0), wid(n), c0, c1, side=-1, pair=True)
             take(n, x, wid(n), min(chans[n]), max(chans[n]))
             take(p, -x, wid(p), *pc)
+            if {(n, p), (p, n)} & set(match or ()):
+                # a common-centroid pair: each net lands on both sides of the axis, so each
+                # gets its partner's trunk position too, beside it (both nets then mirror
+                # themselves and reach their two halves alike)
+                x2 = search(x, max(wid(n), wid(p)), c0, c1, side=-1, pair=True)
+                take(p, x2, wid(p), *pc)
+                take(n, -x2, wid(n), min(chans[n]), max(chans[n]))
             done |= {n, p}
         else:
             take(n, search(x0, wid(n), c0, c1), wid(n), c0, c1)

@@ -9,8 +9,8 @@ past it (C 5.1 %, R 5.11 % / 4.6 ohm, R 0.51 ohm): each fails on that figure alo
 
 The integrator (needs the kit; the layout, LVS and extraction are made if build/ lacks them,
 ~2 min): the table is printed and every pair must be within blocks/gmc_int/pairs.yaml's
-tolerance (5 % on C, 5 % or 0.5 ohm on R; the common-centroid input and source pairs C 5 %
-or 10 fF and R 5 % or 1 ohm: the reasons are in that file). A pair's own tolerance is tested
+tolerance (5 % on C, 5 % or 0.5 ohm on R; the common-centroid pairs: input C 5 % or 10 fF,
+source C 5 % or 40 fF and R 5 % or 1 ohm: the reasons are in that file). A pair's own tolerance is tested
 at and just past its figure on the hand cases. Two independent
 checks of the figures: (1) the schematic-to-extraction map gives every schematic device the
 extracted fingers whose widths (fets, MiM) or lengths (resistors) add up to its own, exactly;
