@@ -52,12 +52,16 @@ XMP1B xb pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=240 nf=24
 * ---- loop amplifiers: common source, Miller capacitance with nulling resistor
 XMAA ya xa vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=360 nf=36
 XMAB yb xb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=360 nf=36
-XMSA ya ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=120 nf=24
-XMSB yb ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=120 nf=24
-XRZA ya yza vss sky130_fd_pr__res_high_po_5p73 L=11.1
-XRZB yb yzb vss sky130_fd_pr__res_high_po_5p73 L=11.1
-XCCA yza xa sky130_fd_pr__cap_mim_m3_1 W=21 L=21
-XCCB yzb xb sky130_fd_pr__cap_mim_m3_1 W=21 L=21
+*   Sized for the extracted view: the layout's wiring C on xa, ya and sa cost the loop 14-21
+*   deg of phase margin (measured); a larger Cc (25 um MiM), a smaller Rz and the amplifier at
+*   450 uA (MSA W 180) give it back (extracted proxy: 60-69 deg at the CI corners, T(3 MHz)
+*   34-36 dB against 37-39)
+XMSA ya ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=180 nf=36
+XMSB yb ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=180 nf=36
+XRZA ya yza vss sky130_fd_pr__res_high_po_5p73 L=8.5
+XRZB yb yzb vss sky130_fd_pr__res_high_po_5p73 L=8.5
+XCCA yza xa sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCCB yzb xb sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 * ---- current injectors and tails
 XM2A fa ya sa vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=300 nf=30
 XM2B fb yb sb vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=300 nf=30
