@@ -19,12 +19,15 @@ ll; 2026-12, the loop-held follower design of gmc_int.spice):
     0.1 % (seen: at most 0.011 %, 853.35 vs 853.42 uA/V at tt).
   * open-loop DC gain (1 Hz, outputs free) vs gm(1 Hz) x Zout(1 Hz): 0.1 dB (seen < 1e-4 dB:
     66.06 .. 71.11 dB).
-  * HD3 transient (modulator condition) vs quasi-static (DC sweep): within 3 dB at tt,
-    ff_cold_high, hh, ll (seen: transient worse by 2.47, 0.11, 2.73, 2.01 dB: the transient
-    adds the charge currents at 3 MHz, which the static sweep cannot see); a factor of 2
-    in the current's third harmonic (6 dB) or a sign slip falls outside. Everywhere, the
+  * HD3 transient (modulator condition) vs quasi-static (DC sweep): within 4.5 dB at tt,
+    ff_cold_high, hh, ll (seen: transient worse by 3.60, 0.65, 3.98, 3.04 dB: the transient
+    adds the charge currents at 3 MHz, which the static sweep cannot see, and they grow as
+    the local loop's gain at 3 MHz falls: 2.47, 0.11, 2.73, 2.01 dB with T(3 MHz) 37-39 dB,
+    before the loop was compensated for the extracted view's wiring C (Cc 25 um, MSA W 180:
+    T(3 MHz) 34-36 dB)); a factor of 2 in the current's third harmonic (6 dB) or a sign slip
+    falls outside. Everywhere, the
     transient is not better than the quasi-static figure by more than 1 dB. ss_hot_low is
-    exempt from the 3 dB band: there the static third-order terms of the output current
+    exempt from the 4.5 dB band: there the static third-order terms of the output current
     cancel (the tail's channel-length modulation under the swing of sa against the fold
     top's under the swing of fa and the network's own curvature), so the quasi-static figure
     is a cancellation (-108.2 dBc; -83.9 with the old loop) while the transient keeps the
@@ -202,7 +205,7 @@ def test_hd3_transient_vs_quasi_static(schematic_results):
     for name, r in schematic_results.items():
         assert r["hd3"] >= r["hd3_qs"] - 1.0, name          # transient never much better
         if name not in HD3_TRACK_EXEMPT:
-            assert abs(r["hd3"] - r["hd3_qs"]) <= 3.0, name
+            assert abs(r["hd3"] - r["hd3_qs"]) <= 4.5, name
 
 
 def test_tuned_gm_codes_and_table(schematic_results):

@@ -152,6 +152,11 @@ def probed_ext(ext, tmp_path_factory):
     return loopprobe.probed(ext, d / "ext_probed.spice", bench.PROBES, bench.SCHEMATIC, BLOCK)
 
 
+def _nf(name):
+    """Fingers of schematic instance ``name`` (Magic extracts one device line a finger)."""
+    return int({d.name: d for d in subckt(bench.SCHEMATIC, BLOCK)[1]}[name].params["NF"])
+
+
 def test_every_schematic_net_has_its_extracted_net(ext):
     m = match_nets(bench.SCHEMATIC, ext, BLOCK)
     nets = {n for d in subckt(bench.SCHEMATIC, BLOCK)[1] for n in d.nets}
@@ -162,13 +167,13 @@ def test_every_schematic_net_has_its_extracted_net(ext):
     lines = [ln.split() for ln in ext.read_text().splitlines()]
     m2a = [t for t in lines if t and t[0][0] == "X" and "sky130_fd_pr__nfet_01v8_lvt" in t
            and base(t[2]) == m["ya"]]
-    assert len(m2a) == 20
+    assert len(m2a) == _nf("M2A")              # one line a finger
     assert all({base(t[1]), base(t[3])} == {m["fa"], m["sa"]} for t in m2a)
 
 
 def test_extracted_probes_break_the_feeding_wire(ext, probed_ext):
     path, info = probed_ext
-    want = {"a": 20, "b": 20, "cm": 24}
+    want = {"a": _nf("M2A"), "b": _nf("M2B"), "cm": _nf("MNVA") + _nf("MNVB")}
     for tag, n in want.items():
         assert info[tag]["mode"] == "wire", info[tag]
         assert info[tag]["fingers"] == n, info[tag]

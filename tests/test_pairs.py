@@ -16,9 +16,10 @@ checks of the figures: (1) the schematic-to-extraction map gives every schematic
 extracted fingers whose widths (fets, MiM) or lengths (resistors) add up to its own, exactly;
 (2) the same table on the reduced netlist (kiln.pexreduce: another network, exact but for
 its shorts under 0.5 ohm) agrees with the full one to 1e-4 on C (seen 1e-6), and on R it is
-never higher (a short only lowers R) and at most 15 % lower (seen: 0 to 2.39 ohm, up to
-9.0 %, on MFA.d>MCA.s: the shorts add up along a path between two multi-finger terminal
-groups; both halves lose the same ohms, so the pair differences stay).
+never higher (a short only lowers R) and at most 25 % lower (seen: up to 2.24 ohm, 20.4 %,
+on MFA.d>MCA.s, the 132-finger fold top's bar: the shorts add up along a path between two
+multi-finger terminal groups; both halves lose the same ohms, so the pair differences stay;
+a factor of 2 still falls outside).
 """
 from pathlib import Path
 
@@ -133,5 +134,5 @@ def test_integrator_pairs(extraction):
         assert b["c_f"] == pytest.approx(a["c_f"], rel=1e-4), a["pair"]
         for x, y in zip(a["paths"], b["paths"]):
             for full_r, red_r in zip(x["r_ohm"], y["r_ohm"]):
-                assert 0.85 * full_r <= red_r <= full_r * (1 + 1e-6), x["a"]
+                assert 0.75 * full_r <= red_r <= full_r * (1 + 1e-6), x["a"]
     assert res["ok"], "pairs out of tolerance:\n" + pairs.table(res)

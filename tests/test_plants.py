@@ -48,7 +48,7 @@ def _extracted_at(gds, folder, corner):
     from blocks.gmc_int import bench
     x = flow.extract(BLOCK, gds, folder / "pex")
     return bench.run(corners.pick(corner), "extracted", x["reduced"]["path"], folder,
-                     mc=False)[corner]
+                     mc=False, loop=False)[corner]
 
 
 @pytest.fixture(scope="module")

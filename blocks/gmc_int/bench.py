@@ -525,7 +525,7 @@ def _cplx(path):
     return a[:, 0], a[:, 1] + 1j * a[:, 2]
 
 
-def run(corners, view="schematic", dut=None, out=None, mc=True):
+def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True):
     """Run the decks at each corner for one view; write measure/<view>/<corner>.json.
 
     The tune loop (``sar_deck``) runs first at every corner and picks the code every other
@@ -533,7 +533,8 @@ def run(corners, view="schematic", dut=None, out=None, mc=True):
     beside it, for the record and for the tests. The offset Monte Carlo runs when the typical
     corner ``tt`` is among ``corners`` (and ``mc``); its sigma is written as ``offset_sigma``
     of corner tt (the spec row's corner). On the schematic view the pad, mux and path benches
-    run too, and their stretch figures join the integrator's.
+    run too, and their stretch figures join the integrator's. ``loop=False`` leaves out the
+    loop-gain decks (a planted fault's netlist, whose devices the probe cannot find).
     """
     cond = conditions()
     dut = Path(dut or SCHEMATIC).resolve()
@@ -569,9 +570,10 @@ def run(corners, view="schematic", dut=None, out=None, mc=True):
         if view == "schematic":
             jobs.append((sim / f"qs_{c.name}", qs_deck(c, dut, cond, code, n), ["dc.txt"]))
             jobs.append((sim / f"swing_{c.name}", swing_deck(c, dut, cond, code), ["swing.txt"]))
-        pd = probed(dut, sim / f"loop_{c.name}_dut.spice")
-        jobs.append((sim / f"loop_{c.name}", loop_deck(c, pd, cond, code, n),
-                     [f"loop_{t}.txt" for t, _, _ in PROBES]))
+        if loop:
+            pd = probed(dut, sim / f"loop_{c.name}_dut.spice")
+            jobs.append((sim / f"loop_{c.name}", loop_deck(c, pd, cond, code, n),
+                         [f"loop_{t}.txt" for t, _, _ in PROBES]))
     mc_corner = next((c for c in corners if c.name == "tt"), None) if mc else None
     groups = []
     if mc_corner:
@@ -619,7 +621,8 @@ def run(corners, view="schematic", dut=None, out=None, mc=True):
                                                 tone["periods_record"],
                                                 cond["tran"]["samples_per_period"], order=3))
             r.update(extra.get(c.name, {}))
-        r.update(loop_figures(sim / f"loop_{c.name}"))
+        if loop:
+            r.update(loop_figures(sim / f"loop_{c.name}"))
         results[c.name] = r
     if mc_corner:
         mc = np.array([row for i in range(len(groups)) for row in _rows(sim / f"mc_{i}" / "mc.txt")])
