@@ -1,8 +1,10 @@
 # kiln-sigma: `make` builds and signs off every block (layout, DRC, LVS, extraction, benches on
-# schematic and extracted netlists at the CI corners) and prints each spec table with its list
-# of unmet binding rows. `make test` runs the same and then the test suite. `make help` lists
-# the targets. Set-up (a venv with the Python packages; apt packages if a tool is missing) is a
-# prerequisite of both, so they work on a fresh machine.
+# schematic and extracted netlists at the CI corners), prints each spec table and then the one
+# unmet list (kiln.items: every binding row or cell not met, every item of the brief not built
+# or not decided). `make test` runs the same, then the test suite, then prints the list again
+# with the tests' records. `make help` lists the targets. Set-up (a venv with the Python
+# packages; apt packages if a tool is missing) is a prerequisite of both, so they work on a
+# fresh machine.
 .DEFAULT_GOAL := all
 SHELL := /bin/bash
 PY := .venv/bin/python
@@ -18,14 +20,31 @@ FLOW = $(PY) -m kiln.flow
 # step's output in one piece
 MAKEFLAGS += --jobs=3 --output-sync=target
 
-.PHONY: all test setup help clean coeffs model bench $(BLOCKS:%=check-%)
+.PHONY: all test release unmet attempts setup help clean coeffs model bench $(BLOCKS:%=check-%)
 .SECONDARY:
 .SECONDEXPANSION:   # blocks/$$*/$$*.spice: a pattern substitutes only its first %
 
-all: $(BLOCKS:%=check-%) model  ## sign off and check every block (spec tables), then the behavioural model
+all: $(BLOCKS:%=check-%) model  ## sign off and check every block (spec tables), the behavioural model, the unmet list
+	@rm -rf build/items      # the tests' records belong to a test session after this build
+	$(PY) -m kiln.items
 
-test: all  ## `make all`, then the test suite (planted faults, nokit, numerics)
+# the start stamp first (ci.bound: the whole run, set-up included, within the brief's 60 min)
+test:  ## `make all`, then the test suite (planted faults, nokit, numerics), then the unmet list
+	@mkdir -p build/ci && date +%s > build/ci/start
+	$(MAKE) all
 	$(PY) -m pytest -q tests
+	$(PY) -m kiln.items
+
+unmet: .venv/.done  ## print the one unmet list from what build/ holds now
+	$(PY) -m kiln.items
+
+attempts: build/gmc_int/sim_extracted.ok  ## the recorded attempts on the half-width HD3 proof (scripts/halfwidth_attempts.py)
+	$(PY) scripts/halfwidth_attempts.py
+
+release:  ## `make test`, then tag VERSION (e.g. make release VERSION=v0.1) only if the unmet list is empty
+	@test -n "$(VERSION)" || { echo "usage: make release VERSION=v0.1" >&2; exit 2; }
+	$(MAKE) test
+	$(PY) -m kiln.release --tag $(VERSION)
 
 setup: .venv/.done  ## venv with numpy, scipy, pytest, spicelib, klayout, pyyaml, numba, matplotlib; tools via apt if missing
 

@@ -122,7 +122,8 @@ def load(path=COEFF_FILE):
 
 
 def rescale(table, fs_new):
-    """Move a Table I coefficient set (Tortosa et al., Table I) to clock fs_new.
+    """Move a Table I coefficient set (Table I of "A 12-bit@40MS/s Gm-C Cascade 3-2
+    Continuous-Time Sigma-Delta Modulator") to clock fs_new.
 
     Keeps every k/(C*fs) (so the NTF in normalised frequency is unchanged): the
     transconductances k stay as they are (kin1 stays 852 uA/V) and every C scales by

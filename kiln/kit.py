@@ -18,7 +18,7 @@ def pdk_dir():
                     "set PDK=sky130A")
     if not root:
         raise NoKit("nokit: $PDK_ROOT is not set; point it at the folder that holds sky130A "
-                    "(on our machines /opt/pdk)")
+                    "(on the project's machines /opt/pdk)")
     d = Path(root) / name
     need = [d / "libs.tech/combined/sky130.lib.spice", d / "libs.tech/magic/sky130A.magicrc",
             d / "libs.tech/netgen/sky130A_setup.tcl", d / "libs.tech/klayout/drc/sky130A_mr.drc"]

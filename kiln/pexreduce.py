@@ -40,7 +40,7 @@ between two sub-nodes of one net that merge are intra-net and are dropped.
 
 Defaults, chosen by measurement on the integrator gmc_int (331 devices). Its full extraction
 (63k R / 31k C) reduces to 37k R / 13k C; the flow's (supplies C only, 15.7k R / 10.3k C) to
-2.9k R / 1.6k C, and the gm tune sweep on it moved by under 1e-4 relative (issue 2's note).
+2.9k R / 1.6k C, and the gm tune sweep on it moved by under 1e-4 relative.
 The row layout's flow extraction (rails from kiln.pex's rail pass, 79k R / 48.6k C) reduces
 to 9.0k R / 3.8k C; there the shorts lower the resistance between two multi-finger terminal
 groups of one net by up to 2.4 ohm (9 %; tests/test_pairs.py) and the largest vdd drop by

@@ -1,19 +1,77 @@
-"""Planted faults: copies of a finished layout with one deliberate fault, made by code.
+"""Planted faults: copies with one deliberate fault, made by code.
 
-Each function reads ``gds`` (top cell ``top``), writes the faulty copy to ``out`` and returns a
-short description of what it planted. The sign-off checks must catch every plant (tests/
-test_plants.py): a spacing cut must fail DRC, a shorted device must fail LVS and the spec, an
-opened net must fail LVS. (A mis-sized device is drawn by the block's own generator with
-``resize``; LVS must report it.)
+Two kinds. Layout plants: each function below reads a finished ``gds`` (top cell ``top``),
+writes the faulty copy to ``out`` and returns a short description of what it planted: a
+spacing cut must fail DRC, a shorted device must fail LVS and the spec, an opened net must
+fail LVS. Source plants: ``patched_copy`` copies a block's folder and applies a committed
+patch (tests/cases/plants/<plant>.patch, whose preamble says it is a deliberate test bug) to
+the COPY, and ``load_module`` imports the copy's generator, which draws from the copy's own
+schematic netlist; LVS against the real schematic must then report the fault (a mis-sized
+device, a device drawn at another width). The product's sources carry no switch for any of
+them. The sign-off checks must catch every plant (tests/test_plants.py).
 
 Each plant touches nothing but its target: a short joins exactly the two pads it names, an
-open removes only the cuts on one stub.
+open removes only the cuts on one stub, a patch changes only the lines it shows.
 """
+import importlib.util
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
 
 from . import rules
+
+
+class PlantError(RuntimeError):
+    """A plant could not be made as committed (e.g. its patch no longer applies)."""
+
+
+def apply_patch(patch, dst_dir, check=False):
+    """Apply ``patch`` (a unified diff, paths ``a/<file>`` relative to the copied folder; text
+    before the first ``diff`` line is ignored) to the files in ``dst_dir`` with ``git apply``,
+    run in ``dst_dir`` outside any repository (GIT_CEILING_DIRECTORIES stops git's search at
+    the folder, so the paths are the folder's own). git apply takes no fuzz: every context
+    line must match, or nothing is applied. ``check``: only test that it applies. Returns git's
+    report; raises PlantError with it when the patch does not apply."""
+    dst = Path(dst_dir).resolve()
+    env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(dst.parent))
+    cmd = ["git", "apply", "--verbose", "-p1"] + (["--check"] if check else []) + \
+        [str(Path(patch).resolve())]
+    r = subprocess.run(cmd, cwd=dst, env=env, capture_output=True, text=True)
+    report = (r.stdout + r.stderr).strip()
+    if r.returncode:
+        raise PlantError(f"{patch} does not apply to {dst}:\n{report}")
+    return report
+
+
+def patched_copy(src_dir, patch, dst_dir):
+    """Copy the folder ``src_dir`` to ``dst_dir`` (an earlier copy there is removed first;
+    __pycache__ is not copied) and apply ``patch`` to the copy (``apply_patch``). Returns the
+    copied files the patch changed (relative names); raises PlantError when the patch does
+    not apply or changes nothing."""
+    src, dst = Path(src_dir).resolve(), Path(dst_dir).resolve()
+    if dst == src or src in dst.parents or dst in src.parents:
+        raise PlantError(f"the copy {dst} must lie outside {src}, and {src} outside it")
+    shutil.rmtree(dst, ignore_errors=True)
+    shutil.copytree(src, dst, ignore=shutil.ignore_patterns("__pycache__"))
+    apply_patch(patch, dst)
+    changed = sorted(str(f.relative_to(dst)) for f in dst.rglob("*") if f.is_file()
+                     and (not (src / f.relative_to(dst)).is_file()
+                          or f.read_bytes() != (src / f.relative_to(dst)).read_bytes()))
+    if not changed:
+        raise PlantError(f"{patch} changed nothing in {dst}")
+    return changed
+
+
+def load_module(path, name):
+    """Import the Python file ``path`` as a module named ``name`` (not entered in
+    sys.modules), e.g. the layout generator of a patched copy: its ``HERE`` is the copy."""
+    spec = importlib.util.spec_from_file_location(name, Path(path))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
 
 
 def _load(gds, top):

@@ -3,17 +3,20 @@
 Measurements are JSON files under build/<block>/: ``measure/<view>/<corner>.json`` for the
 schematic and extracted views and ``signoff.json`` for the layout rows (DRC, LVS). Each maps
 row ids to numbers; null or absent means not measured. ``python -m kiln.spec <block>`` prints
-the table and the list of unmet binding rows, writes it to build/<block>/spec_report.txt and,
-once the repository has a release tag (or KILN_RELEASED=1), exits 1 while that list is not empty.
+the table with a verdict per row and writes it to build/<block>/spec_report.txt; the binding
+rows not met go into the project's one unmet list (kiln.items), which CI prints. Once the
+repository has a release tag (kiln.release: the tags alone), the CLI exits 1 while a binding
+row is not met.
+
+Every limit is the brief's figure: a row of the brief's table carries the brief's figure as
+text (``brief``) and its min/max must be exactly that figure; nothing eases a limit.
 An optional ``record:`` list in the spec names further figures (id, unit, description) that are
 printed per corner and view after the table: the figures of record behind the rows (the tune
 code, the systematic offset, the supply drop), with no limit and no verdict.
 """
 import json
 import math
-import os
 import re
-import subprocess
 import sys
 import textwrap
 from dataclasses import dataclass, field
@@ -23,11 +26,12 @@ import yaml
 
 from . import BUILD, ROOT
 from . import corners as _corners
+from . import release as _release
 
 VIEWS = ("schematic", "extracted", "layout")
 STATUSES = ("binding", "stretch")
 KEYS = {"id", "description", "unit", "min", "typ", "max", "brief", "condition", "status",
-        "views", "corners", "iterations", "revised", "origin"}
+        "views", "corners", "iterations", "origin"}
 ORIGINS = ("brief", "project")     # a row of the brief's table, or one the project added
 NEEDED = ("id", "description", "unit", "brief", "condition", "status", "views")
 # Rows of the brief's table that a block's spec must keep (the brief: "every row stays").
@@ -54,7 +58,6 @@ class Row:
     typ: float = None
     corners: list = None
     iterations: int = None
-    revised: dict = field(default_factory=dict)
     origin: str = "brief"
 
     def limit_text(self):
@@ -132,21 +135,6 @@ def _close(a, b):
                                        and abs(a - b) <= 1e-9 * max(1.0, abs(a), abs(b)))
 
 
-def _within(new, old, nominal, unit):
-    """Is a revised bound within the allowed step of the brief's bound?"""
-    u = unit.strip().lower()
-    if u.startswith("db"):
-        return abs(new - old) <= 6 + 1e-9
-    if u in ("deg", "degree", "degrees"):
-        return abs(new - old) <= 10 + 1e-9
-    if nominal is not None:            # a +-tolerance row: the half-width may change 2x
-        old, new = old - nominal, new - nominal
-    if old == 0:
-        return new == 0
-    r = new / old
-    return 0.5 - 1e-9 <= r <= 2 + 1e-9
-
-
 def _num(v, where, fix):
     if v is None:
         return None
@@ -174,6 +162,9 @@ def load(path):
         where = f"{path}: row {name!r}" if name else f"{path}: row #{i + 1}"
         if not isinstance(r, dict):
             raise SpecError(f"{where}: is not a mapping; write `- id: ..., unit: ..., max: ...`")
+        if "revised" in r:
+            raise SpecError(f"{where}: `revised`: a limit never changes; the row's min/max are "
+                            "the brief's figure (a row that misses stands in the unmet list)")
         extra = sorted(set(r) - KEYS)
         if extra:
             raise SpecError(f"{where}: unknown key {extra[0]!r}; allowed keys are "
@@ -211,26 +202,18 @@ def load(path):
                             "table) or project (a row the project added)")
         row = Row(str(name), str(r["description"]), str(r["unit"]), r["status"], views,
                   str(r["brief"]), str(r["condition"]), lo, hi, typ,
-                  [str(c) for c in crn] if crn else None, it, r.get("revised") or {}, origin)
+                  [str(c) for c in crn] if crn else None, it, origin)
         if origin == "project":
             if name in BRIEF_ROWS.get(block, ()):
                 raise SpecError(f"{where}: is a row of the brief's table; it cannot be "
                                 "origin: project")
-            if row.revised:
-                raise SpecError(f"{where}: a project row has no brief figure to revise; "
-                                "drop `revised`")
         else:
             _check_limit(row, where)
         rows.append(row)
-    revised = [r.id for r in rows if r.revised]
-    if len(revised) > 1:
-        raise SpecError(f"{path}: rows {', '.join(map(repr, revised))} are all revised; the "
-                        "first milestone revises one row once: keep one revision")
     lost = [k for k in BRIEF_ROWS.get(block, ()) if k not in seen]
     if lost:
         raise SpecError(f"{path}: row {lost[0]!r} of the brief's table is missing; every row "
-                        "of the brief stays: restore it (a revision changes the limit, never "
-                        "removes the row)")
+                        "of the brief stays: restore it with the brief's figure")
     record = []
     for i, r in enumerate(doc.get("record") or []):
         where = f"{path}: record #{i + 1}"
@@ -245,49 +228,16 @@ def load(path):
 
 
 def _check_limit(row, where):
-    """The limit in force is the brief's figure, or a revision within 2x (6 dB) of it."""
+    """The limit in force is the brief's figure, exactly."""
     b = _brief_limit(row.brief)
     if b is None:
         raise SpecError(f"{where}: cannot read brief figure {row.brief!r}; write it as "
                         "'>= 60 dB', '<= 5 mA', '852 uA/V +-5%' or '0 errors'")
-    blo, bhi, nom = b
-    rev = row.revised
-    if not rev:
-        if not (_close(row.min, blo) and _close(row.max, bhi)):
-            raise SpecError(f"{where}: limit {row.limit_text()} differs from the brief's "
-                            f"{row.brief!r}; set min/max to the brief's figure, or add "
-                            "`revised: {limit: {...}, reason: ...}` (hand analysis, at most 2x)")
-        return
-    if not isinstance(rev, dict) or not isinstance(rev.get("limit"), dict) \
-            or not str(rev.get("reason") or "").strip():
-        raise SpecError(f"{where}: revised needs `limit: {{min/max: ...}}` and a `reason` "
-                        "from hand analysis")
-    lim = rev["limit"]
-    rlo = _num(lim.get("min"), f"{where} revised min", "write a plain number")
-    rhi = _num(lim.get("max"), f"{where} revised max", "write a plain number")
-    if not (_close(rlo, row.min) and _close(rhi, row.max)):
-        raise SpecError(f"{where}: revised limit differs from the row's min/max; min/max are "
-                        "the limit in force, so copy the revised limit into them")
-    for new, old, side in ((rlo, blo, "min"), (rhi, bhi, "max")):
-        if (new is None) != (old is None):
-            raise SpecError(f"{where}: revised {side} adds or drops a bound of the brief's "
-                            f"{row.brief!r}; revise the value, keep the bounds")
-        if new is not None and not _within(new, old, nom, row.unit):
-            step = "6 dB" if row.unit.lower().startswith("db") else "a factor of 2"
-            raise SpecError(f"{where}: revised {side} {new:g} is beyond {step} of the brief's "
-                            f"{row.brief!r}; the brief allows one revision by {step} at most")
-
-
-def _released():
-    env = os.environ.get("KILN_RELEASED")
-    if env in ("0", "1"):
-        return env == "1"
-    try:
-        out = subprocess.run(["git", "tag", "--list"], cwd=ROOT, capture_output=True,
-                             text=True, timeout=30).stdout
-    except (OSError, subprocess.SubprocessError):
-        return False
-    return bool(out.strip())
+    blo, bhi, _ = b
+    if not (_close(row.min, blo) and _close(row.max, bhi)):
+        raise SpecError(f"{where}: limit {row.limit_text()} differs from the brief's "
+                        f"{row.brief!r}; set min/max to the brief's figure (a limit never "
+                        "changes; a row that misses stands in the unmet list)")
 
 
 def _read_json(p):
@@ -319,8 +269,10 @@ def _fmt(v):
     return f"{v:.4g}"
 
 
-def check(block_dir_or_name, spec_path=None, corners=None, build_dir=None):
-    """Hold the block's measurements against its spec; return a Result (table included)."""
+def check(block_dir_or_name, spec_path=None, corners=None, build_dir=None, repo=ROOT):
+    """Hold the block's measurements against its spec; return a Result (table included).
+    The release state is read from the tags of the git repository ``repo`` (kiln.release);
+    a git error raises kiln.release.ReleaseStateError."""
     name = Path(str(block_dir_or_name)).name
     spec = load(spec_path or ROOT / "blocks" / name / "spec.yaml")
     if corners is None or isinstance(corners, str) or (corners and isinstance(corners[0], str)):
@@ -357,7 +309,7 @@ def check(block_dir_or_name, spec_path=None, corners=None, build_dir=None):
             reasons.insert(0, "not measured" + ("" if allc else " at " + " ".join(missing)))
         results.append(RowResult(row, cells, not reasons, reasons))
     unmet = [r for r in results if r.row.status == "binding" and not r.met]
-    res = Result(spec, corners, results, unmet, _released(), "")
+    res = Result(spec, corners, results, unmet, _release.released(repo), "")
     res.table = _table(res) + _record_table(spec, cnames, meas)
     return res
 
@@ -417,7 +369,7 @@ def _table(res):
         cur.append(c)
         used += cw[c] + 2
     chunks.append(cur)
-    mode = "released: unmet binding rows fail" if res.released else "before first release"
+    mode = "released: a binding row not met fails" if res.released else "before the first release"
     sp = res.spec.path
     sp = sp.relative_to(ROOT) if sp.is_relative_to(ROOT) else sp
     out = [f"spec {res.spec.block} ({sp})  [{mode}]",
@@ -437,13 +389,10 @@ def _table(res):
             else:
                 line += "  ".join(cells[c][i].ljust(cw[c]) for c in chunk)
             out.append(line + "  " + verdict[i])
-    out += ["", f"UNMET BINDING ROWS ({len(res.unmet)})"]
-    for r in res.unmet:
-        out += textwrap.wrap(f"{r.row.id:<13} {r.row.limit_text()} {r.row.unit} (brief "
-                             f"{r.row.brief}): " + "; ".join(r.reasons), WIDTH,
-                             initial_indent="  ", subsequent_indent=" " * 16, break_on_hyphens=False)
-    if not res.unmet:
-        out.append("  none")
+    ids = ", ".join(r.row.id for r in res.unmet) or "none"
+    out += [""] + textwrap.wrap(f"binding rows not met ({len(res.unmet)}): {ids}; each stands, "
+                                "with its cells, in the one unmet list (python -m kiln.items)",
+                                WIDTH)
     return "\n".join(out) + "\n"
 
 
@@ -457,7 +406,7 @@ def main(argv):
     a = ap.parse_args(argv)
     try:
         res = check(a.block, a.spec, a.corners, a.build)
-    except (SpecError, _corners.CornerError) as e:
+    except (SpecError, _corners.CornerError, _release.ReleaseStateError) as e:
         print(f"spec error: {e}", file=sys.stderr)
         return 2
     print(res.table, end="")

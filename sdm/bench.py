@@ -1,6 +1,6 @@
 """``make bench``: samples per second of the compiled cascade loop against pydsm's simulateDSM.
 
-Both run in this process on the same record length: our compiled ``engine._loop`` (both stages,
+Both run in this process on the same record length: the project's compiled ``engine._loop`` (both stages,
 five states, two 16-level quantizers, two element DACs with DWA) and pydsm's simulateDSM on an
 equal single loop: the 5th-order NTF N1 N2 / (D1 D2) of the same cascade, 16 levels. Each is
 timed as the best of a fixed number of repeats (a benchmark, not a test: nothing is judged on

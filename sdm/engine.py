@@ -17,7 +17,7 @@ input beyond the outer thresholds +-8 D counts as an overload.
 
 One function body, ``_loop``, runs two ways: as plain Python over lists (the per-sample
 reference) and compiled by numba for the CPU model "generic" (set here, before numba loads:
-a host-tuned build is not allowed on our machines). Both give the same codes bit for bit:
+a host-tuned build is not allowed on the project's machines). Both give the same codes bit for bit:
 the arithmetic is the same sequence of IEEE double operations.
 """
 import math

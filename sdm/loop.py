@@ -1,6 +1,7 @@
 """The cascade 3-2 loop: Table I read as CT state equations, and what had to be re-synthesised.
 
-Our reading of Fig. 1 of the seed paper (the figure is not in its text). States are the
+This project's reading of Fig. 1 of the seed paper, "A 12-bit@40MS/s Gm-C Cascade 3-2
+Continuous-Time Sigma-Delta Modulator" (the figure is not in its text). States are the
 differential voltages on the integrating capacitors; v1, v2 are the DAC outputs (NRZ, excess
 loop delay tau); u is the input; every k is a transconductance (A/V) of Table I or of the
 synthesis below; the quantizer summing nodes are loaded by 1/ku.
@@ -41,7 +42,8 @@ Changed, each with its reason (``DEVIATIONS`` holds the same list; the README pr
    is what makes the sampled loop independent of tau (Cherry & Snelgrove's compensation).
 3. kff0 = ku kin1/kfb1: the input reaches the quantizer at the loop's own DC gain, so the loop
    filter and the inter-stage path carry (almost) no signal (the low-distortion feed-forward of
-   the second seed paper, Chio et al., Fig. 2).
+   the second seed paper, "A Robust 3rd Order Low-Distortion Multi-bit Sigma-Delta Modulator
+   with Reduced Number of Op-amps for WCDMA", Fig. 2).
 4. Stage 2 needs two feed-forward weights and a DAC2 gain for an NRZ loop; Table I gives one
    candidate, kg5 (read as x4 -> stage-2 summing node), so kg5 is re-synthesised and kff5
    (x5 -> summing node) added.

@@ -1,7 +1,22 @@
-"""Shared test set-up. A test that needs the SKY130 kit and finds none (or an unknown $PDK)
-is skipped with a reason starting ``nokit:``; the session then FAILS (exit 1) unless
-``--allow-nokit`` is given, because on our machines the kit is present and a nokit means a
-broken set-up. Use the ``pdk`` fixture to ask for the kit."""
+"""Shared test set-up.
+
+The kit: a test that needs the SKY130 kit and finds none (or an unknown $PDK) is skipped with
+a reason starting ``nokit:``; the session then FAILS (exit 1) unless ``--allow-nokit`` is given,
+because on this project's machines the kit is present and a nokit means a broken set-up. Use
+the ``pdk`` fixture to ask for the kit.
+
+Items: a test marked ``@pytest.mark.item("<record>")`` decides an item of the brief's list
+(data/brief_items.yaml, kiln.items). It writes build/items/<record>.json (a parametrized test:
+``<record>[<param id>]``): outcome ``met`` when it passes, ``miss`` when an assertion fails,
+``error`` when anything else stops it; ``figure`` is what the test gave to
+``record_property("figure", ...)``, ``detail`` the failure's first lines. Where an item that
+reads the record is ``listed: true`` in the items file, an assertion failure is a listed miss:
+reported as xfail, in the unmet list with its figure, not failing the session (kiln.items
+fails the run on it from the first release on). Every other failure fails the session as
+usual. The session starts by removing build/items/, so every record is this session's.
+"""
+import json
+import shutil
 import sys
 from pathlib import Path
 
@@ -9,7 +24,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kiln import kit  # noqa: E402
+from kiln import BUILD, items as _items, kit  # noqa: E402
+
+RECORDS = BUILD / _items.RECORDS
 
 
 def pytest_addoption(parser):
@@ -76,3 +93,72 @@ def pytest_sessionfinish(session, exitstatus):
     tr = session.config.pluginmanager.get_plugin("terminalreporter")
     if tr and _nokit_reports(tr) and not session.config.getoption("--allow-nokit"):
         session.exitstatus = 1
+
+
+# ------------------------------------------------------------------------------- item records
+def pytest_configure(config):
+    config.addinivalue_line("markers", "item(record): the test decides an item of the brief's "
+                            "list (data/brief_items.yaml): it writes build/items/<record>.json")
+    loaded = _items.load()
+    config._kiln_items = loaded
+    config._kiln_listed = {r for it in loaded if it.listed for r in it.records()}
+    config._kiln_known = {r for it in loaded for r in it.records()}
+
+
+def pytest_sessionstart(session):
+    shutil.rmtree(RECORDS, ignore_errors=True)
+
+
+def _record_name(item):
+    m = item.get_closest_marker("item")
+    if m is None:
+        return None
+    if len(m.args) != 1 or not isinstance(m.args[0], str) or m.kwargs:
+        raise pytest.UsageError(f"{item.nodeid}: write @pytest.mark.item(\"<record>\")")
+    cs = getattr(item, "callspec", None)
+    return f"{m.args[0]}[{cs.id}]" if cs else m.args[0]
+
+
+def pytest_collection_modifyitems(session, config, items):
+    bad = [(it.nodeid, _record_name(it)) for it in items
+           if _record_name(it) and _record_name(it) not in config._kiln_known]
+    if bad:
+        raise pytest.UsageError("tests marked item whose record no item of "
+                                "data/brief_items.yaml reads: "
+                                + ", ".join(f"{n} ({r})" for n, r in bad))
+
+
+def _write_record(name, item, outcome, detail=""):
+    fig = "; ".join(str(v) for k, v in item.user_properties if k == "figure")
+    RECORDS.mkdir(parents=True, exist_ok=True)
+    (RECORDS / f"{name}.json").write_text(json.dumps(
+        {"record": name, "test": item.nodeid, "outcome": outcome, "figure": fig,
+         "detail": detail}, indent=1) + "\n")
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    outcome = yield
+    rep = outcome.get_result()
+    name = _record_name(item)
+    if name is None:
+        return
+    if rep.when == "setup" and rep.failed:
+        _write_record(name, item, "error", "\n".join(str(rep.longrepr).splitlines()[-5:]))
+        return
+    if rep.when != "call":
+        return
+    if rep.passed:
+        _write_record(name, item, "met")
+        return
+    if rep.skipped:
+        return                      # no record: the item says "not decided"
+    exc = call.excinfo
+    if exc is not None and exc.errisinstance(AssertionError):
+        text = str(exc.value).strip() or exc.exconly()
+        _write_record(name, item, "miss", "\n".join(text.splitlines()[:4]))
+        if name in item.config._kiln_listed:
+            rep.outcome = "skipped"
+            rep.wasxfail = f"listed miss {name} (the unmet list holds it)"
+        return
+    _write_record(name, item, "error", exc.exconly() if exc else str(rep.longrepr)[-400:])

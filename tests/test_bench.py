@@ -19,26 +19,39 @@ ll; 2026-12, the loop-held follower design of gmc_int.spice):
     0.1 % (seen: at most 0.011 %, 853.35 vs 853.42 uA/V at tt).
   * open-loop DC gain (1 Hz, outputs free) vs gm(1 Hz) x Zout(1 Hz): 0.1 dB (seen < 1e-4 dB:
     66.06 .. 71.11 dB).
-  * HD3 transient (modulator condition) vs quasi-static (DC sweep): within 4.5 dB at tt,
-    ff_cold_high, hh, ll (seen: transient worse by 3.60, 0.65, 3.98, 3.04 dB: the transient
-    adds the charge currents at 3 MHz, which the static sweep cannot see, and they grow as
-    the local loop's gain at 3 MHz falls: 2.47, 0.11, 2.73, 2.01 dB with T(3 MHz) 37-39 dB,
-    before the loop was compensated for the extracted view's wiring C (Cc 25 um, MSA W 180:
-    T(3 MHz) 34-36 dB)); a factor of 2 in the current's third harmonic (6 dB) or a sign slip
-    falls outside. Everywhere, the
-    transient is not better than the quasi-static figure by more than 1 dB. ss_hot_low is
-    exempt from the 4.5 dB band: there the static third-order terms of the output current
-    cancel (the tail's channel-length modulation under the swing of sa against the fold
-    top's under the swing of fa and the network's own curvature), so the quasi-static figure
-    is a cancellation (-108.2 dBc; -83.9 with the old loop) while the transient keeps the
-    dynamic terms (-77.08 dBc). Measured with the devices' terminal currents in the
-    transient (diff units, ss_hot_low, old loop -72.85 dBc): tail MTA -69.5 dBc static, fold
-    top MFA -74.5 static of the other sign, network and sa -74.2; dynamic: the follower M1's
-    current error -80.1 (the loop amplifier at its triode edge at the positive peak, 32 mV
-    of margin: its gate xa carried 1.34 mV of third harmonic against 0.29 at tt, and the
-    Miller and gate capacitances on xa take their charging current from M1), the cascode
-    MCA's and the injector M2's gate charge -83.8 and -93.2, the junctions on sa. The new loop (MAA W 360,
-    M2 W 300) halves M1's term (-85.9 dBc); the wider tail cuts its own by 2.1 dB.
+  * HD3 transient (modulator condition) vs quasi-static (DC sweep): within 3 dB at every CI
+    corner, ss_hot_low included (test_hd3_transient_tracks_quasi_static, the unmet list's item
+    check.hd3_track). A factor of 2 in the current's third harmonic (6 dB) falls outside;
+    the band is two-sided, and a swapped sign (the two figures exchanged, the better read as
+    the worse) is caught by the 1 dB gate below wherever the transient is worse by more than
+    1 dB. The transient adds the charge currents at 3 MHz, which the static sweep cannot
+    see, and they grow as the local loop's gain at 3 MHz falls: before the loop was
+    compensated for the extracted view's wiring C (Cc 25 um, MSA W 180; T(3 MHz) 37-39 dB
+    then, 34-36 dB now) the transient was worse by 2.47, 0.11, 2.73, 2.01 dB at tt,
+    ff_cold_high, hh, ll, all inside 3 dB. With the compensated loop it is worse by 3.60,
+    0.65, 3.98, 2.96 dB at tt, ff_cold_high, hh, ll, and by 22.67 dB at ss_hot_low (-74.70
+    against -97.37 dBc): tt, hh and ss_hot_low are out of the 3 dB band. That is a LISTED
+    MISS (data/brief_items.yaml holds check.hd3_track as listed): the test reports xfail,
+    records the figures per corner in build/items/check.hd3_track.json and the item stands
+    in the unmet list; it is not a passing check, and the band stays at 3 dB.
+    At ss_hot_low the static third-order terms of the output current cancel (the tail's
+    channel-length modulation under the swing of sa against the fold top's under the swing
+    of fa and the network's own curvature), so the quasi-static figure is a cancellation
+    (-97.37 dBc; -108.2 with the loop before compensation, -83.9 with the first loop) while
+    the transient keeps the dynamic terms. Measured with the devices' terminal currents in
+    the transient (diff units, ss_hot_low, first loop -72.85 dBc): tail MTA -69.5 dBc static,
+    fold top MFA -74.5 static of the other sign, network and sa -74.2; dynamic: the follower
+    M1's current error -80.1 (the loop amplifier at its triode edge at the positive peak,
+    32 mV of margin: its gate xa carried 1.34 mV of third harmonic against 0.29 at tt, and
+    the Miller and gate capacitances on xa take their charging current from M1), the
+    cascode MCA's and the injector M2's gate charge -83.8 and -93.2, the junctions on sa. The
+    second loop (MAA W 360, M2 W 300) halves M1's term (-85.9 dBc); the wider tail cuts its
+    own by 2.1 dB.
+  * HD3 transient never better than the quasi-static figure by more than 1 dB, at every CI
+    corner (test_hd3_transient_not_better_than_quasi_static, a hard gate: it fails CI). The
+    static sweep holds every static term the transient has, so a transient more than 1 dB
+    better means the two benches measure different circuits or a sign slipped (seen: worse
+    by 0.65 .. 22.67 dB, never better).
   * tuned gm within +-2 % of 852 uA/V (seen -0.29 .. +0.16 %; a code step is 12.6 .. 23.7 uA/V,
     so half a step is at most 1.4 %); the code is pick_code of the tune table, the table is
     strictly monotone, and the meas deck's gm equals the table's entry for the code (0.1 %).
@@ -87,8 +100,8 @@ BLOCK = "gmc_int"
 TARGET = 852.0
 KEYS = ("gm", "gm_slope", "dc_gain", "dc_gain_gmgout", "hd3", "hd3_qs", "noise", "idd", "code",
         "tune_in_range", "gm_code_0", "gm_code_top", "t3_a_db", "op_sa", "op_ya")
-# corners where the transient HD3 is known not to track the quasi-static figure (see above)
-HD3_TRACK_EXEMPT = {"ss_hot_low"}
+HD3_TRACK_DB = 3.0          # |HD3 transient - quasi-static| at every CI corner (check.hd3_track)
+HD3_BETTER_DB = 1.0         # the transient never better than the quasi-static by more (hard gate)
 
 
 # ------------------------------------------------------------------------ numerics (no kit)
@@ -198,14 +211,34 @@ def test_dc_gain_open_loop_matches_gm_times_zout(schematic_results):
         assert r["dc_gain"] == pytest.approx(r["dc_gain_gmgout"], abs=0.1), name
 
 
-def test_hd3_transient_vs_quasi_static(schematic_results):
+def _hd3_rows(schematic_results):
+    rows = {}
     for name, r in schematic_results.items():
+        rows[name] = r["hd3"] - r["hd3_qs"]
         print(f"{name}: HD3 transient {r['hd3']:.2f} dBc, quasi-static {r['hd3_qs']:.2f} dBc "
-              f"(difference {r['hd3'] - r['hd3_qs']:+.2f} dB)")
-    for name, r in schematic_results.items():
-        assert r["hd3"] >= r["hd3_qs"] - 1.0, name          # transient never much better
-        if name not in HD3_TRACK_EXEMPT:
-            assert abs(r["hd3"] - r["hd3_qs"]) <= 4.5, name
+              f"(difference {rows[name]:+.2f} dB)")
+    return rows
+
+
+def test_hd3_transient_not_better_than_quasi_static(schematic_results):
+    """Hard gate: the transient HD3 is never better than the quasi-static figure by more than
+    1 dB, at any CI corner (see the module doc)."""
+    for name, d in _hd3_rows(schematic_results).items():
+        assert d >= -HD3_BETTER_DB, (name, d)
+
+
+@pytest.mark.item("check.hd3_track")
+def test_hd3_transient_tracks_quasi_static(schematic_results, record_property):
+    """|HD3 transient - quasi-static| <= 3 dB at every CI corner, ss_hot_low included. A
+    corner out of the band is a listed miss (check.hd3_track), recorded with the figure of
+    every corner, not a passing check (the module doc gives the measured values)."""
+    rows = _hd3_rows(schematic_results)
+    record_property("figure", ", ".join(
+        f"{n} {schematic_results[n]['hd3']:.2f}/{schematic_results[n]['hd3_qs']:.2f} dBc "
+        f"({d:+.2f} dB)" for n, d in rows.items()) + f" (transient/quasi-static; band "
+        f"{HD3_TRACK_DB:g} dB)")
+    out = {n: round(d, 2) for n, d in rows.items() if abs(d) > HD3_TRACK_DB}
+    assert not out, f"HD3 transient vs quasi-static beyond {HD3_TRACK_DB:g} dB at {out}"
 
 
 def test_tuned_gm_codes_and_table(schematic_results):

@@ -130,19 +130,50 @@ def _netgen(lay, lay_top, schem, top, wd):
     return rep.read_text() if rep.exists() else p.stdout
 
 
-@pytest.mark.parametrize("case", CASES)
-def test_macro_clean_and_extracts(case):
-    from kiln import devices as dv, drc
-    wd = SCRATCH / case
-    wd.mkdir(parents=True, exist_ok=True)
-    t0 = time.time()
-    ly = _layout()
-    m = _cases()[case](ly)
-    top = dv.place_alone(m, f"t_{case}")
-    gds = wd / f"t_{case}.gds"
-    ly.write(str(gds))
-    t_build = time.time() - t0
+def _check_case(case, m, top, gds, wd):
+    """DRC on both decks, extraction and netgen LVS of one macro (subprocesses only, so the
+    cases run side by side in threads). Returns what the test judges."""
+    from kiln import drc
+    t1 = time.time()
+    rm, rk = drc.magic_drc(gds, top.name, wd), drc.klayout_drc(gds, top.name, wd)
+    t_drc = time.time() - t1
+    t2 = time.time()
+    lay = _extract(gds, top.name, wd)
+    schem = wd / f"t_{case}_schem.spice"
+    ports = " ".join(m.terminals)
+    schem.write_text(f".subckt t_{case} {ports}\n" + "\n".join(m.netlist("M1")) + "\n.ends\n")
+    rep = _netgen(wd / f"t_{case}_lay.spice", f"t_{case}_flat", schem, f"t_{case}", wd)
+    return {"magic": rm, "klayout": rk, "lay": lay, "lvs": rep, "t_drc": t_drc,
+            "t_ext": time.time() - t2}
 
+
+@pytest.fixture(scope="module")
+def macros():
+    """Every case built (one after another: klayout.db and Magic's generators), then checked
+    side by side (DRC, extraction and LVS are separate tool runs, each case in its own
+    folder): {case: (macro, build seconds, future of _check_case)}."""
+    from kiln import devices as dv
+    from kiln.ngspice import workers
+    built = {}
+    for case in CASES:
+        wd = SCRATCH / case
+        wd.mkdir(parents=True, exist_ok=True)
+        t0 = time.time()
+        ly = _layout()
+        m = _cases()[case](ly)
+        top = dv.place_alone(m, f"t_{case}")
+        gds = wd / f"t_{case}.gds"
+        ly.write(str(gds))
+        built[case] = (m, top, gds, wd, time.time() - t0, ly)     # ly: keeps the cells alive
+    with ThreadPoolExecutor(max(1, workers() // 2)) as ex:     # two tool runs at once per case
+        futs = {c: ex.submit(_check_case, c, m, top, gds, wd)
+                for c, (m, top, gds, wd, _, _) in built.items()}
+        yield {c: (built[c][0], built[c][4], futs[c]) for c in CASES}
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_macro_clean_and_extracts(case, macros):
+    m, t_build, fut = macros[case]
     # terminal access: one met2 landing per terminal at the top or bottom edge
     bb = m.cell.dbbox()
     for t in m.terminals.values():
@@ -150,31 +181,19 @@ def test_macro_clean_and_extracts(case):
         edge = bb.top if t.side == "top" else bb.bottom
         assert abs((t.landing.top if t.side == "top" else t.landing.bottom) - edge) < 1e-6, t
         assert t.landing.width() >= 0.14 and t.landing.height() > 0
-
-    t1 = time.time()
-    with ThreadPoolExecutor(2) as ex:
-        fm = ex.submit(drc.magic_drc, gds, top.name, wd)
-        fk = ex.submit(drc.klayout_drc, gds, top.name, wd)
-        rm, rk = fm.result(), fk.result()
-    t_drc = time.time() - t1
+    r = fut.result()
+    rm, rk, wd = r["magic"], r["klayout"], SCRATCH / case
     assert rm["errors"] == 0, f"Magic DRC {case}: {rm['rules']}"
     assert rk["errors"] == 0, f"KLayout DRC {case}: {rk['rules']}"
-
-    t2 = time.time()
-    lay = _extract(gds, top.name, wd)
-    got = merged_devices(lay)
+    got = merged_devices(r["lay"])
     want = expected_devices(m.netlist("M1"))
     assert got == want, f"{case}: extracted {got}, expected {want}"
-    schem = wd / f"t_{case}_schem.spice"
-    ports = " ".join(m.terminals)
-    schem.write_text(f".subckt t_{case} {ports}\n" + "\n".join(m.netlist("M1")) + "\n.ends\n")
-    rep = _netgen(wd / f"t_{case}_lay.spice", f"t_{case}_flat", schem, f"t_{case}", wd)
+    rep = r["lvs"]
     assert "Netlists match" in rep or "Circuits match uniquely" in rep, \
         f"{case}: netgen LVS failed, see {wd}/t_{case}_lvs.txt"
     assert "Property errors" not in rep, f"{case}: netgen property errors, see {wd}"
-    print(f"{case}: build {t_build:.2f} s, DRC (both, parallel) {t_drc:.2f} s "
-          f"[magic {rm['seconds']} s, klayout {rk['seconds']} s], "
-          f"extract+LVS {time.time() - t2:.2f} s")
+    print(f"{case}: build {t_build:.2f} s, DRC (both) {r['t_drc']:.2f} s "
+          f"[magic {rm['seconds']} s, klayout {rk['seconds']} s], extract+LVS {r['t_ext']:.2f} s")
 
 
 def test_drc_runners_catch_met1_spacing():

@@ -11,7 +11,7 @@ minutes). Tolerances:
     step (1.5 .. 2.8 % of gm), so +-2 % holds at the tuned code; the code is inside the range.
   * systematic offset at tt, two ways: the mean of the 40 fixed-seed Monte Carlo runs and the
     offset of the nominal (mismatch-free) netlist, which the servo reads in the meas deck.
-    |offset| <= 1 mV (issue 7: a layout that matches its halves leaves less than 1 mV), and
+    |offset| <= 1 mV (a layout that matches its halves leaves less than 1 mV), and
     the two agree within 3 sigma / sqrt(40) (the mean's own 3-sigma scatter) + 0.1 mV.
   * offset sigma, extracted vs schematic (both 40 seeds, tt_mm): ratio in [0.5, 2.0]: the
     layout draws the schematic's devices, so the mismatch is the same up to how the

@@ -57,6 +57,35 @@ def test_half_nets_are_wired_as_mirror_images(asm, a, b):
         assert _key(d.get(a, [])) == _key([_mirror(x) for x in d.get(b, [])]), (what, a, b)
 
 
+@pytest.mark.item("check.source_tracks")
+def test_source_nodes_trunks_mirror(asm, record_property):
+    """sa and sb (the degeneration's ends) run on trunks that are mirror images (to the nm),
+    and their tracks differ in length by less than 2 % (the unmet list's item check.source_tracks).
+    The mirror is exact or not, so a trunk on the wrong side or at the wrong height fails it;
+    the 2 % bound on the tracks' total length catches a factor of 2 on either net and holds
+    whichever of the two is the longer (the difference over the larger). Measured on the
+    floorplan with matched track lengths for (sa, sb) (2026-12): the tracks are equally long
+    (572.82 um each, 0.00 %), but the trunks are not mirror images: each net has one trunk
+    on either side of the axis (x -79.56 .. -77.56 and 75.16 .. 77.16 um for sa, the mirror
+    of sb's in x), and each trunk spans its own net's tracks, which lie in different lanes:
+    y 74.55 .. 211.01 um for sa against 76.95 .. 208.61 um for sb. A case failing here is
+    a LISTED MISS (data/brief_items.yaml holds check.source_tracks as listed): reported as
+    xfail, recorded in build/items/check.source_tracks.json with the figures, not a passing
+    check."""
+    ta, tb = _key(asm.trunks["sa"]), _key(asm.trunks["sb"])
+    tb_m = _key([_mirror(x) for x in asm.trunks["sb"]])
+    la = sum(b.width() for b in asm.tracks["sa"])
+    lb = sum(b.width() for b in asm.tracks["sb"])
+    diff = abs(la - lb) / max(la, lb)
+    fmt = lambda k: ", ".join(f"x {x0:.2f}..{x1:.2f} y {y0:.2f}..{y1:.2f}" for x0, y0, x1, y1 in k)
+    record_property("figure", f"trunks {'' if ta == tb_m else 'not '}mirror images (sa: {fmt(ta)}; "
+                    f"sb: {fmt(tb)} um); tracks sa {la:.2f} um, sb {lb:.2f} um ({diff:.2%}, "
+                    f"bound 2 %)")
+    print(f"trunks sa {ta}, sb {tb}; tracks sa {la:.2f} um, sb {lb:.2f} um ({diff:.2%})")
+    assert ta == tb_m, ("trunks of sa and sb are not mirror images", ta, tb)
+    assert diff < 0.02, (la, lb)
+
+
 def test_input_pair_is_two_mirrored_halves_on_the_axis(asm):
     """The common-centroid input pair: two halves (A B | B A), the right one the left one
     reflected about the axis, each with its own deep n-well; sa's and sb's wiring then each

@@ -22,38 +22,58 @@ once (flow.step_sim, a few minutes). Checks, at every CI corner:
    closes both halves' loops (mirror images): it is compared with their mean PM. The measured
    gm also carries the rest of the signal path near the peak (0.2-0.3 GHz): the pad and mux
    (whose -0.1 dB point is itself near 0.29 GHz), the follower's own feed-forward through M1,
-   the fold. They add or take off up to ~2 dB of peaking: measured PM_peak - PM from -10.6
-   deg (ff_cold_high, extracted: 3.90 dB against 1.87 predicted) to +6.3 deg (ss_hot_low,
-   extracted: 0.66 dB against 1.53); with the loop compensated for the extraction (Cc 25 um,
-   Rz L 8.5, MSA W 180) the follower loop barely peaks and the path's own ~1.4 dB is all the
-   gm shows: -13.3 deg at tt, extracted (64.0 deg, 1.42 dB). Tolerance:
-       PM - 15 deg <= PM_peak <= PM + 8 deg,
+   the fold. They add or take off up to ~2 dB of peaking: with the loop before its
+   compensation for the extraction, measured PM_peak - PM ran from -10.6 deg (ff_cold_high,
+   extracted: 3.90 dB against 1.87 predicted) to +6.3 deg (ss_hot_low, extracted: 0.66 dB
+   against 1.53). Tolerance, on both views (test_pm_against_gm_peaking, the unmet list's items
+   check.pm_peaking[extracted] and check.pm_peaking[schematic]):
+       PM - 12 deg <= PM_peak <= PM + 8 deg,
    and with no peaking (zeta >= 1/sqrt 2, PM_peak only a bound: >= 65.5 deg) PM >= 57.5 deg.
-   A factor of 2 in the PM (a 48 deg loop read as 24 or 96) moves it out of the window (the
-   closest case, ff extracted, by 5 deg), and a sign slip (PM read as -PM or 180 - PM) far more.
-   Held on the schematic view only: on the extraction, with the loop compensated for it, the
-   follower loop no longer peaks and the gm's peaking is the path's own (4.06 dB at
-   ff_cold_high against 0.22 predicted from the 60.7 deg margin), so it says nothing of the
-   loop there; the extracted margins are held by tests 2, 4 and 5.
+   A factor of 2 in the PM moves it out of the window (on the figures below, the closest
+   case, ll extracted, PM 57.1 against PM_peak 50.3: halved to 28.5 it is out by 13.7 deg,
+   doubled by 52), and a sign slip (PM read as -PM or 180 - PM) far more. Without peaking the
+   check is one-sided: a halved PM is caught (the least such PM, 64.4 at ss_hot_low
+   extracted, halves to 32.2 < 57.5), a doubled one is not.
+   Measured with the loop compensated for the extraction (Cc 25 um, Rz L 8.5, MSA W 180):
+   schematic: no corner peaks (PM 72.1 .. 88.2 deg, all >= 57.5), the window holds.
+   Extracted: the follower loop barely peaks (0.00 .. 0.57 dB predicted from its PM) and the
+   gm's peaking is mostly the path's own; PM_peak - PM is -13.3 deg at tt (PM 64.0, 1.42 dB),
+   -24.1 at ff_cold_high (60.7, 4.06 dB), -19.6 at hh (67.8, 1.81 dB), all below the
+   window, and -6.8 at ll (57.1, 1.48 dB) and no peaking at ss_hot_low (64.4) inside it.
+   The extracted view is a LISTED MISS (data/brief_items.yaml holds
+   check.pm_peaking[extracted] as listed): reported as xfail and recorded with every
+   corner's figures in build/items/check.pm_peaking[extracted].json; it is not a passing
+   check, and the window stays at -12 .. +8 deg.
 
 4. Against the schematic. The extraction only adds C (wiring, junctions) to the loop's nodes,
    so each pole can only move down. Near crossover a loop with a dominant pole far below is
    T = A / (j f) x prod 1 / (1 + j f / fp_i): PM = 90 - sum atan(fu / fp_i). With the poles
    fp_i no higher and the crossover scaled by k = fu_ext / fu_sch, atan's concavity
    (atan(k x) >= k atan(x) for k <= 1) bounds the rise:
-       PM_ext <= 90 - min(k, 1) (90 - PM_sch) + 5 deg
-   (5 deg: the dominant pole's residual phase and the Miller zero, which the bound leaves out:
-   the extraction's C at yza, between Rz and Cc, moves that zero; with Rz L 8.5 the follower
-   at ss_hot_low rose 8.6 deg against a bound of 2.4 + the slack, i.e. 4.6 of it used).
-   For the CMFB loop, whose dominant pole is at the outputs that the extraction loads, fu
-   falls to 0.7 of the schematic's and the margin rises by 5-7 deg: the bound allows ~9.
+       PM_ext <= 90 - min(k, 1) (90 - PM_sch) + 2 deg
+   (2 deg: the dominant pole's residual phase and the Miller zero, which the bound leaves
+   out; test_pm_extracted_rise_bound, the unmet list's item check.pm_rise_bound). A loop above
+   it is a listed miss (data/brief_items.yaml holds check.pm_rise_bound as listed), not a
+   passing check. Measured with the compensated loop: the follower loops' extracted PM
+   falls at every corner (by 14.6 .. 23.4 deg), far under the bound. For the CMFB loop,
+   whose dominant pole is at the outputs that the extraction loads, fu falls to 0.68 .. 0.71
+   of the schematic's and the margin rises by 5.7 .. 8.5 deg, against 8.2 .. 11.3 deg that
+   the bound's pole-only part allows (2.3 .. 3.0 deg to spare before the slack): met at
+   every corner. A doubled rise (11.4 .. 16.9 deg) exceeds the bound at every corner, and
+   max(k, 1) taken for min(k, 1) leaves the CMFB loop 2 deg, which its rise exceeds.
    How far PM may fall: by no more than the gm peaking of the two views says (both views'
    peaking carry the same non-loop part, which cancels to within the window of 3):
        PM_ext >= PM_sch - max(PM_peak,sch - PM_peak,ext, 0) - 12 deg   (follower loops),
-   which at tt allows 65.8 -> 42.4 deg (measured 49.6: xa's wiring C costs 4.8 deg, ya's 3.3,
-   sa's 2.5, yza's 0.7, found by removing each net's C). The CMFB loop is not in the
-   differential gm; its non-dominant nodes (cmx, cmn, the sinks) are local wiring: PM_ext >=
-   PM_sch - 12 deg. Halving or doubling any extracted PM falls outside these bounds.
+   which with the loop before its compensation allowed 65.8 -> 42.4 deg at tt (measured
+   49.6: xa's wiring C cost 4.8 deg, ya's 3.3, sa's 2.5, yza's 0.7, found by removing each
+   net's C). The CMFB loop is not in the differential gm; its non-dominant nodes (cmx, cmn,
+   the sinks) are local wiring: PM_ext >= PM_sch - 12 deg. Halving or doubling any extracted
+   PM falls outside these bounds. This is test_pm_extracted_fall_bound, a hard gate (no
+   listed item reads it). Measured with the compensated loop, follower loops: bounds 53.8,
+   67.0, 43.0, 58.8, 44.8 deg at tt, ss_hot_low, ff_cold_high, hh, ll against 64.0, 64.4,
+   60.7, 67.8, 57.1 extracted. At ss_hot_low neither view's gm peaks, so the peaking
+   allows no fall, and 79.0 -> 64.4 deg (a fall of 14.6) is 2.6 deg under the bound: the
+   gate fails there. The CMFB loop rises at every corner (bounds 42.1 .. 49.9 deg).
 
 5. The break: the wire break (default) against the fallback that puts the fingers' gates on
    one node (kiln.loopprobe, mode "fingers"), which leaves the gates' poly and strap R out of
@@ -72,8 +92,8 @@ from kiln import BUILD, corners, flow, ngspice
 
 BLOCK = "gmc_int"
 CI = corners.pick()
-PEAK_BELOW, PEAK_ABOVE = 15.0, 8.0      # PM_peak - PM window, deg (test 3)
-RISE_SLACK = 5.0                        # test 4: the pole-only bound's allowance, deg
+PEAK_BELOW, PEAK_ABOVE = 12.0, 8.0      # PM_peak - PM window, deg (test 3; PEAK_BELOW test 4 too)
+RISE_SLACK = 2.0                        # test 4: the pole-only bound's allowance, deg
 CM_FALL = 12.0                          # test 4: the CMFB loop's largest fall, deg
 MIRROR_DEG, MIRROR_FU = 1.0, 0.02       # test 2
 FINGERS_ABOVE, FINGERS_BELOW = 2.0, 0.5  # test 5
@@ -162,16 +182,28 @@ def test_extracted_halves_are_mirror_images(ext):
         assert r["fu_a_mhz"] == pytest.approx(r["fu_b_mhz"], rel=MIRROR_FU), name
 
 
-@pytest.mark.parametrize("view", ["schematic"])
-def test_pm_against_gm_peaking(view, ext, sch):
+@pytest.mark.item("check.pm_peaking")
+@pytest.mark.parametrize("view", ["extracted", "schematic"])
+def test_pm_against_gm_peaking(view, ext, sch, record_property):
+    """Test 3 on each view: PM - 12 deg <= PM_peak <= PM + 8 deg at every CI corner. A corner
+    outside is a listed miss (check.pm_peaking[<view>]), recorded with every corner's
+    figures, not a passing check."""
     res = ext if view == "extracted" else sch
+    rows, out = [], []
     for name, r in res.items():
         pm = (r["pm_a"] + r["pm_b"]) / 2
         pp, exact = pm_of_peak(r["gm_peak_db"])
         print(f"{view} {name}: Tian PM {pm:.1f} deg; gm peaking {r['gm_peak_db']:.2f} dB -> "
               f"PM {'' if exact else '>= '}{pp:.1f} deg (predicted peaking "
               f"{peak_db_of_zeta(zeta_of_pm(pm)):.2f} dB)")
-        assert _peak_window_ok(pm, r["gm_peak_db"]), (view, name, pm, pp)
+        rows.append(f"{name} PM {pm:.1f}, peaking {r['gm_peak_db']:.2f} dB -> PM_peak "
+                    f"{'' if exact else '>= '}{pp:.1f} ({pp - pm:+.1f}) deg")
+        if not _peak_window_ok(pm, r["gm_peak_db"]):
+            out.append((name, round(pm, 1), round(pp, 1), round(pp - pm, 1)))
+    record_property("figure", f"{view}: " + "; ".join(rows)
+                    + f" (window PM -{PEAK_BELOW:g} .. +{PEAK_ABOVE:g} deg)")
+    assert not out, (f"{view}: PM_peak - PM outside -{PEAK_BELOW:g} .. +{PEAK_ABOVE:g} deg at "
+                     f"(corner, PM, PM_peak, difference) {out}")
 
 
 def rise_bound(pm_sch, fu_sch, fu_ext):
@@ -182,13 +214,15 @@ def rise_bound(pm_sch, fu_sch, fu_ext):
 
 def test_rise_bound_catches_a_factor_of_two():
     """At tt: follower 65.8 deg at 283 MHz -> 49.6 at 270; CMFB 58.2 at 32.1 -> 64.2 at 22.7."""
-    assert rise_bound(65.8, 282.6, 270.3) == pytest.approx(71.85, abs=0.01)
-    assert rise_bound(58.2, 32.1, 22.7) == pytest.approx(72.52, abs=0.01)
+    assert rise_bound(65.8, 282.6, 270.3) == pytest.approx(68.85, abs=0.01)
+    assert rise_bound(58.2, 32.1, 22.7) == pytest.approx(69.52, abs=0.01)
     assert 64.2 <= rise_bound(58.2, 32.1, 22.7) < 2 * 64.2
     assert rise_bound(65.8, 282.6, 300.0) == 65.8 + RISE_SLACK     # fu up: no rise allowed
 
 
-def test_pm_extracted_against_schematic(ext, sch):
+def _bounds(ext, sch):
+    """(corner, loop, PM_sch, fu_sch, PM_ext, fu_ext, lower bound, upper bound) of test 4."""
+    rows = []
     for name in ext:
         e, s = ext[name], sch[name]
         drop_peak = pm_of_peak(s["gm_peak_db"])[0] - pm_of_peak(e["gm_peak_db"])[0]
@@ -198,7 +232,38 @@ def test_pm_extracted_against_schematic(ext, sch):
             print(f"{name} {t}: schematic {s[f'pm_{t}']:.1f} deg at {s[f'fu_{t}_mhz']:.1f} MHz, "
                   f"extracted {e[f'pm_{t}']:.1f} deg at {e[f'fu_{t}_mhz']:.1f} MHz "
                   f"(bounds {lo:.1f} .. {hi:.1f})")
-            assert lo <= e[f"pm_{t}"] <= hi, (name, t)
+            rows.append((name, t, s[f"pm_{t}"], s[f"fu_{t}_mhz"], e[f"pm_{t}"], e[f"fu_{t}_mhz"],
+                         lo, hi))
+    return rows
+
+
+@pytest.mark.item("check.pm_rise_bound")
+def test_pm_extracted_rise_bound(ext, sch, record_property):
+    """Test 4, the rise: PM_ext <= 90 - min(k, 1) (90 - PM_sch) + 2 deg for every loop at
+    every CI corner. A loop above its bound is a listed miss (check.pm_rise_bound), recorded
+    with every loop's figures, not a passing check."""
+    rows = _bounds(ext, sch)
+    record_property("figure", "; ".join(f"{n} {t} {pe:.1f} (bound {hi:.1f}, schematic {ps:.1f})"
+                                        for n, t, ps, _, pe, _, _, hi in rows)
+                    + f" deg (extracted PM against the rise bound, slack {RISE_SLACK:g} deg)")
+    out = [(n, t, round(pe, 1), round(hi, 1)) for n, t, _, _, pe, _, _, hi in rows if pe > hi]
+    assert not out, f"extracted PM above the rise bound at (corner, loop, PM, bound) {out}"
+
+
+@pytest.mark.item("check.pm_fall_bound")
+def test_pm_extracted_fall_bound(ext, sch, record_property):
+    """Test 4, the fall: PM_ext >= PM_sch - max(PM_peak,sch - PM_peak,ext, 0) - PEAK_BELOW
+    (12 deg) for the follower loops, PM_ext >= PM_sch - CM_FALL (12 deg) for the CMFB loop.
+    PEAK_BELOW is back at its earlier 12 deg (it had been widened to 15 with the peaking
+    window); a case that fails there is a listed miss (check.pm_fall_bound in the unmet list,
+    with its figures), not a passing check. Seen on the compensated loop: ss_hot_low's
+    follower loops 64.4 deg extracted against a bound of 67.0 (79.0 schematic, no peaking on
+    either view)."""
+    rows = list(_bounds(ext, sch))
+    out = [(n, t, round(pe, 1), round(lo, 1)) for n, t, _, _, pe, _, lo, _ in rows if pe < lo]
+    record_property("figure", ", ".join(f"{n} {t} {pe:.1f} deg (bound {lo:.1f})"
+                                        for n, t, _, _, pe, _, lo, _ in rows))
+    assert not out, f"extracted PM below the fall bound at (corner, loop, PM, bound) {out}"
 
 
 def test_wire_break_against_fingers_on_one_node(ext, tmp_path):

@@ -15,11 +15,19 @@ at and just past its figure on the hand cases. Two independent
 checks of the figures: (1) the schematic-to-extraction map gives every schematic device the
 extracted fingers whose widths (fets, MiM) or lengths (resistors) add up to its own, exactly;
 (2) the same table on the reduced netlist (kiln.pexreduce: another network, exact but for
-its shorts under 0.5 ohm) agrees with the full one to 1e-4 on C (seen 1e-6), and on R it is
-never higher (a short only lowers R) and at most 25 % lower (seen: up to 2.24 ohm, 20.4 %,
-on MFA.d>MCA.s, the 132-finger fold top's bar: the shorts add up along a path between two
-multi-finger terminal groups; both halves lose the same ohms, so the pair differences stay;
-a factor of 2 still falls outside).
+its shorts under 0.5 ohm) agrees with the full one to 1e-4 on C (seen 1e-6; a hard gate), and
+on R it is never higher (a short only lowers R; a hard gate) and at most 15 % lower
+(test_reduced_r_at_most_15_percent_lower, the unmet list's item check.reducer_r): the shorts add
+up along a path between two multi-finger terminal groups, and both halves lose the same
+ohms, so the pair differences stay; a factor of 2 (50 % lower) falls far outside, and a
+reduced R above the full one (min and max swapped, a sign slip in the shorts) fails the
+never-higher gate. Seen on the earlier fold top: 0 to 2.39 ohm, up to 9.0 %, on
+MFA.d>MCA.s. Seen with the fold top's 132 fingers: 10.994 -> 8.755 ohm, 20.4 % lower, on
+MFA.d>MCA.s (fa and fb alike), then 8.6 % on M2A.d>MCA.s and 9.0 % on MTA.d>M1A.s; every
+other path 0 to 6.3 %. MFA.d>MCA.s is out of the 15 % bound: a LISTED MISS (the brief's
+items list holds check.reducer_r as listed), reported as xfail and recorded in
+build/items/check.reducer_r.json with every path's figures; it is not a passing check, and
+the bound stays at 15 %.
 """
 from pathlib import Path
 
@@ -124,15 +132,47 @@ def test_device_map_adds_up(extraction):
         assert got == pytest.approx(want, rel=1e-9), d.name
 
 
-def test_integrator_pairs(extraction):
+@pytest.fixture(scope="module")
+def tables(extraction):
+    """The pair table of the full extraction (pairs.run, which writes build/gmc_int/pairs.json)
+    and of the reduced one."""
     full, red = extraction
     res = pairs.run(BLOCK)
     print(pairs.table(res))
     red_res = pairs.check(red, flow.schematic(BLOCK), BLOCK,
                           flow.ROOT / "blocks" / BLOCK / "pairs.yaml")
+    return res, red_res
+
+
+def _r_rows(res, red_res):
+    """(pair, net, path, full R, reduced R) of every path of every pair."""
+    return [(a["pair"], net, path, full_r, red_r)
+            for a, b in zip(res["pairs"], red_res["pairs"])
+            for x, y in zip(a["paths"], b["paths"])
+            for net, path, full_r, red_r in zip(a["nets"], (x["a"], x["b"]), x["r_ohm"],
+                                                y["r_ohm"])]
+
+
+def test_integrator_pairs(tables):
+    """Hard gate: every pair within blocks/gmc_int/pairs.yaml's tolerance; the reduced table's
+    C the full one's to 1e-4 and its R never higher (a short only lowers R)."""
+    res, red_res = tables
     for a, b in zip(res["pairs"], red_res["pairs"]):
         assert b["c_f"] == pytest.approx(a["c_f"], rel=1e-4), a["pair"]
-        for x, y in zip(a["paths"], b["paths"]):
-            for full_r, red_r in zip(x["r_ohm"], y["r_ohm"]):
-                assert 0.75 * full_r <= red_r <= full_r * (1 + 1e-6), x["a"]
+    for pair, net, path, full_r, red_r in _r_rows(res, red_res):
+        assert red_r <= full_r * (1 + 1e-6), (pair, net, path, full_r, red_r)
     assert res["ok"], "pairs out of tolerance:\n" + pairs.table(res)
+
+
+@pytest.mark.item("check.reducer_r")
+def test_reduced_r_at_most_15_percent_lower(tables, record_property):
+    """The reduced extraction's path R at most 15 % below the full one's, on every path of
+    every pair (the module doc gives the figures). A path further below is a listed miss
+    (check.reducer_r), recorded with each path's figures, not a passing check."""
+    rows = _r_rows(*tables)
+    record_property("figure", "; ".join(
+        f"{net} {path} {full_r:.3f} -> {red_r:.3f} ohm ({red_r / full_r - 1:+.1%})"
+        for _, net, path, full_r, red_r in rows) + " (full -> reduced; at most 15 % lower)")
+    out = [(net, path, round(full_r, 3), round(red_r, 3), f"{red_r / full_r - 1:+.1%}")
+           for _, net, path, full_r, red_r in rows if red_r < 0.85 * full_r]
+    assert not out, f"reduced R more than 15 % below the full extraction's at {out}"

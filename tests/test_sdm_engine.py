@@ -25,6 +25,7 @@ def _hash(codes):
     return hashlib.sha256(codes.astype(np.int8).tobytes()).hexdigest()
 
 
+@pytest.mark.item("model.bit_exact")
 def test_reference_and_compiled_bit_identical():
     """The plain per-sample reference and the numba loop give identical codes, overload counts
     and state maxima over 2^16 clocks (mismatched elements, DWA on: every branch taken)."""

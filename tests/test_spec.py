@@ -34,9 +34,32 @@ def write(build, values=GOOD, signoff=None, corners=CORNERS, views=("schematic",
     (build / "signoff.json").write_text(json.dumps(signoff if signoff is not None else SIGNOFF_OK))
 
 
-def run(build, monkeypatch, released="0", spec_path=SPEC, corners=CORNERS):
-    monkeypatch.setenv("KILN_RELEASED", released)
-    return spec.check("gmc_int", spec_path, corners, build_dir=build)
+def scratch_repo(path, tag=None):
+    """A scratch git repository (one commit; tagged ``tag`` if given): the release state the
+    checker reads is its tags, and nothing else."""
+    path.mkdir(parents=True, exist_ok=True)
+    git = ["git", "-C", str(path), "-c", "user.name=kiln test", "-c", "user.email=test@kiln.invalid"]
+    subprocess.run(git + ["init", "-q"], check=True)
+    (path / "README").write_text("scratch\n")
+    subprocess.run(git + ["add", "README"], check=True)
+    subprocess.run(git + ["commit", "-q", "-m", "scratch"], check=True)
+    if tag:
+        subprocess.run(git + ["tag", tag], check=True)
+    return path
+
+
+@pytest.fixture(scope="module")
+def repos(tmp_path_factory):
+    """{"0": an untagged scratch repository, "1": a tagged one}."""
+    d = tmp_path_factory.mktemp("repos")
+    return {"0": scratch_repo(d / "untagged"), "1": scratch_repo(d / "tagged", "v0.1")}
+
+
+@pytest.fixture
+def run(repos):
+    def _run(build, released="0", spec_path=SPEC, corners=CORNERS):
+        return spec.check("gmc_int", spec_path, corners, build_dir=build, repo=repos[released])
+    return _run
 
 
 def unmet_ids(res):
@@ -63,20 +86,19 @@ def test_spec_has_every_row_of_the_brief():
     assert {r.id for r in s.rows if r.status == "stretch"} == {"pad_cap", "mux_ron", "bw_01db"}
     assert all(by[k].views == ["layout"] and by[k].max == 0 and by[k].status == "binding"
                for k in ("drc_magic", "drc_klayout", "lvs"))
-    # the one revision: noise, from the brief's 20 to 40 nV/rtHz (a factor of 2)
-    assert [r.id for r in s.rows if r.revised] == ["noise"]
-    assert by["noise"].max == 40 and by["noise"].brief == "<= 20 nV/rtHz"
-    assert by["noise"].revised["limit"] == {"max": 40} and by["noise"].revised["reason"].strip()
+    # no limit eased: noise holds the brief's 20 nV/rtHz
+    assert by["noise"].max == 20 and by["noise"].brief == "<= 20 nV/rtHz"
+    assert not hasattr(by["noise"], "revised")
 
 
-def test_good_values_meet_every_row(tmp_path, monkeypatch):
+def test_good_values_meet_every_row(tmp_path, run):
     """GOOD (the values the gate tests start from) must hold every row, so that each gate
     test's single change is the only cause of a miss."""
     write(tmp_path, corners=CI)
-    res = run(tmp_path, monkeypatch, released="1", corners=CI)
+    res = run(tmp_path, released="1", corners=CI)
     assert set(GOOD) | set(SIGNOFF_OK) == set(rows())
     assert res.unmet == [] and res.exit_code == 0 and all(r.met for r in res.rows)
-    assert "UNMET BINDING ROWS (0)" in res.table
+    assert "binding rows not met (0): none" in res.table
 
 
 # ------------------------------------------------------------------------ gates, every limit
@@ -99,10 +121,10 @@ def _past(limit, side, view):
 
 
 @pytest.mark.parametrize("rid, side, view", _gate_cases())
-def test_gate_at_and_just_past_the_limit(tmp_path, monkeypatch, rid, side, view):
+def test_gate_at_and_just_past_the_limit(tmp_path, monkeypatch, run, rid, side, view):
     """At every corner the row is measured at: the limit itself passes, a value 1e-6
     (relative) past it - one count on sign-off rows - makes the row unmet (binding rows: in
-    the UNMET list; stretch rows: FAIL in the table, never in the list)."""
+    the unmet rows; stretch rows: FAIL in the table, never in the list)."""
     loaded, load = spec.load(SPEC), spec.load
     monkeypatch.setattr(spec, "load", lambda p: loaded if p == SPEC else load(p))  # speed only
     row = rows()[rid]
@@ -118,7 +140,7 @@ def test_gate_at_and_just_past_the_limit(tmp_path, monkeypatch, rid, side, view)
                 (b / "signoff.json").write_text(json.dumps({**SIGNOFF_OK, rid: value}))
             else:
                 (b / "measure" / view / f"{c}.json").write_text(json.dumps({**GOOD, rid: value}))
-            res = run(b, monkeypatch, corners=CI)
+            res = run(b, corners=CI)
             rr = next(r for r in res.rows if r.row.id == rid)
             assert rr.met is ok, (c, value, rr.reasons)
             assert [r.row.id for r in res.rows if not r.met] == ([] if ok else [rid])
@@ -133,7 +155,7 @@ def test_gate_at_and_just_past_the_limit(tmp_path, monkeypatch, rid, side, view)
 
 
 # ------------------------------------------------------------------------ sign-off from the flow
-def _signoff(tmp_path, monkeypatch, lvs_json, drc_json=None):
+def _signoff(tmp_path, monkeypatch, run, lvs_json, drc_json=None):
     """kiln.flow.step_signoff on fake drc.json / lvs.json in a temporary build folder, then
     the checker on the signoff.json it wrote."""
     monkeypatch.setattr(flow, "BUILD", tmp_path)
@@ -145,7 +167,7 @@ def _signoff(tmp_path, monkeypatch, lvs_json, drc_json=None):
     (b / "lvs.json").write_text(json.dumps(lvs_json))
     flow.step_signoff("gmc_int")
     so = json.loads((b / "signoff.json").read_text())
-    return so, run(b, monkeypatch)
+    return so, run(b)
 
 
 @pytest.mark.parametrize("lvs_json, value", [
@@ -154,124 +176,154 @@ def _signoff(tmp_path, monkeypatch, lvs_json, drc_json=None):
     ({"match": False, "mismatches": 0, "property_errors": 1}, 1),     # property error alone
     ({"match": False, "mismatches": 0, "property_errors": 0}, 1),     # e.g. pins only
 ], ids=["match", "mismatch", "property_error_alone", "no_match_no_count"])
-def test_lvs_row_from_step_signoff(tmp_path, monkeypatch, lvs_json, value):
-    so, res = _signoff(tmp_path, monkeypatch, lvs_json)
+def test_lvs_row_from_step_signoff(tmp_path, monkeypatch, run, lvs_json, value):
+    so, res = _signoff(tmp_path, monkeypatch, run, lvs_json)
     assert so["lvs"] == value
     assert unmet_ids(res) == ([] if value == 0 else ["lvs"])
 
 
 @pytest.mark.parametrize("tool", ["magic", "klayout"])
-def test_one_drc_error_from_step_signoff_fails(tmp_path, monkeypatch, tool):
+def test_one_drc_error_from_step_signoff_fails(tmp_path, monkeypatch, run, tool):
     drc = {"magic": {"errors": 0, "rules": {}}, "klayout": {"errors": 0, "rules": {}}}
     drc[tool] = {"errors": 1, "rules": {"m1.2": 1}}
-    so, res = _signoff(tmp_path, monkeypatch, {"match": True, "mismatches": 0,
+    so, res = _signoff(tmp_path, monkeypatch, run, {"match": True, "mismatches": 0,
                                                "property_errors": 0}, drc)
     assert so[f"drc_{tool}"] == 1
     assert unmet_ids(res) == [f"drc_{tool}"]
 
 
 # ------------------------------------------------------------------------ reporting
-def test_failing_row_is_listed_with_value(tmp_path, monkeypatch):
+def test_failing_row_is_listed_with_value(tmp_path, run):
     write(tmp_path)
     (tmp_path / "measure/extracted/ss_hot_low.json").write_text(json.dumps({**GOOD, "hd3": -65}))
-    res = run(tmp_path, monkeypatch)
+    res = run(tmp_path)
     assert unmet_ids(res) == ["hd3"]
     assert "ss_hot_low/e -65 vs <= -70" in res.unmet[0].reasons[0]
     assert "-74/-65*" in res.table
     assert res.exit_code == 0          # not released yet: misses are listed, not fatal
 
 
-def test_not_measured_row_is_unmet(tmp_path, monkeypatch):
+def test_not_measured_row_is_unmet(tmp_path, run):
     write(tmp_path, {k: v for k, v in GOOD.items() if k != "noise"},
           signoff={"drc_magic": 0, "drc_klayout": None, "lvs": 0})
-    res = run(tmp_path, monkeypatch)
+    res = run(tmp_path)
     assert unmet_ids(res) == ["noise", "drc_klayout"]
     assert all(r.reasons == ["not measured"] for r in res.unmet)
-    unmet_part = res.table.split("UNMET BINDING ROWS")[1]
-    assert "noise" in unmet_part and "not measured" in unmet_part
+    unmet_part = res.table.split("binding rows not met")[1]
+    assert "(2): noise, drc_klayout" in unmet_part
 
 
-def test_partly_measured_row_is_unmet(tmp_path, monkeypatch):
+def test_partly_measured_row_is_unmet(tmp_path, run):
     write(tmp_path, views=("schematic",))
-    res = run(tmp_path, monkeypatch)
+    res = run(tmp_path)
     assert "gm" in unmet_ids(res) and "loop_pm" in unmet_ids(res)   # both rows: both views
     gm = next(r for r in res.unmet if r.row.id == "gm")
     assert gm.reasons[0].startswith("not measured at tt/e")
 
 
-def test_stretch_rows_never_in_unmet_list(tmp_path, monkeypatch):
+def test_stretch_rows_never_in_unmet_list(tmp_path, run):
     write(tmp_path, {**GOOD, "pad_cap": 3.0, "mux_ron": None, "bw_01db": 2.0})
-    res = run(tmp_path, monkeypatch, released="1")
+    res = run(tmp_path, released="1")
     assert res.unmet == [] and res.exit_code == 0
     stretch = {r.row.id: r for r in res.rows if r.row.status == "stretch"}
     assert not any(r.met for r in stretch.values())
-    lines = res.table.split("UNMET BINDING ROWS")
+    lines = res.table.split("binding rows not met")
     assert "pad_cap" in lines[0] and "pad_cap" not in lines[1]
 
 
-def test_released_mode_fails_on_miss(tmp_path, monkeypatch):
+def test_released_mode_fails_on_miss(tmp_path, run):
     write(tmp_path, signoff={"drc_magic": 3, "drc_klayout": 0, "lvs": 0})
-    assert run(tmp_path, monkeypatch, released="1").exit_code == 1
-    assert run(tmp_path, monkeypatch, released="0").exit_code == 0
+    assert run(tmp_path, released="1").exit_code == 1
+    assert run(tmp_path, released="0").exit_code == 0
+
+
+def scratch_project(path, tag=None):
+    """A scratch copy of the checker (kiln/, data/, the spec, the fixtures) as a git repository
+    of its own, tagged ``tag`` if given: the CLI there reads that repository's tags, the only
+    source of the release state."""
+    import shutil
+    for d in ("kiln", "data", "tests/fixtures"):
+        shutil.copytree(ROOT / d, path / d, ignore=shutil.ignore_patterns("__pycache__"))
+    (path / "blocks" / "gmc_int").mkdir(parents=True)
+    shutil.copy(SPEC, path / "blocks" / "gmc_int" / "spec.yaml")
+    return scratch_repo(path, tag)
+
+
+def _cli(project, build, *extra):
+    return subprocess.run([sys.executable, "-m", "kiln.spec", "gmc_int", "--corners",
+                           ",".join(CORNERS), "--build", str(build), *extra], cwd=project,
+                          capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
 
 
 def test_cli_prints_table_writes_report_and_exits(tmp_path):
-    """KILN_RELEASED=1: the CLI exits 1 on a miss (0 before the first release)."""
-    write(tmp_path, {**GOOD, "gm": 700.0})
-    cmd = [sys.executable, "-m", "kiln.spec", "gmc_int", "--corners", ",".join(CORNERS),
-           "--build", str(tmp_path)]
-    for rel, rc in (("0", 0), ("1", 1)):
-        p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True,
-                           env={"KILN_RELEASED": rel, "PATH": "/usr/bin:/bin"})
+    """In a tagged repository the CLI exits 1 on a miss; untagged, 0."""
+    write(tmp_path / "b", {**GOOD, "gm": 700.0})
+    for tag, rc in ((None, 0), ("v0.1", 1)):
+        proj = scratch_project(tmp_path / f"proj_{tag}", tag)
+        p = _cli(proj, tmp_path / "b")
         assert p.returncode == rc, p.stderr
     assert "released: 1 binding row(s) unmet -> exit 1" in p.stderr
     out = p.stdout
-    assert out == (tmp_path / "spec_report.txt").read_text()
+    assert out == (tmp_path / "b" / "spec_report.txt").read_text()
     assert "852 uA/V +-5%" in out and "809.4..894.6" in out
-    assert "UNMET BINDING ROWS (1)" in out and "  gm " in out.split("UNMET")[1]
+    assert "binding rows not met (1): gm;" in out
+    assert "gm/" not in out.split("binding rows not met")[1]
     assert max(len(line) for line in out.splitlines()) <= 120
 
 
 def test_cli_passes_when_released_and_met(tmp_path):
-    write(tmp_path)
-    p = subprocess.run([sys.executable, "-m", "kiln.spec", "gmc_int", "--corners",
-                        ",".join(CORNERS), "--build", str(tmp_path)], cwd=ROOT,
-                       capture_output=True, text=True, env={"KILN_RELEASED": "1", "PATH": "/usr/bin:/bin"})
+    write(tmp_path / "b")
+    p = _cli(scratch_project(tmp_path / "proj", "v0.1"), tmp_path / "b")
     assert p.returncode == 0, p.stderr
-    assert "UNMET BINDING ROWS (0)" in p.stdout
+    assert "binding rows not met (0): none" in p.stdout
 
 
-def test_table_fits_120_columns_with_all_corners(tmp_path, monkeypatch):
-    monkeypatch.setenv("KILN_RELEASED", "0")
+def test_cli_fails_when_git_cannot_tell(tmp_path):
+    """A copy that is no git repository: the release state is unknown, and that is an error
+    (exit 2), never "not released"."""
+    import shutil
+    proj = scratch_project(tmp_path / "proj")
+    shutil.rmtree(proj / ".git")
+    write(tmp_path / "b")
+    # GIT_CEILING_DIRECTORIES: git must not find a repository enclosing the copy
+    p = subprocess.run([sys.executable, "-m", "kiln.spec", "gmc_int", "--corners",
+                        ",".join(CORNERS), "--build", str(tmp_path / "b")], cwd=proj,
+                       capture_output=True, text=True,
+                       env={"PATH": "/usr/bin:/bin", "GIT_CEILING_DIRECTORIES": str(tmp_path)})
+    assert p.returncode == 2, (p.returncode, p.stdout, p.stderr)
+    assert "release state" in p.stderr
+
+
+def test_table_fits_120_columns_with_all_corners(tmp_path, run):
     names = ["tt", "ss_hot_low", "ff_cold_high", "sf", "fs", "hh", "ll"]
     write(tmp_path, {k: v * 1.23456 for k, v in GOOD.items()}, corners=names)
-    res = spec.check("gmc_int", SPEC, names, build_dir=tmp_path)
+    res = run(tmp_path, corners=names)
     assert max(len(line) for line in res.table.splitlines()) <= 120
     for c in names:
         assert c in res.table
 
 
-def test_revised_noise_row_prints_brief_figure_beside_limit(tmp_path, monkeypatch):
-    write(tmp_path, {**GOOD, "noise": 27.0})
-    res = run(tmp_path, monkeypatch)
+def test_noise_row_holds_the_brief_figure(tmp_path, run):
+    """noise is held at the brief's 20 nV/rtHz: 27 nV/rtHz (the design's figure) misses."""
+    write(tmp_path, {**GOOD, "noise": 20.0})
+    res = run(tmp_path)
     line = next(ln for ln in res.table.splitlines() if ln.startswith("noise "))
-    assert re.search(r"<= 40\s+nV/rtHz\s+<= 20 nV/rtHz\s", line), line
+    assert re.search(r"<= 20\s+nV/rtHz\s+<= 20 nV/rtHz\s", line), line
     assert line.endswith("pass")
-    write(tmp_path, {**GOOD, "noise": 45.0})
-    res = run(tmp_path, monkeypatch)
-    unmet = res.table.split("UNMET BINDING ROWS")[1]
-    assert "noise" in unmet and "<= 40 nV/rtHz (brief <= 20 nV/rtHz)" in unmet
+    write(tmp_path, {**GOOD, "noise": 27.0})
+    res = run(tmp_path)
+    assert unmet_ids(res) == ["noise"]
+    assert res.unmet[0].reasons[0] == "tt/s 27 vs <= 20"
 
 
 # ------------------------------------------------------------------------ malformed specs
 @pytest.mark.parametrize("case, words", [
     ("missing_limit.yaml", ["row 'gain'", "no limit", "min and/or max"]),
     ("bad_status.yaml", ["row 'gain'", "'must'", "binding or stretch"]),
-    ("limit_not_brief.yaml", ["row 'idd'", "differs from the brief", "revised"]),
-    ("revised_too_far.yaml", ["row 'dc_gain'", "beyond 6 dB", ">= 60 dB"]),
+    ("limit_not_brief.yaml", ["row 'idd'", "differs from the brief", "never changes"]),
+    ("revised_limit.yaml", ["row 'noise'", "`revised`", "a limit never changes"]),
     ("missing_brief_row.yaml", ["'dc_gain'", "missing", "restore it"]),
     ("unknown_key.yaml", ["row 'idd'", "unknown key 'maximum'", "allowed keys"]),
-    ("two_revised.yaml", ["'noise'", "'dc_gain'", "keep one revision"]),
     ("project_claims_brief_row.yaml", ["row 'gm'", "row of the brief's table",
                                        "cannot be origin: project"]),
     ("record_with_limit.yaml", ["record #1", "exactly these keys", "has no limit"]),
@@ -284,34 +336,6 @@ def test_malformed_spec_gives_clear_error(case, words):
     assert msg.startswith(str(CASES / case))
     for w in words:
         assert w in msg
-
-
-def _doc_with_noise_at_brief():
-    """The spec with its one revision (noise) taken back to the brief's figure."""
-    doc = yaml.safe_load(SPEC.read_text())
-    noise = next(r for r in doc["parameters"] if r["id"] == "noise")
-    noise["max"], noise["revised"] = 20, {}
-    return doc
-
-
-def _revise(tmp_path, rid, limit, doc=None):
-    doc = doc or _doc_with_noise_at_brief()
-    row = next(r for r in doc["parameters"] if r["id"] == rid)
-    row.update(limit)
-    row["revised"] = {"limit": limit, "reason": "hand analysis"}
-    p = tmp_path / "spec.yaml"
-    p.write_text(yaml.safe_dump(doc))
-    return p
-
-
-def test_second_revision_is_refused(tmp_path):
-    """The real spec already revises noise: revising any other row as well is refused."""
-    doc = yaml.safe_load(SPEC.read_text())
-    p = _revise(tmp_path, "dc_gain", {"min": 57}, doc)
-    with pytest.raises(spec.SpecError, match="keep one revision"):
-        spec.load(p)
-    p = _revise(tmp_path, "idd", {"max": 5}, _doc_with_noise_at_brief())   # the brief's own
-    assert [r.id for r in spec.load(p).rows if r.revised] == ["idd"]
 
 
 def test_project_row_may_not_take_a_brief_id(tmp_path):
@@ -327,34 +351,27 @@ def test_project_row_may_not_take_a_brief_id(tmp_path):
             spec.load(p)
 
 
-@pytest.mark.parametrize("rid, limit, ok", [
-    ("dc_gain", {"min": 54}, True),
-    ("dc_gain", {"min": 53.9}, False),
-    ("idd", {"max": 10}, True),
-    ("idd", {"max": 10.5}, False),
-    ("noise", {"max": 40}, True),                    # the revision the spec carries
-    ("noise", {"max": 40.1}, False),
-    ("noise", {"max": 9}, False),
-    ("gm", {"min": 766.8, "max": 937.2}, True),     # +-10 %: twice the brief's tolerance
-    ("gm", {"min": 750.0, "max": 950.0}, False),
-    ("lvs", {"max": 1}, False),
-])
-def test_revision_limited_to_factor_two(tmp_path, rid, limit, ok):
-    p = _revise(tmp_path, rid, limit)
-    if ok:
-        row = next(r for r in spec.load(p).rows if r.id == rid)
-        assert row.revised["reason"]
-    else:
-        with pytest.raises(spec.SpecError, match="beyond"):
-            spec.load(p)
+def _eased(tmp_path, rid, side, value):
+    doc = yaml.safe_load(SPEC.read_text())
+    row = next(r for r in doc["parameters"] if r["id"] == rid)
+    row[side] = value
+    p = tmp_path / f"{rid}_{side}.yaml"
+    p.write_text(yaml.safe_dump(doc))
+    return p
 
 
-def test_revised_limit_printed_beside_brief(tmp_path, monkeypatch):
-    p = _revise(tmp_path, "dc_gain", {"min": 54})
-    write(tmp_path, {**GOOD, "dc_gain": 56.0})
-    res = run(tmp_path, monkeypatch, spec_path=p)
-    line = next(ln for ln in res.table.splitlines() if ln.startswith("dc_gain"))
-    assert ">= 54" in line and ">= 60 dB" in line and line.endswith("pass")
+@pytest.mark.parametrize("rid, side", [(r.id, side) for r in spec.load(SPEC).rows
+                                       if r.origin == "brief" for side in ("min", "max")
+                                       if getattr(r, side) is not None])
+def test_any_limit_off_the_brief_is_refused(tmp_path, rid, side):
+    """Each bound of each brief row, moved by 1e-6 (relative) either way, is refused: the
+    limit is the brief's figure, exactly; the figure itself loads."""
+    lim = getattr(rows()[rid], side)
+    assert spec.load(_eased(tmp_path, rid, side, lim)).rows
+    eps = 1e-6 * max(abs(lim), 1.0)
+    for v in (lim - eps, lim + eps):
+        with pytest.raises(spec.SpecError, match="differs from the brief"):
+            spec.load(_eased(tmp_path, rid, side, v))
 
 
 # ------------------------------------------------------------------------ spec against the brief
@@ -407,7 +424,7 @@ def test_brief_rows_parsed():
 def test_spec_rows_carry_the_briefs_figures():
     """Each brief row is a spec row of origin brief, with the brief's status, unit and figure
     (its `brief` text, read by kiln.spec as the same bounds); the checker's BRIEF_ROWS holds
-    it, so it cannot be dropped; an unrevised row's limit is the brief's figure."""
+    it, so it cannot be dropped; its limit is the brief's figure."""
     by = rows()
     for rid, (status, fig, item) in brief_rows().items():
         assert rid in by, f"brief row missing from spec.yaml: {item!r}"
@@ -417,27 +434,27 @@ def test_spec_rows_carry_the_briefs_figures():
         assert fig in " ".join(row.brief.split()), (rid, row.brief, fig)
         assert spec._brief_limit(row.brief) == spec._brief_limit(fig)
         assert re.search(r"[A-Za-z][A-Za-z/]*", fig).group(0) == row.unit, (rid, row.unit, fig)
-        if not row.revised:
-            lo, hi, _ = spec._brief_limit(fig)
-            assert (row.min, row.max) == pytest.approx((lo, hi)), rid
+        lo, hi, _ = spec._brief_limit(fig)
+        for got, want in ((row.min, lo), (row.max, hi)):
+            assert (got is None) == (want is None), rid
+            assert want is None or got == pytest.approx(want, rel=1e-12), rid
     # the spec's other rows are sign-off rows (max 0) or rows the project added
     extra = set(by) - set(brief_rows())
     assert {r for r in extra if by[r].origin == "brief"} == {"drc_magic", "drc_klayout", "lvs"}
     assert {r for r in extra if by[r].origin == "project"} == {"loop_pm"}
 
 
-def test_figures_of_record_printed_without_verdict(tmp_path, monkeypatch):
+def test_figures_of_record_printed_without_verdict(tmp_path, run):
     """The spec's ``record:`` figures appear after the unmet list, schematic/extracted per
     corner, and never enter it."""
     sp = spec.load(SPEC)
     assert [r.id for r in sp.record][:2] == ["code", "offset_mv"]
-    monkeypatch.setattr(spec, "_released", lambda: False)
     d = tmp_path / "gmc_int" / "measure"
     for v in ("schematic", "extracted"):
         (d / v).mkdir(parents=True)
         for c in ("tt",):
             (d / v / f"{c}.json").write_text(json.dumps({"code": 14 if v == "schematic" else 16}))
-    res = spec.check("gmc_int", corners="tt", build_dir=tmp_path / "gmc_int")
+    res = run(tmp_path / "gmc_int", corners="tt")
     tail = res.table.split("FIGURES OF RECORD")[1]
     assert "code" in tail and "14/16" in tail
     assert all(r.row.id != "code" for r in res.unmet)

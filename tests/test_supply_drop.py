@@ -61,7 +61,7 @@ def test_merge_rails_by_hand():
 
 
 def test_dc_solve_by_hand():
-    """A 1 mA load at the far end of 2 + 3 ohm, a 0-ohm link and a shorted pair: by hand."""
+    """A 1 mA load at the far end of 2 + 3 ohm, a 0-ohm link and a shorted pair: node voltages worked out from Ohm's law."""
     rs = [("p", "a", 2.0), ("a", "b", 3.0), ("b", "c", 0.0), ("a", "d", 7.0), ("d", "e", 1.0)]
     v = pex.dc_solve(rs, {"p"}, {"c": -1e-3})
     assert v["a"] == pytest.approx(-2e-3) and v["c"] == pytest.approx(-5e-3)

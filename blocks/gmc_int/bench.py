@@ -69,6 +69,8 @@ PINS = "vdd 0 inp inn outp outn vocm ibias t0 t1 t2 t3 t4"
 SUPPLIES = ("vdd", "vss")    # the pins every bench drives from an ideal source
 # loop probes: (tag, instances whose gate is broken together, terminal index of the gate)
 PROBES = (("a", ("XM2A",), 2), ("b", ("XM2B",), 2), ("cm", ("XMNVA", "XMNVB"), 2))
+# the decks ``run`` may leave out (op and sar always run); ``run(decks=...)`` selects
+DECKS = ("tune", "noise", "meas", "hd3", "qs", "swing", "loop", "mc")
 
 
 def conditions():
@@ -525,7 +527,7 @@ def _cplx(path):
     return a[:, 0], a[:, 1] + 1j * a[:, 2]
 
 
-def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True):
+def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True, decks=None):
     """Run the decks at each corner for one view; write measure/<view>/<corner>.json.
 
     The tune loop (``sar_deck``) runs first at every corner and picks the code every other
@@ -535,7 +537,22 @@ def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True):
     of corner tt (the spec row's corner). On the schematic view the pad, mux and path benches
     run too, and their stretch figures join the integrator's. ``loop=False`` leaves out the
     loop-gain decks (a planted fault's netlist, whose devices the probe cannot find).
+
+    ``decks`` (default None: every deck) names the decks to run besides ``op`` and ``sar``,
+    which always run (every other deck starts from the operating point and uses the tuned
+    code): any of ``DECKS``. A deck left out leaves its figures out of the results (and the
+    path's stretch figures go with ``qs``). Without ``meas``, ``gm`` is the tune loop's own
+    measurement at the tuned code (``gm_tuned_loop``: gm at 1 MHz through the same
+    differential AC short, read in the sar deck), which is also the gm the hd3 deck's bench
+    DAC returns and its HD3 is referred to. The product's flow passes no ``decks``; the
+    planted-fault tests run lean selections (op, sar, hd3; op, sar, meas, hd3).
     """
+    decks = set(DECKS if decks is None else decks)
+    unknown = decks - set(DECKS) - {"op", "sar"}
+    if unknown:
+        raise ValueError(f"unknown decks {sorted(unknown)}: op, sar and {', '.join(DECKS)}")
+    loop = loop and "loop" in decks
+    mc = mc and "mc" in decks
     cond = conditions()
     dut = Path(dut or SCHEMATIC).resolve()
     out = Path(out or BUILD / BLOCK)
@@ -553,7 +570,7 @@ def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True):
     # wave 1: the tune loop at every corner (and the full code table on the schematic)
     jobs = [(sim / f"sar_{c.name}", sar_deck(c, dut, cond, ns[c.name]), ["sar.txt"])
             for c in corners]
-    if view == "schematic":
+    if view == "schematic" and "tune" in decks:
         jobs += [(sim / f"tune_{c.name}", tune_deck(c, dut, cond, ns[c.name]), ["tune.txt"])
                  for c in corners]
     ngspice.run_all(jobs)
@@ -563,12 +580,17 @@ def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True):
     for c in corners:
         code, gms = tuned[c.name]
         n = ns[c.name]
-        jobs += [(sim / f"noise_{c.name}", noise_deck(c, dut, cond, code, n), ["noise.txt"]),
-                 (sim / f"meas_{c.name}", meas_deck(c, dut, cond, code, n), ["meas.txt", "gm.txt"]),
-                 (sim / f"hd3_{c.name}", hd3_deck(c, dut, cond, code, gms[code], n),
-                  ["tran.txt", "z.txt"])]
-        if view == "schematic":
+        if "noise" in decks:
+            jobs.append((sim / f"noise_{c.name}", noise_deck(c, dut, cond, code, n), ["noise.txt"]))
+        if "meas" in decks:
+            jobs.append((sim / f"meas_{c.name}", meas_deck(c, dut, cond, code, n),
+                         ["meas.txt", "gm.txt"]))
+        if "hd3" in decks:
+            jobs.append((sim / f"hd3_{c.name}", hd3_deck(c, dut, cond, code, gms[code], n),
+                         ["tran.txt", "z.txt"]))
+        if view == "schematic" and "qs" in decks:
             jobs.append((sim / f"qs_{c.name}", qs_deck(c, dut, cond, code, n), ["dc.txt"]))
+        if view == "schematic" and "swing" in decks:
             jobs.append((sim / f"swing_{c.name}", swing_deck(c, dut, cond, code), ["swing.txt"]))
         if loop:
             pd = probed(dut, sim / f"loop_{c.name}_dut.spice")
@@ -584,43 +606,52 @@ def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True):
     order = {"mc": 0, "hd3": 1, "meas": 2, "qs": 3, "swing": 4, "loop": 5, "noise": 6}
     jobs.sort(key=lambda j: order.get(Path(j[0]).name.split("_")[0], 9))
     ngspice.run_all(jobs)
-    extra = _path_figures(corners) if view == "schematic" else {}
+    extra = _path_figures(corners) if view == "schematic" and "qs" in decks else {}
 
     tone = cond["tone"]
     top = cond["codes"] - 1
     results = {}
     for c in corners:
         code, gms = tuned[c.name]
-        m = read_pairs(sim / f"meas_{c.name}" / "meas.txt")
-        nz = read_pairs(sim / f"noise_{c.name}" / "noise.txt")
-        f, gmf = _cplx(sim / f"meas_{c.name}" / "gm.txt")
-        z = np.loadtxt(sim / f"hd3_{c.name}" / "z.txt", ndmin=2)
-        tr = np.loadtxt(sim / f"hd3_{c.name}" / "tran.txt")
-        g1 = gmf[np.argmin(abs(np.log(f / cond["gm_freq_hz"])))]
-        g0 = gmf[0]
-        gm = float(g1.real)
-        hd3, v1 = modulator_hd3(tr[:, 0], tr[:, 1], z[0, 1], z[-1, 1], gm, cond)
-        band = f >= cond["loop"]["peak_f_hz"][0]
-        r = {"gm": gm * 1e6, "dc_gain": 20 * math.log10(m["a_ol"]),
-             "dc_gain_gmgout": 20 * math.log10(abs(g0.real * m["z_out"])),
-             "hd3": hd3, "hd3_residual_v": v1,
-             "gm_phase_deg": math.degrees(math.atan2(g1.imag, g1.real)),
-             "gm_peak_db": float(20 * np.log10(np.abs(gmf[band]).max() / abs(g1))),
-             "noise": nz["noise_vrthz"] * 1e9, "idd": m["idd"] * 1e3,
-             "cm_error_mv": m["cm_error"] * 1e3, "offset_mv": m["offset"] * 1e3,
-             "code": code, "tune_in_range": bool(gms[0] <= cond["gm_target"] <= gms[top]),
-             "gm_tuned_loop": gms[code] * 1e6, "gm_code_0": gms[0] * 1e6,
-             "gm_code_top": gms[top] * 1e6, **drops[c.name]}
+        gm = gms[code]                      # without meas: the tune loop's reading (see above)
+        r = {"gm": gm * 1e6}
+        if "meas" in decks:
+            m = read_pairs(sim / f"meas_{c.name}" / "meas.txt")
+            f, gmf = _cplx(sim / f"meas_{c.name}" / "gm.txt")
+            g1 = gmf[np.argmin(abs(np.log(f / cond["gm_freq_hz"])))]
+            g0 = gmf[0]
+            band = f >= cond["loop"]["peak_f_hz"][0]
+            gm = float(g1.real)
+            r = {"gm": gm * 1e6, "dc_gain": 20 * math.log10(m["a_ol"]),
+                 "dc_gain_gmgout": 20 * math.log10(abs(g0.real * m["z_out"]))}
+        if "hd3" in decks:
+            z = np.loadtxt(sim / f"hd3_{c.name}" / "z.txt", ndmin=2)
+            tr = np.loadtxt(sim / f"hd3_{c.name}" / "tran.txt")
+            hd3, v1 = modulator_hd3(tr[:, 0], tr[:, 1], z[0, 1], z[-1, 1], gm, cond)
+            r.update(hd3=hd3, hd3_residual_v=v1)
+        if "meas" in decks:
+            r.update({"gm_phase_deg": math.degrees(math.atan2(g1.imag, g1.real)),
+                      "gm_peak_db": float(20 * np.log10(np.abs(gmf[band]).max() / abs(g1)))})
+        if "noise" in decks:
+            nz = read_pairs(sim / f"noise_{c.name}" / "noise.txt")
+            r["noise"] = nz["noise_vrthz"] * 1e9
+        if "meas" in decks:
+            r.update({"idd": m["idd"] * 1e3, "cm_error_mv": m["cm_error"] * 1e3,
+                      "offset_mv": m["offset"] * 1e3})
+        r.update({"code": code, "tune_in_range": bool(gms[0] <= cond["gm_target"] <= gms[top]),
+                  "gm_tuned_loop": gms[code] * 1e6, "gm_code_0": gms[0] * 1e6,
+                  "gm_code_top": gms[top] * 1e6, **drops[c.name]})
         r.update({f"op_{k}": v for k, v in op_nodes[c.name].items()})
-        if view == "schematic":
+        if view == "schematic" and "qs" in decks:
             dc = np.loadtxt(sim / f"qs_{c.name}" / "dc.txt")
             r["hd3_qs"] = quasi_static_hd3(dc[:, 0], dc[:, 1], tone["amplitude_vdiff"])
             r["gm_slope"] = slope_at_zero(dc[:, 0], dc[:, 1]) * 1e6
+        if view == "schematic" and "swing" in decks:
             sw = np.loadtxt(sim / f"swing_{c.name}" / "swing.txt")
             r["hd3_swing"] = float(harmonic_dbc(sw[:, 0], sw[:, 1], tone["f_hz"],
                                                 tone["periods_record"],
                                                 cond["tran"]["samples_per_period"], order=3))
-            r.update(extra.get(c.name, {}))
+        r.update(extra.get(c.name, {}))
         if loop:
             r.update(loop_figures(sim / f"loop_{c.name}"))
         results[c.name] = r

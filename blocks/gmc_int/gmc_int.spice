@@ -1,4 +1,4 @@
-* Front-end Gm-C integrator of kiln-sigma, full form (issue 5).
+* Front-end Gm-C integrator of kiln-sigma, full form.
 * Each half (A shown; B mirrors it) is a source follower held at constant current by a loop:
 *   M1A (nfet_01v8 in deep n-well, body = source) follows inp at sa; MP1A feeds it I1 = 200 uA.
 *   The loop amplifier (PMOS common source MAA with sink MSA, Miller capacitance CCA with its

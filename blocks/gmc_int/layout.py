@@ -159,17 +159,12 @@ def _inst(layout, name, by, workdir, plan_name=None):
                 mirror=name in MID_MIRRORED)
 
 
-def cell(layout, workdir=None, resize=None):
+def cell(layout, workdir=None):
     """Build the integrator in ``layout``; return the kiln.layout.Assembly (top cell, the
-    layout's own netlist lines, and where each terminal landing sits). ``resize``
-    ({instance: {"L": um, "model": kit model, ...}}) draws those devices at other sizes (or
-    another fixed-width resistor model) than the schematic's: only for planted faults."""
+    layout's own netlist lines, and where each terminal landing sits). Every device is drawn
+    at the schematic's model and sizes (``SCHEMATIC``, next to this file)."""
     ports, devs = subckt(SCHEMATIC, TOP)
     by = {d.name: d for d in devs}
-    for name, params in (resize or {}).items():
-        params = dict(params)
-        by[name].model = params.pop("model", by[name].model)
-        by[name].params.update(params)
     placed = [n for mid, a in PLAN for n in mid + a + [mirror_name(x) for x in a]
               if n not in ("PAIR", "PAIR_R")] + list(PAIR)
     lost = sorted(set(by) - set(placed))
@@ -216,18 +211,18 @@ def _norm(lines):
     return sorted(k[:2] + (tuple(sorted(k[2] + tuple(v.items()))),) for k, v in out.items())
 
 
-def build(gds, workdir=None, resize=None):
+def build(gds, workdir=None):
     """Write the layout to ``gds``; return (top cell name, {"inst.term": [l, b, r, t] um}).
-    With ``resize`` (a planted fault, see ``cell``) the self-check against the schematic is
-    left to LVS."""
+    Before writing, the layout's own netlist is checked against the schematic's (devices,
+    nets, models and sizes); it refuses to write on any difference."""
     layout = db.Layout()
     layout.dbu = 0.001
-    asm = cell(layout, workdir, resize)
+    asm = cell(layout, workdir)
     top, lines = asm.cell, asm.netlist
     _, devs = subckt(SCHEMATIC, TOP)
     want = _norm(d.line() for d in devs)
     got = _norm(lines)
-    if want != got and not resize:
+    if want != got:
         extra = sorted(set(got) - set(want))[:4]
         miss = sorted(set(want) - set(got))[:4]
         raise ValueError(f"layout netlist differs from {SCHEMATIC}: layout only {extra}; "

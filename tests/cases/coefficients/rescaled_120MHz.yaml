@@ -1,5 +1,5 @@
 # Frozen reference: Table I rescaled from 240 MHz to 120 MHz by k/(C*fs) kept.
-# Worked by hand: every C doubles (Cu 3.65 pF -> 7.30 pF), every k unchanged.
+# Worked out from the rule, not by the code under test: every C doubles (Cu 3.65 pF -> 7.30 pF), every k unchanged.
 # Compared in tests/test_coeffs.py with rtol 1e-9 and atol 1e-6 (pF or uA/V).
 fs_hz: 120.0e+6
 caps_pF: {C1: 7.30, C2: 7.30, C3: 7.30, C4: 14.60, C5: 14.60}

@@ -11,8 +11,9 @@ through layout, DRC, LVS and parasitic extraction. The specification is the user
 On a fresh machine with the SKY130 kit at `$PDK_ROOT/sky130A` (`PDK=sky130A`):
 
 ```
-make          # set-up, then the main job: layout, DRC, LVS, extraction, benches, spec table, model
-make test     # set-up, the main job, then the test suite (what CI runs: .ci/run)
+make          # set-up, then the main job: layout, DRC, LVS, extraction, benches, spec table,
+              # model, and the one unmet list
+make test     # set-up, the main job, the test suite, then the unmet list again (CI: .ci/run)
 ```
 
 Set-up (`scripts/setup.sh`, a prerequisite of both) installs ngspice, Magic, Netgen and KLayout
@@ -24,28 +25,45 @@ behavioural model's figures (also the last step of `make`); `make bench` times t
 loop against pydsm (it installs pydsm, `requirements-bench.txt`, and Debian's libopenblas-dev
 that pydsm builds against).
 
-`make` ends with the spec table of each block: each row's limit, the brief's figure beside it,
-the value measured at every CI corner of `tests/fixtures/corners.yaml` on the schematic and on
-the extracted netlist (`schematic/extracted`), and pass or fail; then the single list
-`UNMET BINDING ROWS`. Before the first release (git tag) an unmet row does not fail the run; a
-failed DRC, LVS, extraction or bench always does, with a report in
-`build/<block>/<step>_fail.txt`. From the first tag on, an unmet binding row fails too.
+`make` prints the spec table of each block: each row's limit (the brief's figure, exactly: no
+limit of the brief's table is eased), the brief's figure beside it, the value measured at
+every CI corner of `tests/fixtures/corners.yaml` on the schematic and on the extracted netlist
+(`schematic/extracted`), and pass or fail. It ends with **the one unmet list**
+(`python -m kiln.items`, also `make unmet`; written to `build/unmet.txt`): every binding row
+or cell not met, with its figures; every item of the brief not yet built (parts, views,
+invariants, proofs, planted faults, the next release's blocks, the CI bound), with its reason;
+every test case held at its limit that misses (a *listed miss*, with its figure); and every
+check that cannot decide (a missing file or record). The items and the check that decides each
+from the files a run writes are in `data/brief_items.yaml`. The list is empty only when every
+item is built and met. `make test` prints it again after the test suite, with the tests'
+records (`build/items/`).
+
+The release state is the repository's tags, and nothing else (`kiln/release.py`; a git error
+is an error, never "not released"). Before the first tag the list gates nothing; from the
+first tag on, a list that holds an item fails the run, except an item that three recorded
+attempts and an analysis show out of reach (`attempts:` and `analysis:` in the items file),
+printed with its best figure. `make release VERSION=v0.1` runs `make test` and tags only if
+the list holds no other item (`python -m kiln.release --tag`). A failed DRC, LVS, extraction
+or bench always fails the run, with a report in `build/<block>/<step>_fail.txt`.
 
 A tool run that needs the kit and finds none (or an unknown `$PDK`) says `nokit`; the test
-suite then fails unless given `--allow-nokit` (CI never gives it: the kit is on our machines).
+suite then fails unless given `--allow-nokit` (CI never gives it: the kit is on the project's
+machines).
 
 ## Layout of the project
 
 | path | what |
 |---|---|
-| `kiln/` | shared Python: kit lookup (`kit`), corners, batch ngspice through spicelib (`ngspice`), device macros from Magic's generators (`devices`), design rules looked up in the kit's deck (`rules`), the analog floorplan: halves mirrored about one axis, channels and local trunks (`floorplan`, on the types of `layout`), DRC (`drc`), LVS and extraction (`lvs`, `pex`), exact RC reduction of extracted netlists (`pexreduce`), matched-pair R/C check and the schematic's nets found in an extraction (`pairs`), loop probes on either view (`loopprobe`), planted layout faults (`plants`), the flow (`flow`), spec checker (`spec`), coefficient rescaling (`coeffs`) |
+| `kiln/` | shared Python: kit lookup (`kit`), corners, batch ngspice through spicelib (`ngspice`), device macros from Magic's generators (`devices`), design rules looked up in the kit's deck (`rules`), the analog floorplan: halves mirrored about one axis, channels and local trunks (`floorplan`, on the types of `layout`), DRC (`drc`), LVS and extraction (`lvs`, `pex`), exact RC reduction of extracted netlists (`pexreduce`), matched-pair R/C check and the schematic's nets found in an extraction (`pairs`), loop probes on either view (`loopprobe`), planted layout faults and patched copies (`plants`), the flow (`flow`), spec checker (`spec`), the one unmet list (`items`), the release state and tagger (`release`), coefficient rescaling (`coeffs`) |
 | `blocks/gmc_int/` | front-end Gm-C integrator: `gmc_int.spice` (schematic netlist), `sizing.py` (hand analysis, printed beside the simulated figures by `make`), `bench.py` + `bench.yaml` (benches), `layout.py` (the floorplan: rows, mirror pairs, terminal sides, wire widths), `spec.yaml`, `pairs.yaml` (matched nets, kiln.pairs) |
 | `blocks/pad/`, `blocks/mux/` | the analog input pad (`pad_ana`: dual diodes, series res_high_po, secondary clamp) and the differential 2:1 transmission-gate mux (`mux2`, select inverter inside), schematic level: netlist, `sizing.py`, `bench.py` (pad capacitance and current balance; mux on-resistance) |
 | `blocks/path.py` | the pads and the mux in front of the integrator: the instance lines every integrator bench pastes, and the path's own bench (-0.1 dB bandwidth, noise) |
 | `sdm/` | the behavioural modulator, a package of its own: the loop read from Table I and its synthesis (`loop`), exact discretisation (`discrete`), the sample loop with quantizers, element DACs and DWA (`engine`), digital cancellation (`cancel`), coherent FFT and SQNR (`spectrum`), the front end's measured figures (`frontend`), `make model` (`report`), `make bench` (`bench`) |
-| `data/coefficients.yaml` | Table I of the seed paper (loop coefficients at 240 MHz) |
+| `data/coefficients.yaml` | Table I of the seed paper, "A 12-bit@40MS/s Gm-C Cascade 3-2 Continuous-Time Sigma-Delta Modulator" (loop coefficients at 240 MHz) |
+| `data/brief_items.yaml` | every item of the brief with the check that decides it (read by `kiln.items`) |
+| `scripts/` | `setup.sh` (the set-up of both commands), `halfwidth_attempts.py` (`make attempts`) |
 | `tests/fixtures/` | files copied by `cp` from `../shared` (corner list, test tone, the brief) |
-| `tests/cases/` | test inputs the project writes itself (malformed specs, coefficient files, LVS cases) |
+| `tests/cases/` | test inputs the project writes itself (malformed specs, coefficient files, LVS cases, the plants' patches) |
 | `build/` | everything generated (GDS, DRC reports, extracted netlists, run folders, logs): never committed |
 
 Each step of `make` is one call of `python -m kiln.flow <step> <block>` and writes real files
@@ -67,7 +85,7 @@ sinks; a CMFB of two degenerated pairs against `vocm` sets the sinks' variable p
 res_high_po halves with an nfet switch at its centre (the differential virtual ground: the
 switch sees no signal swing). The tune code pins `t0..t4` are driven by the bench.
 
-## The floorplan (issue 7)
+## The floorplan
 
 `blocks/gmc_int/layout.py` states the plan as a designer draws it, and `kiln.floorplan` builds
 it: one vertical axis of symmetry, the A half left of it and the B half its mirror image (each
@@ -97,23 +115,45 @@ supplies are a mesh of a wide track in every channel they land in and 6 um met4 
 both outer edges, fed on the axis: the vdd pin at the top between the fold tops (2.2 mA),
 the vss pin at the bottom between the tails and sinks (2.6 mA), so each rail reaches both
 halves alike (with the vss pin at one edge, the far half's output sink sat 3 mV higher and
-the extracted offset was 14.8 mV). `tests/test_floorplan.py` holds the mirror placement, the
+the extracted offset was 14.8 mV: `make` on the layout before commit 5dfc852, which moved the
+pins to the axis). `tests/test_floorplan.py` holds the mirror placement, the
 mirror wiring of every net that no axis device touches, and the pair's mirrored halves;
 `tests/test_pairs.py` the extracted R and C of the matched nets (`blocks/gmc_int/pairs.yaml`).
 
-## First milestone (issue 5): the table confirmed, one row revised
+## The specification: the brief's limits, and what misses
 
-The hand analysis (`python -m blocks.gmc_int.sizing`, printed by `make` beside the simulated
-figures) and the benches confirm every row of the brief's table but one, at every CI corner on
-the schematic: gm 852 uA/V +-5 % after the tune, DC gain >= 60 dB, HD3 <= -70 dBc, supply
-current <= 5 mA, offset sigma <= 2 mV. The one revision, written in `spec.yaml` with its reason
-and printed beside the brief's figure in every table, is **input noise: 40 nV/rtHz (brief:
-20)**: each of the four bias sources in the signal path of a half must carry the 256 uA peak
-signal current with margin, and at the 1.71 V corner they can have no more than ~0.25 V of
-overdrive; the budget (tails 15.6, sinks 11.9, fold tops 10.0, input followers 9.5, CMFB sinks
-7.2, feeds 4.4, the degeneration floor 4.4, pad and mux 2.2 nV/rtHz) sums to 26 nV/rtHz. The
-project adds one binding row of its own, `loop_pm` (local loops' phase margin >= 45 deg). The
-limits are fixed from here on.
+`blocks/gmc_int/spec.yaml` holds every row of the brief's table at the brief's own figure:
+gm 852 uA/V +-5 % after the tune, DC gain >= 60 dB, HD3 <= -70 dBc, input noise <= 20 nV/rtHz,
+supply current <= 5 mA, offset sigma <= 2 mV (binding); pad capacitance <= 1 pF, mux
+on-resistance <= 200 ohm, -0.1 dB bandwidth >= 10 MHz (stretch: measured and printed, gating
+nothing); DRC (both decks) and LVS as rows with max 0. `kiln.spec` refuses any limit that
+differs from the brief's figure and any `revised` entry; `tests/test_spec.py` reads the brief
+(`tests/fixtures/BRIEF.md`) and moves each bound of each row by 1e-6 either way to show it.
+The project adds one binding row of its own, `loop_pm` (the local loops' phase margin
+>= 45 deg).
+
+**Input noise misses the brief's 20 nV/rtHz** at every CI corner on both views: 25.7 to
+28.3 nV/rtHz (table below). The hand analysis (`python -m blocks.gmc_int.sizing`, printed by
+`make`) gives the same picture device by device: the plain MOS bias sources in the signal
+path (tails, output sinks, fold tops, the followers' feeds, the CMFB sinks) dominate the
+budget. The row stands in the unmet list, with its cells, until the front end is redesigned
+for it; no limit was eased to hide it.
+
+Figures of the current design, schematic / extracted, at the CI corners (from `make` on the
+design of commit 7289549; this landing changes no circuit or layout, and its clean-clone
+`make test` printed the same spec table):
+
+| corner | code | gm uA/V | DC gain dB | HD3 dBc | noise nV/rtHz | idd mA | loop PM deg |
+|---|---|---|---|---|---|---|---|
+| tt | 13 / 14 | 851.5 / 857.6 | 70.2 / 69.3 | -75.8 / -73.5 | 27.1 / 27.1 | 3.87 / 3.85 | 58.4 / 64.0 |
+| ss_hot_low | 15 / 16 | 843.8 / 850.3 | 66.0 / 64.4 | -74.7 / -71.2 | 28.3 / 28.3 | 3.85 / 3.83 | 58.4 / 64.4 |
+| ff_cold_high | 11 / 12 | 848.7 / 857.0 | 71.1 / 70.4 | -77.8 / -76.0 | 25.7 / 25.7 | 3.88 / 3.87 | 60.7 / 60.7 |
+| hh | 20 / 21 | 850.0 / 851.5 | 70.2 / 69.2 | -75.5 / -73.2 | 27.1 / 27.3 | 3.87 / 3.85 | 61.9 / 67.6 |
+| ll | 5 / 6 | 848.5 / 856.8 | 70.1 / 69.4 | -76.1 / -73.9 | 27.1 / 27.1 | 3.87 / 3.86 | 54.1 / 57.1 |
+
+Offset sigma (40 fixed seeds, tt_mm): 1.13 mV on both views. Stretch rows (schematic only: the
+pad and mux are not laid out yet): pad capacitance 0.072 to 0.096 pF, mux on-resistance 85 to
+181 ohm, -0.1 dB bandwidth 260 to 323 MHz.
 
 ## What the benches measure, and how
 
@@ -153,7 +193,8 @@ limits are fixed from here on.
   comes from a second Magic pass, run beside the main one, that leaves the wells and the
   substrate taps out (`kiln.pex.RAIL_SKIP`): in one pass they add ~117 k resistors of well
   and substrate sheet that carry only leakage, no exact reduction shrinks them, and each
-  extracted operating point took 5-9 minutes. The network is reduced exactly by
+  extracted operating point took 5-9 minutes (measured when the rail pass came in, commit
+  023ecd0). The network is reduced exactly by
   `kiln.pexreduce` (series, parallel and star-mesh elimination; resistors under 0.5 ohm
   shorted), and LVS is run again on the reduced netlist, which is the one simulated. The
   extracted benches report the **supply drop** at each corner's operating point
@@ -165,17 +206,38 @@ limits are fixed from here on.
   shorted; a nodal solve) must agree within 5 % (C) and 5 % or 0.5 ohm (R). Extracted nets
   are found by matching the extraction to the schematic as LVS does. `make` prints the table
   and writes `build/gmc_int/pairs.json`; `tests/test_pairs.py` gates it.
-- **Planted faults** (`tests/test_plants.py`, each on its own copy in
+- **Planted faults** (`tests/test_plants.py`, each in its own emptied folder
   `build/gmc_int/plants/<plant>/`): a met1 spacing cut must fail both DRC decks; one
   degeneration resistor shorted pad to pad in met1 must fail LVS and, extracted and tuned at
-  tt, the gm and HD3 rows; one unit drawn 15 % short must be an LVS property error; the cuts
-  of one stub removed (an opened net) must fail LVS; one side's degeneration drawn at half
-  width must fail LVS and, at hh, run the tune out of range and fail the gm row. Its HD3 is
-  printed, not asserted: the brief's "halving one side's degeneration resistor width must
-  fail HD3" does not hold in this kit and topology. RA and RB sit in series on the floating
-  centre node, so only their sum sets gm and the tune restores it with more trim, and the
-  kit's res_high_po model is linear (its voltage coefficient is commented out in the kit),
-  so a narrower resistor adds no distortion of its own.
+  tt, the gm and HD3 rows; the cuts of one stub removed (an opened net) must fail LVS. Two
+  plants are patches, not switches: `tests/cases/plants/missized_ra.patch` (RA1 drawn 15 %
+  short in L) and `halfwidth_ra.patch` (RA1 and RA2 drawn as res_high_po_2p85 at the
+  schematic's L) are applied by the test to a copy of `blocks/gmc_int/`
+  (`kiln.plants.patched_copy`: git apply, no fuzz; each patch says in its first lines that it
+  is a deliberate test bug, and a test fails when one no longer applies). The copy's layout
+  generator draws from the copy's netlist, and LVS against the real schematic must report the
+  fault (the mis-sized unit as a property error). The product's generator has no switch: its
+  check of the layout against the schematic is always on. The shorted and half-width plants
+  are extracted and benched lean (`bench.run(decks=("hd3",))`: operating point, tune loop,
+  HD3 deck; gm is the tune loop's 1 MHz reading) while the DRC and LVS plants run. Each plant
+  test writes its record for the unmet list (`proof.*`, `fault.*` in `data/brief_items.yaml`).
+- **The half-width proof is a listed miss.** The half-width plant fails LVS and, at hh, runs
+  the tune out of range and fails the gm row; but the brief's "halving one side's degeneration
+  resistor width must fail HD3" does not hold. Measured at every CI corner by
+  `tests/test_plants.py` (`make test`; the figures below from its run on this landing's
+  tree), the plant's HD3 is -73.8 (tt), -71.2 (ss_hot_low), -76.2 (ff_cold_high), -74.2 (hh)
+  and -73.9 (ll) dBc, within 1 dB of the design's own extracted figures. Why: RA and RB sit in
+  series on the floating centre node, so only their sum sets gm and the tune restores it with
+  more trim; and the kit's combined ngspice library, which the benches load
+  (`libs.tech/combined/sky130.lib.spice`), maps each fixed-width res_high_po to the scalable
+  model, whose voltage-coefficient models are commented out ("to be verified in the future"),
+  so the resistors simulate linear. The kit's fixed-width model files
+  (`libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_high_po_<w>.model.spice`) do carry voltage
+  coefficients (vc1_body, vc2_body, vc1_raw_end to vc3_raw_end); the hand analysis in the test
+  module puts the half-width RA's own HD3, from those coefficients, near -112 dBc against the
+  tuned fundamental, some 40 dB under the row. The recorded attempts (`make attempts`,
+  `scripts/halfwidth_attempts.py`: the corners CI does not run, no re-tune, the schematic) and
+  their figures are in the item's `attempts:` in `data/brief_items.yaml`.
 - **Hand analysis** (`python -m blocks.gmc_int.sizing`): resistors from the kit's model
   equation, each transistor's gm, gds and drain noise from a one-run characterisation at its
   branch current, mismatch from the kit's `sw_mm_vth0` coefficients (Pelgrom), and textbook
@@ -188,8 +250,8 @@ limits are fixed from here on.
 Both stages of the cascade 3-2, continuous time, simulated exactly at the sampling instants:
 each stage's CT state equations are discretised for NRZ DACs with an excess loop delay tau by
 matrix exponentials (the DAC pulse split at the delay instant; checked against `solve_ivp` to
-1e-9), and a sine input is integrated exactly too. Our reading of the paper's Fig. 1 (not in
-its text), states in volts on the integrating capacitors, summing nodes loaded by 1/ku:
+1e-9), and a sine input is integrated exactly too. This project's reading of the seed paper's
+Fig. 1 (not in its text), states in volts on the integrating capacitors, summing nodes loaded by 1/ku:
 
 ```
 C1 x1' = kin1 u - kfb1 v1 - g_fe x1          y1 = (kff0 u + kff1 x1 + kff2 x2 + kff3 x3 - kd1 v1)/ku
@@ -201,8 +263,8 @@ C5 x5' = kg4 x4
 
 kd1, kd2 are the DAC2 (excess-loop-delay) branches; g_fe is the front end's output
 conductance. Kept from Table I: C1..C5, kin1, kfb1, kg1, kin2, kfb2, kr2, kg4 and the product
-kg2 kr1; they set the NTF zeros (0 and 9.263 MHz; 5.480 MHz), Schreier's optimum for a
-5th-order NTF at OSR 6 within 2.5 %. Changed, with the reasons (`sdm/loop.py` holds the
+kg2 kr1; they set the NTF zeros (0 and 9.263 MHz; 5.480 MHz, as `make model` prints them at
+commit 7289549), Schreier's optimum for a 5th-order NTF at OSR 6 within 2.5 %. Changed, with the reasons (`sdm/loop.py` holds the
 analysis):
 
 | coefficient | change | reason |
@@ -213,7 +275,7 @@ analysis):
 | kg5, kff5 | re-synthesised, kff5 added | an NRZ 2nd-order stage needs two feed-forward weights and a DAC2 gain |
 | kg3 | not used | the inter-stage path is stage 1's error through kin2 alone |
 | ge | added: 2 at tau 0.5, 1 at tau 1 | stage 1's error is 1/15 of full scale; at one clock of delay e1 carries the code step and ge = 2 overloads stage 2 |
-| kg2, kr1 | 5/3 ku, 3 ku (Table I: 5, 1 ku) | x3 scaled by 3 to stay within Table II's 0.3 V (unscaled it passes 0.3 V from -7 dBFS, 0.54 V at the -2 dBFS peak); the product and the zero are kept |
+| kg2, kr1 | 5/3 ku, 3 ku (Table I: 5, 1 ku) | x3 scaled by 3 to stay within Table II's 0.3 V (unscaled it passes 0.3 V from -7 dBFS, 0.54 V at the -2 dBFS peak: `sdm/loop.py`'s analysis); the product and the zero are kept |
 
 The target NTFs keep the Table I zeros and take maximally flat poles at H_inf 2.5 (stage 1) and
 2.0 (stage 2); the feed-forward weights and DAC2 gains are solved so that the sampled loop is
