@@ -346,7 +346,9 @@ def check_test(record, ctx):
         fig = fig[:600] + " ... (whole figure in " + _rel(p, ctx) + ")"
     if d["outcome"] == "met":
         return []
-    text = " ".join(str(d.get("detail") or "").split())[:400]
+    first = (str(d.get("detail") or "").strip().splitlines() or [""])[0]
+    text = " ".join(first.split())
+    text = text if len(text) <= 240 else text[:240] + " ..."
     if d["outcome"] == "error":
         return [(f"not decided: test {d.get('test')} crashed: {text}", fig)]
     return [(f"miss: {d.get('test')}: {text}", fig)]
@@ -409,7 +411,10 @@ def report(items, entries, released):
         tag = ""
         if e.item.listed and e.text.startswith("miss"):
             tag = "listed miss, "
-        if e.item.attempts:
+        if e.item.out_of_reach():
+            tag += (f"out of reach by analysis and {len(e.item.attempts)} recorded attempts "
+                    "(may stand at a release), ")
+        elif e.item.attempts:
             tag += f"attempts {len(e.item.attempts)} of {OUT_OF_REACH_ATTEMPTS}, "
         fig = f" [figure: {e.figure}]" if e.figure else ""
         text = f"{e.item.kind:<9} {e.item.id:<{w}} {tag}{e.text}{fig}"

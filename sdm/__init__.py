@@ -1,5 +1,7 @@
 """kiln-sigma behavioural model: the cascade 3-2 continuous-time sigma-delta modulator.
 
+The seed paper, cited by its tables and figures below: "A 12-bit@40MS/s Gm-C Cascade 3-2 Continuous-Time Sigma-Delta Modulator".
+
 A package of its own beside ``kiln/`` (the sign-off flow). Modules, one job each:
 
 - ``loop``      the CT state equations of both stages from Table I (``kiln.coeffs``), the NTF

@@ -1,5 +1,7 @@
 """``make model``: the behavioural modulator's figures, printed and written under build/model/.
 
+Tables cited are those of the seed paper, "A 12-bit@40MS/s Gm-C Cascade 3-2 Continuous-Time Sigma-Delta Modulator".
+
 Prints, for each excess loop delay of ``loop.TAUS``: the coefficients, each stage's NTF zeros
 (``NTF zeros stage N: ... MHz``), max |pole| and H_inf, the state swings against Table II's
 0.3 V, ``peak SQNR X dB at Y dBFS`` from a -30..0 dBFS sweep, the SQNR at the fixture's

@@ -42,6 +42,44 @@ def pdk():
         pytest.skip(str(e))
 
 
+# ------------------------------------------------------------------ scratch repositories
+def scratch_repo(path, tag=None):
+    """A git repository at ``path`` (created if need be) with one commit of what it holds,
+    tagged ``tag`` if given: the release state kiln.release reads is its tags alone."""
+    import subprocess
+    path.mkdir(parents=True, exist_ok=True)
+    git = ["git", "-C", str(path), "-c", "user.name=kiln test", "-c",
+           "user.email=test@kiln.invalid"]
+    subprocess.run(git + ["init", "-q"], check=True)
+    subprocess.run(git + ["add", "-A"], check=True)
+    subprocess.run(git + ["commit", "-q", "--allow-empty", "-m", "scratch"], check=True)
+    if tag:
+        subprocess.run(git + ["tag", tag], check=True)
+    return path
+
+
+def scratch_project(path, items_text=None, tag=None):
+    """A copy of the checkers (kiln/, data/, the fixtures, the integrator's spec, and a file
+    present.txt) as a git repository of its own: their CLIs run there read its tags.
+    ``items_text``: the copy's data/brief_items.yaml instead of the project's."""
+    from kiln import ROOT
+    for d in ("kiln", "data", "tests/fixtures"):
+        shutil.copytree(ROOT / d, path / d, ignore=shutil.ignore_patterns("__pycache__"))
+    (path / "blocks" / "gmc_int").mkdir(parents=True)
+    shutil.copy(ROOT / "blocks" / "gmc_int" / "spec.yaml", path / "blocks" / "gmc_int")
+    if items_text is not None:
+        (path / "data" / "brief_items.yaml").write_text(items_text)
+    (path / "present.txt").write_text("x\n")
+    return scratch_repo(path, tag)
+
+
+@pytest.fixture(scope="module")
+def repos(tmp_path_factory):
+    """{False: an untagged scratch repository, True: a tagged one}."""
+    d = tmp_path_factory.mktemp("repos")
+    return {False: scratch_repo(d / "untagged"), True: scratch_repo(d / "tagged", "v0.1")}
+
+
 def _measured(view):
     """{corner: figures} of the integrator's benches on ``view`` at every CI corner, as `make`
     wrote them (build/gmc_int/measure/<view>/); the view's flow runs once when a file or a

@@ -1,4 +1,5 @@
-"""Table I coefficients rescaled 240 MHz -> 120 MHz with k/(C*fs) kept."""
+"""Table I coefficients of the seed paper, "A 12-bit@40MS/s Gm-C Cascade 3-2 Continuous-Time
+Sigma-Delta Modulator", rescaled 240 MHz -> 120 MHz with k/(C*fs) kept."""
 import subprocess
 import sys
 from pathlib import Path

@@ -19,25 +19,10 @@ import yaml
 from kiln import ROOT, corners, items, release
 from kiln.netlist import subckt
 
+from conftest import scratch_project
+
 CI = [c.name for c in corners.pick()]
 BRIEF = ROOT / "tests" / "fixtures" / "BRIEF.md"
-
-
-def scratch_repo(path, tag=None):
-    path.mkdir(parents=True, exist_ok=True)
-    git = ["git", "-C", str(path), "-c", "user.name=kiln test", "-c", "user.email=test@kiln.invalid"]
-    subprocess.run(git + ["init", "-q"], check=True)
-    subprocess.run(git + ["add", "-A"], check=True)
-    subprocess.run(git + ["commit", "-q", "--allow-empty", "-m", "scratch"], check=True)
-    if tag:
-        subprocess.run(git + ["tag", tag], check=True)
-    return path
-
-
-@pytest.fixture(scope="module")
-def repos(tmp_path_factory):
-    d = tmp_path_factory.mktemp("repos")
-    return {False: scratch_repo(d / "untagged"), True: scratch_repo(d / "tagged", "v0.1")}
 
 
 def ctx(tmp_path, repos, released=False, **kw):
@@ -345,18 +330,6 @@ def test_no_variable_sets_the_release_state():
         assert gone not in f.read_text(), f
 
 
-def scratch_project(path, items_text=None, tag=None):
-    """A copy of the checker as a git repository of its own (the CLI there reads its tags)."""
-    for d in ("kiln", "data", "tests/fixtures"):
-        shutil.copytree(ROOT / d, path / d, ignore=shutil.ignore_patterns("__pycache__"))
-    (path / "blocks" / "gmc_int").mkdir(parents=True)
-    shutil.copy(ROOT / "blocks/gmc_int/spec.yaml", path / "blocks/gmc_int/spec.yaml")
-    if items_text is not None:
-        (path / "data" / "brief_items.yaml").write_text(items_text)
-    (path / "present.txt").write_text("x\n")
-    return scratch_repo(path, tag)
-
-
 def _cli(proj, *args, mod="kiln.items", env=None):
     return subprocess.run([sys.executable, "-m", mod, *args], cwd=proj, capture_output=True,
                           text=True, env={"PATH": "/usr/bin:/bin", **(env or {})})
@@ -391,7 +364,7 @@ def test_cli_exit_follows_the_tags(tmp_path, text, tag, rc):
     n = 0 if text == ALL_MET else 1
     assert out.startswith(f"UNMET ({n}):")
     if text.startswith("items:\n  - id: proof.a") and rc == 0:
-        assert "attempts 3 of 3" in out
+        assert "out of reach by analysis and 3 recorded attempts" in out
 
 
 def test_cli_fails_when_git_cannot_tell_or_the_file_is_garbled(tmp_path):

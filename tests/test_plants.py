@@ -302,7 +302,8 @@ def test_halfwidth_degeneration_fails_hd3(halfwidth, benched, rows, record_prope
     record_property("figure", fig)
     print(f"planted {what}: {fig}")
     missed = [c for c, r in t.items() if not rows["hd3"].ok(r["hd3"])]
-    assert missed, f"the HD3 row holds at every CI corner with the plant: {fig}"
+    assert missed, (f"the HD3 row ({rows['hd3'].limit_text()} dBc) holds at every CI corner "
+                    "with the plant (per corner in the figure)")
 
 
 # ----------------------------------------------------------- hand analysis: RA's own HD3

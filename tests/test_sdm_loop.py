@@ -1,4 +1,5 @@
-"""The loop read from Table I (sdm.loop): zeros, synthesis, stability, bad input."""
+"""The loop read from Table I of the seed paper, "A 12-bit@40MS/s Gm-C Cascade 3-2 Continuous-Time Sigma-Delta Modulator" (sdm.loop): zeros,
+synthesis, stability, bad input."""
 import math
 from pathlib import Path
 

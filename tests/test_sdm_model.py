@@ -1,4 +1,5 @@
-"""``make model`` (sdm.report) and the front end taken from ngspice (sdm.frontend)."""
+"""``make model`` (sdm.report) and the front end taken from ngspice (sdm.frontend). Tables cited
+are those of the seed paper, "A 12-bit@40MS/s Gm-C Cascade 3-2 Continuous-Time Sigma-Delta Modulator"."""
 import json
 import re
 

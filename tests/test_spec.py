@@ -16,6 +16,8 @@ import yaml
 
 from kiln import FIXTURES, ROOT, corners, flow, spec
 
+from conftest import scratch_project
+
 SPEC = ROOT / "blocks" / "gmc_int" / "spec.yaml"
 CASES = ROOT / "tests" / "cases" / "spec"
 CORNERS = ["tt", "ss_hot_low", "ff_cold_high"]
@@ -34,31 +36,11 @@ def write(build, values=GOOD, signoff=None, corners=CORNERS, views=("schematic",
     (build / "signoff.json").write_text(json.dumps(signoff if signoff is not None else SIGNOFF_OK))
 
 
-def scratch_repo(path, tag=None):
-    """A scratch git repository (one commit; tagged ``tag`` if given): the release state the
-    checker reads is its tags, and nothing else."""
-    path.mkdir(parents=True, exist_ok=True)
-    git = ["git", "-C", str(path), "-c", "user.name=kiln test", "-c", "user.email=test@kiln.invalid"]
-    subprocess.run(git + ["init", "-q"], check=True)
-    (path / "README").write_text("scratch\n")
-    subprocess.run(git + ["add", "README"], check=True)
-    subprocess.run(git + ["commit", "-q", "-m", "scratch"], check=True)
-    if tag:
-        subprocess.run(git + ["tag", tag], check=True)
-    return path
-
-
-@pytest.fixture(scope="module")
-def repos(tmp_path_factory):
-    """{"0": an untagged scratch repository, "1": a tagged one}."""
-    d = tmp_path_factory.mktemp("repos")
-    return {"0": scratch_repo(d / "untagged"), "1": scratch_repo(d / "tagged", "v0.1")}
-
-
 @pytest.fixture
 def run(repos):
     def _run(build, released="0", spec_path=SPEC, corners=CORNERS):
-        return spec.check("gmc_int", spec_path, corners, build_dir=build, repo=repos[released])
+        return spec.check("gmc_int", spec_path, corners, build_dir=build,
+                          repo=repos[released == "1"])
     return _run
 
 
@@ -237,18 +219,6 @@ def test_released_mode_fails_on_miss(tmp_path, run):
     assert run(tmp_path, released="0").exit_code == 0
 
 
-def scratch_project(path, tag=None):
-    """A scratch copy of the checker (kiln/, data/, the spec, the fixtures) as a git repository
-    of its own, tagged ``tag`` if given: the CLI there reads that repository's tags, the only
-    source of the release state."""
-    import shutil
-    for d in ("kiln", "data", "tests/fixtures"):
-        shutil.copytree(ROOT / d, path / d, ignore=shutil.ignore_patterns("__pycache__"))
-    (path / "blocks" / "gmc_int").mkdir(parents=True)
-    shutil.copy(SPEC, path / "blocks" / "gmc_int" / "spec.yaml")
-    return scratch_repo(path, tag)
-
-
 def _cli(project, build, *extra):
     return subprocess.run([sys.executable, "-m", "kiln.spec", "gmc_int", "--corners",
                            ",".join(CORNERS), "--build", str(build), *extra], cwd=project,
@@ -259,7 +229,7 @@ def test_cli_prints_table_writes_report_and_exits(tmp_path):
     """In a tagged repository the CLI exits 1 on a miss; untagged, 0."""
     write(tmp_path / "b", {**GOOD, "gm": 700.0})
     for tag, rc in ((None, 0), ("v0.1", 1)):
-        proj = scratch_project(tmp_path / f"proj_{tag}", tag)
+        proj = scratch_project(tmp_path / f"proj_{tag}", tag=tag)
         p = _cli(proj, tmp_path / "b")
         assert p.returncode == rc, p.stderr
     assert "released: 1 binding row(s) unmet -> exit 1" in p.stderr
@@ -273,7 +243,7 @@ def test_cli_prints_table_writes_report_and_exits(tmp_path):
 
 def test_cli_passes_when_released_and_met(tmp_path):
     write(tmp_path / "b")
-    p = _cli(scratch_project(tmp_path / "proj", "v0.1"), tmp_path / "b")
+    p = _cli(scratch_project(tmp_path / "proj", tag="v0.1"), tmp_path / "b")
     assert p.returncode == 0, p.stderr
     assert "binding rows not met (0): none" in p.stdout
 

@@ -1,4 +1,4 @@
-# Frozen reference: Table I rescaled from 240 MHz to 120 MHz by k/(C*fs) kept.
+# Frozen reference: Table I (seed paper, "A 12-bit@40MS/s Gm-C Cascade 3-2 Continuous-Time Sigma-Delta Modulator") rescaled from 240 MHz to 120 MHz by k/(C*fs) kept.
 # Worked out from the rule, not by the code under test: every C doubles (Cu 3.65 pF -> 7.30 pF), every k unchanged.
 # Compared in tests/test_coeffs.py with rtol 1e-9 and atol 1e-6 (pF or uA/V).
 fs_hz: 120.0e+6

@@ -140,8 +140,8 @@ budget. The row stands in the unmet list, with its cells, until the front end is
 for it; no limit was eased to hide it.
 
 Figures of the current design, schematic / extracted, at the CI corners (from `make` on the
-design of commit 7289549; this landing changes no circuit or layout, and its clean-clone
-`make test` printed the same spec table):
+design of commit 7289549; the clean-clone `make test` at commit 308091a, which changes no
+circuit or layout, printed the same spec table):
 
 | corner | code | gm uA/V | DC gain dB | HD3 dBc | noise nV/rtHz | idd mA | loop PM deg |
 |---|---|---|---|---|---|---|---|
@@ -224,8 +224,7 @@ pad and mux are not laid out yet): pad capacitance 0.072 to 0.096 pF, mux on-res
 - **The half-width proof is a listed miss.** The half-width plant fails LVS and, at hh, runs
   the tune out of range and fails the gm row; but the brief's "halving one side's degeneration
   resistor width must fail HD3" does not hold. Measured at every CI corner by
-  `tests/test_plants.py` (`make test`; the figures below from its run on this landing's
-  tree), the plant's HD3 is -73.8 (tt), -71.2 (ss_hot_low), -76.2 (ff_cold_high), -74.2 (hh)
+  `tests/test_plants.py` (`make test` at commit 308091a, on a clean clone), the plant's HD3 is -73.8 (tt), -71.2 (ss_hot_low), -76.2 (ff_cold_high), -74.2 (hh)
   and -73.9 (ll) dBc, within 1 dB of the design's own extracted figures. Why: RA and RB sit in
   series on the floating centre node, so only their sum sets gm and the tune restores it with
   more trim; and the kit's combined ngspice library, which the benches load
@@ -236,8 +235,10 @@ pad and mux are not laid out yet): pad capacitance 0.072 to 0.096 pF, mux on-res
   coefficients (vc1_body, vc2_body, vc1_raw_end to vc3_raw_end); the hand analysis in the test
   module puts the half-width RA's own HD3, from those coefficients, near -112 dBc against the
   tuned fundamental, some 40 dB under the row. The recorded attempts (`make attempts`,
-  `scripts/halfwidth_attempts.py`: the corners CI does not run, no re-tune, the schematic) and
-  their figures are in the item's `attempts:` in `data/brief_items.yaml`.
+  `scripts/halfwidth_attempts.py`, at commit 308091a: the corners CI does not run, -72.8 and
+  -71.9 dBc at sf and fs; no re-tune, -73.6 to -75.1 dBc; the schematic, -74.6 to -78.0 dBc)
+  and the analysis are in the item's `attempts:` and `analysis:` in `data/brief_items.yaml`:
+  with them the item is out of reach, and it may stand at a release, printed with its figure.
 - **Hand analysis** (`python -m blocks.gmc_int.sizing`): resistors from the kit's model
   equation, each transistor's gm, gds and drain noise from a one-run characterisation at its
   branch current, mismatch from the kit's `sw_mm_vth0` coefficients (Pelgrom), and textbook
@@ -246,6 +247,9 @@ pad and mux are not laid out yet): pad capacitance 0.072 to 0.096 pF, mux on-res
   of the loop amplifier and the tail at the signal peaks.
 
 ## The behavioural modulator (`sdm/`, `make model`)
+
+Tables and figures cited here are those of the seed paper, "A 12-bit@40MS/s Gm-C Cascade 3-2
+Continuous-Time Sigma-Delta Modulator".
 
 Both stages of the cascade 3-2, continuous time, simulated exactly at the sampling instants:
 each stage's CT state equations are discretised for NRZ DACs with an excess loop delay tau by
