@@ -408,16 +408,16 @@ def report(items, entries, released):
     out = [head, f"  [{mode}]"]
     w = max([len(e.item.id) for e in entries] + [10])
     for e in entries:
-        tag = ""
-        if e.item.listed and e.text.startswith("miss"):
-            tag = "listed miss, "
+        tag, body = "", e.text
+        if e.item.listed and body.startswith("miss:"):
+            body = "listed " + body            # a test case held at its limit that misses
         if e.item.out_of_reach():
             tag += (f"out of reach by analysis and {len(e.item.attempts)} recorded attempts "
                     "(may stand at a release), ")
         elif e.item.attempts:
             tag += f"attempts {len(e.item.attempts)} of {OUT_OF_REACH_ATTEMPTS}, "
         fig = f" [figure: {e.figure}]" if e.figure else ""
-        text = f"{e.item.kind:<9} {e.item.id:<{w}} {tag}{e.text}{fig}"
+        text = f"{e.item.kind:<9} {e.item.id:<{w}} {tag}{body}{fig}"
         out += textwrap.wrap(text, WIDTH, initial_indent="  ", subsequent_indent=" " * 14,
                              break_on_hyphens=False, break_long_words=False)
     if not entries:

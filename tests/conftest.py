@@ -128,6 +128,9 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
 
 
 def pytest_sessionfinish(session, exitstatus):
+    mod = getattr(session.config, "_kiln_plants", None)
+    if mod is not None:
+        mod.stop()
     tr = session.config.pluginmanager.get_plugin("terminalreporter")
     if tr and _nokit_reports(tr) and not session.config.getoption("--allow-nokit"):
         session.exitstatus = 1
@@ -155,6 +158,23 @@ def _record_name(item):
         raise pytest.UsageError(f"{item.nodeid}: write @pytest.mark.item(\"<record>\")")
     cs = getattr(item, "callspec", None)
     return f"{m.args[0]}[{cs.id}]" if cs else m.args[0]
+
+
+def pytest_collection_finish(session):
+    """Start the planted faults' extractions and benches (tests/test_plants.py ``start``) in
+    the background as soon as the session is collected, when a selected test needs them and
+    the kit is here: they then run beside every other test module."""
+    mods = {it.module for it in session.items if it.module.__name__.endswith("test_plants")
+            and "benched" in it.fixturenames}
+    if not mods:
+        return
+    try:
+        kit.pdk_dir()
+    except kit.NoKit:
+        return                       # the plant tests skip with nokit (and the session fails)
+    mod = mods.pop()
+    session.config._kiln_plants = mod
+    mod.start(benches=True)
 
 
 def pytest_collection_modifyitems(session, config, items):

@@ -27,9 +27,10 @@ under build/gmc_int/plants/.
 The benches of (b) and (e) run lean (blocks/gmc_int/bench.run, ``decks``): the operating
 point, the tune loop and the modulator-condition HD3 deck, nothing else. gm is the tune loop's
 measurement at the tuned code: gm at 1 MHz through the differential AC short, the reading the
-full flow's meas deck repeats, and the gm the HD3 deck's bench DAC returns. The two plants are
-extracted and benched side by side in background threads, started by the first test that
-needs either plant, so that the DRC and LVS tests run meanwhile (``plant_runs``).
+full flow's meas deck repeats, and the gm the HD3 deck's bench DAC returns. Every plant is made,
+and its DRC, LVS, extraction and benches started side by side in background threads, as soon
+as the session is collected (``start``, called by tests/conftest.py), so that they run beside
+the other test modules; the tests below judge what they gave.
 
 Why (e) may not fail HD3. RA and RB sit in series on the floating centre node mid, so only
 their sum sets gm, and the tune loop restores it with more trim. What the benches simulate is
@@ -80,10 +81,7 @@ DECKS = ("hd3",)
 
 @pytest.fixture(scope="module")
 def layout(pdk):
-    info = BUILD / BLOCK / "layout.json"
-    if not info.is_file():
-        flow.step_layout(BLOCK)
-    return json.loads(info.read_text())
+    return _layout_info()
 
 
 @pytest.fixture(scope="module")
@@ -126,32 +124,81 @@ def _extracted_at(folder, gds, names):
                      mc=False, loop=False, decks=DECKS)
 
 
-@pytest.fixture(scope="module")
-def plant_runs(layout, request):
-    """The two plants that need the benches: the shorted resistor (at tt) and the half-width
-    one (at every CI corner). Both are made here; when a selected test needs their benches,
-    their extractions and benches start at once, side by side in background threads, so that
-    the DRC and LVS tests run meanwhile. {"short": (folder, gds, what), "halfwidth": future
-    of (folder, gds, what), "benched": {plant: future of {corner: results}} or None}."""
+_RUNS = {}        # the one set of plant runs of this session (``start``)
+
+
+def _layout_info():
+    info = BUILD / BLOCK / "layout.json"
+    if not info.is_file():
+        flow.step_layout(BLOCK)
+    return json.loads(info.read_text())
+
+
+def start(benches=True):
+    """Make every plant and start its checks in background threads, once a session: the GDS
+    edits (short, open, spacing cut) here, one after another; then in the pool the two source
+    plants (the half-width one, then the mis-sized one: one layout generator at a time), LVS
+    of each LVS plant, both DRC decks on the spacing cut and, with ``benches``, the extraction
+    and lean benches of the shorted resistor (at tt) and the half-width plant (every CI
+    corner). tests/conftest.py calls it as soon as the session is collected when a selected
+    test needs the benches, so that they run beside every other test module; the tests then
+    judge the results. {"short": (folder, gds, what), "halfwidth": future of (folder, gds,
+    what), "checks": {name: future}, "benched": {plant: future of {corner: results}} or
+    None}."""
+    if _RUNS:
+        return _RUNS
+    layout = _layout_info()
+    sch = flow.schematic(BLOCK)
     d = fresh("short_ra")
     gds = d / f"{BLOCK}.gds"
     land = layout["landings"]
     what = plants.short_pads(layout["gds"], BLOCK, gds, land["RA1.r0.pad"], land["RA1.r1.pad"])
-    short = (d, gds, what)
-    need = any("benched" in it.fixturenames for it in request.session.items)
-    ex = ThreadPoolExecutor(3)
+    od = fresh("open_ra")
+    open_what = plants.open_via(layout["gds"], BLOCK, od / f"{BLOCK}.gds", land["RA1.r0"])
+    sd = fresh("spacing_cut")
+    cut_what = plants.spacing_cut(layout["gds"], BLOCK, sd / f"{BLOCK}.gds")
+    ex = ThreadPoolExecutor(9)
 
     def half():
         hd, hg = source_plant("halfwidth_ra")
         return hd, hg, f"RA1 and RA2 drawn as {HALF} (half the schematic's width)"
     fh = ex.submit(half)
-    runs = {"short": short, "halfwidth": fh, "benched": None}
-    if need:
-        runs["benched"] = {
+
+    def missized():
+        fh.result()                  # one layout generator at a time
+        md, mg = source_plant("missized_ra")
+        return lvs.lvs(mg, BLOCK, sch, md / "lvs", quiet=True)
+
+    def half_lvs():
+        hd, hg, _ = fh.result()
+        return lvs.lvs(hg, BLOCK, sch, hd / "lvs", quiet=True)
+    sgds = sd / f"{BLOCK}.gds"
+    checks = {
+        "short_lvs": ex.submit(lvs.lvs, gds, BLOCK, sch, d / "lvs", quiet=True),
+        "open_lvs": (open_what, ex.submit(lvs.lvs, od / f"{BLOCK}.gds", BLOCK, sch,
+                                          od / "lvs", quiet=True)),
+        "missized_lvs": ex.submit(missized), "half_lvs": ex.submit(half_lvs),
+        "cut_magic": (cut_what, ex.submit(drc.magic_drc, sgds, BLOCK, sd)),
+        "cut_klayout": (cut_what, ex.submit(drc.klayout_drc, sgds, BLOCK, sd))}
+    _RUNS.update(short=(d, gds, what), halfwidth=fh, checks=checks, benched=None, pool=ex)
+    if benches:
+        _RUNS["benched"] = {
             "short": ex.submit(_extracted_at, d, gds, ["tt"]),
             "halfwidth": ex.submit(lambda: _extracted_at(*fh.result()[:2], None))}
-    yield runs
-    ex.shutdown(wait=True, cancel_futures=True)
+    return _RUNS
+
+
+def stop():
+    """Wait for the plant runs (tests/conftest.py calls it at the end of the session)."""
+    if _RUNS:
+        _RUNS["pool"].shutdown(wait=True, cancel_futures=True)
+
+
+@pytest.fixture(scope="module")
+def plant_runs(layout, request):
+    """The runs ``start`` began (or begins now, when this module is run on its own)."""
+    need = any("benched" in it.fixturenames for it in request.session.items)
+    return start(benches=need)
 
 
 @pytest.fixture(scope="module")
@@ -198,29 +245,33 @@ def test_plant_patch_applies(name, tmp_path):
 
 
 # ------------------------------------------------------------- DRC and LVS of the plants
+@pytest.fixture(scope="module")
+def checks(plant_runs):
+    return plant_runs["checks"]
+
+
 @pytest.mark.item("proof.short_degeneration_lvs")
-def test_shorted_degeneration_fails_lvs(shorted, record_property):
+def test_shorted_degeneration_fails_lvs(shorted, checks, record_property):
     d, gds, what = shorted
-    r = lvs.lvs(gds, BLOCK, flow.schematic(BLOCK), d / "lvs", quiet=True)
+    r = checks["short_lvs"].result()
     record_property("figure", f"planted {what}: {r['summary']}")
     print(f"planted {what}: {r['summary']}")
     assert not r["match"]
 
 
-def test_halfwidth_degeneration_fails_lvs(halfwidth):
+def test_halfwidth_degeneration_fails_lvs(halfwidth, checks):
     d, gds, what = halfwidth
-    r = lvs.lvs(gds, BLOCK, flow.schematic(BLOCK), d / "lvs", quiet=True)
+    r = checks["half_lvs"].result()
     print(f"planted {what}: {r['summary']} ({r['mismatches']} mismatches, "
           f"{r['property_errors']} property errors)")
     assert not r["match"] and r["mismatches"] + r["property_errors"] >= 1
 
 
 @pytest.mark.item("fault.missized_lvs")
-def test_missized_resistor_is_lvs_property_error(pdk, record_property):
-    d, gds = source_plant("missized_ra")
+def test_missized_resistor_is_lvs_property_error(checks, record_property):
+    r = checks["missized_lvs"].result()
     l_sch = _devices(flow.schematic(BLOCK))["RA1"].params["L"]
     l_bad = SOURCE_PLANTS["missized_ra"]["RA1"]["L"]
-    r = lvs.lvs(gds, BLOCK, flow.schematic(BLOCK), d / "lvs", quiet=True)
     fig = f"RA1 drawn at L={l_bad} um (schematic {l_sch}): {r['summary']}"
     record_property("figure", fig)
     print(f"planted {fig}")
@@ -228,25 +279,18 @@ def test_missized_resistor_is_lvs_property_error(pdk, record_property):
 
 
 @pytest.mark.item("fault.open_lvs")
-def test_opened_net_fails_lvs(layout, record_property):
-    d = fresh("open_ra")
-    gds = d / f"{BLOCK}.gds"
-    what = plants.open_via(layout["gds"], BLOCK, gds, layout["landings"]["RA1.r0"])
-    r = lvs.lvs(gds, BLOCK, flow.schematic(BLOCK), d / "lvs", quiet=True)
+def test_opened_net_fails_lvs(checks, record_property):
+    what, f = checks["open_lvs"]
+    r = f.result()
     record_property("figure", f"planted {what}: {r['summary']}")
     print(f"planted {what}: {r['summary']}")
     assert not r["match"]
 
 
 @pytest.mark.item("proof.spacing_cut_drc")
-def test_spacing_cut_fails_drc(layout, record_property):
-    d = fresh("spacing_cut")
-    gds = d / f"{BLOCK}.gds"
-    what = plants.spacing_cut(layout["gds"], BLOCK, gds)
-    with ThreadPoolExecutor(2) as ex:          # the two decks side by side, as flow.step_drc
-        mf = ex.submit(drc.magic_drc, gds, BLOCK, d)
-        kf = ex.submit(drc.klayout_drc, gds, BLOCK, d)
-        m, k = mf.result(), kf.result()
+def test_spacing_cut_fails_drc(checks, record_property):
+    what, mf = checks["cut_magic"]
+    m, k = mf.result(), checks["cut_klayout"][1].result()
     record_property("figure", f"planted {what}: Magic met1.2 x{m['rules'].get('met1.2', 0)}, "
                               f"KLayout m1.2 x{k['rules'].get('m1.2', 0)}")
     print(f"planted {what}: Magic {m['rules']}, KLayout {k['rules']}")
