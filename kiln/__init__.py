@@ -27,3 +27,16 @@ def load_yaml(path):
         list("-+0123456789."))
     with open(path) as f:
         return yaml.load(f, Loader=Loader)
+
+
+def read_yaml(path, error, missing):
+    """The document of the YAML file ``path`` (``load_yaml``) for a checker: a missing file
+    raises ``error`` with "<path>: <missing>" (the fix), a syntax error ``error`` naming the
+    file and the first line of the parser's message."""
+    import yaml
+    try:
+        return load_yaml(path)
+    except FileNotFoundError:
+        raise error(f"{path}: {missing}") from None
+    except yaml.YAMLError as e:
+        raise error(f"{path}: not valid YAML ({str(e).splitlines()[0]}); fix the syntax") from None

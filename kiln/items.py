@@ -26,9 +26,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
 
-from . import BUILD, ROOT
+from . import BUILD, ROOT, read_yaml
 from . import corners as _corners
 from . import release
 
@@ -85,13 +84,8 @@ def _flat(check):
 def load(path=ITEMS):
     """Read and validate the items file; a list of Item."""
     path = Path(path)
-    try:
-        doc = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise ItemsError(f"{path}: no items file; it lists every item of the brief "
-                         "(see data/brief_items.yaml)") from None
-    except yaml.YAMLError as e:
-        raise ItemsError(f"{path}: not valid YAML ({str(e).splitlines()[0]})") from None
+    doc = read_yaml(path, ItemsError, "no items file; it lists every item of the brief (see "
+                    "data/brief_items.yaml)")
     if not isinstance(doc, dict) or not isinstance(doc.get("items"), list) or not doc["items"]:
         raise ItemsError(f"{path}: needs a top-level `items:` list")
     out, seen = [], set()

@@ -22,9 +22,8 @@ import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
 
-from . import BUILD, ROOT
+from . import BUILD, ROOT, read_yaml
 from . import corners as _corners
 from . import release as _release
 
@@ -146,13 +145,8 @@ def _num(v, where, fix):
 def load(path):
     """Read and validate a spec file; return a Spec or raise SpecError."""
     path = Path(path)
-    try:
-        doc = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise SpecError(f"{path}: no spec file; write blocks/<block>/spec.yaml "
-                        "(see blocks/gmc_int/spec.yaml)") from None
-    except yaml.YAMLError as e:
-        raise SpecError(f"{path}: not valid YAML ({str(e).splitlines()[0]}); fix the syntax") from None
+    doc = read_yaml(path, SpecError, "no spec file; write blocks/<block>/spec.yaml (see "
+                    "blocks/gmc_int/spec.yaml)")
     if not isinstance(doc, dict) or not isinstance(doc.get("parameters"), list):
         raise SpecError(f"{path}: needs a top-level `parameters:` list of rows")
     block = str(doc.get("block") or path.parent.name)

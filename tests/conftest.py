@@ -11,9 +11,11 @@ Items: a test marked ``@pytest.mark.item("<record>")`` decides an item of the br
 ``error`` when anything else stops it; ``figure`` is what the test gave to
 ``record_property("figure", ...)``, ``detail`` the failure's first lines. Where an item that
 reads the record is ``listed: true`` in the items file, an assertion failure is a listed miss:
-reported as xfail, in the unmet list with its figure, not failing the session (kiln.items
-fails the run on it from the first release on). Every other failure fails the session as
-usual. The session starts by removing build/items/, so every record is this session's.
+the test is reported FAILED, as it is, and stands in the unmet list with its figure; the
+session's exit status leaves it out only when every failure of the session is a listed miss
+(kiln.items fails the run on it from the first release on). Nothing is skipped or marked
+xfail for it. Every other failure, and every error, fails the session as usual. The session
+starts by removing build/items/, so every record is this session's.
 """
 import json
 import shutil
@@ -118,7 +120,26 @@ def _nokit_reports(terminalreporter):
     return out
 
 
+def _listed_only(session):
+    """True when the session failed only by listed misses: every failed test is one, and
+    there is no error (a setup or teardown failure, a crash outside the test's asserts)."""
+    tr = session.config.pluginmanager.get_plugin("terminalreporter")
+    if tr is None:
+        return False
+    failed = {r.nodeid for r in tr.stats.get("failed", []) if r.when == "call"}
+    bad = [r for r in tr.stats.get("failed", []) if r.when != "call"] + tr.stats.get("error", [])
+    return bool(failed) and not bad and failed <= session.config._kiln_listed_failed
+
+
 def pytest_terminal_summary(terminalreporter, exitstatus, config):
+    listed = sorted(config._kiln_listed_failed)
+    if listed:
+        terminalreporter.write_line(
+            f"listed misses: {len(listed)} test(s) failed at a limit the unmet list holds "
+            "(python -m kiln.items prints them with their figures); they fail no run before "
+            "the first release, every other failure does:", yellow=True)
+        for n in listed:
+            terminalreporter.write_line(f"  {n}")
     rows = _nokit_reports(terminalreporter)
     if rows:
         terminalreporter.write_line(f"nokit: {len(rows)} test(s) need the SKY130 kit and found none:",
@@ -131,6 +152,8 @@ def pytest_sessionfinish(session, exitstatus):
     mod = getattr(session.config, "_kiln_plants", None)
     if mod is not None:
         mod.stop()
+    if session.exitstatus == pytest.ExitCode.TESTS_FAILED and _listed_only(session):
+        session.exitstatus = pytest.ExitCode.OK
     tr = session.config.pluginmanager.get_plugin("terminalreporter")
     if tr and _nokit_reports(tr) and not session.config.getoption("--allow-nokit"):
         session.exitstatus = 1
@@ -141,7 +164,7 @@ def pytest_configure(config):
     config.addinivalue_line("markers", "item(record): the test decides an item of the brief's "
                             "list (data/brief_items.yaml): it writes build/items/<record>.json")
     loaded = _items.load()
-    config._kiln_items = loaded
+    config._kiln_listed_failed = set()      # node ids of this session's listed misses
     config._kiln_listed = {r for it in loaded if it.listed for r in it.records()}
     config._kiln_known = {r for it in loaded for r in it.records()}
 
@@ -216,7 +239,6 @@ def pytest_runtest_makereport(item, call):
         text = str(exc.value).strip() or exc.exconly()
         _write_record(name, item, "miss", "\n".join(text.splitlines()[:4]))
         if name in item.config._kiln_listed:
-            rep.outcome = "skipped"
-            rep.wasxfail = f"listed miss {name} (the unmet list holds it)"
+            item.config._kiln_listed_failed.add(item.nodeid)
         return
     _write_record(name, item, "error", exc.exconly() if exc else str(rep.longrepr)[-400:])

@@ -31,8 +31,8 @@ ll; 2026-12, the loop-held follower design of gmc_int.spice):
     ff_cold_high, hh, ll, all inside 3 dB. With the compensated loop it is worse by 3.60,
     0.65, 3.98, 2.96 dB at tt, ff_cold_high, hh, ll, and by 22.67 dB at ss_hot_low (-74.70
     against -97.37 dBc): tt, hh and ss_hot_low are out of the 3 dB band. That is a LISTED
-    MISS (data/brief_items.yaml holds check.hd3_track as listed): the test reports xfail,
-    records the figures per corner in build/items/check.hd3_track.json and the item stands
+    MISS (data/brief_items.yaml holds check.hd3_track as listed): the test FAILS, as it does,
+    without failing the session alone (tests/conftest.py); it records the figures per corner in build/items/check.hd3_track.json and the item stands
     in the unmet list; it is not a passing check, and the band stays at 3 dB.
     At ss_hot_low the static third-order terms of the output current cancel (the tail's
     channel-length modulation under the swing of sa against the fold top's under the swing

@@ -17,7 +17,7 @@ import pytest
 
 from kiln import BUILD, kit
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db  # noqa: E402  (a requirement: missing, the session fails, never skips)
 
 SCRATCH = BUILD / "test_devices"
 

@@ -6,7 +6,7 @@ net pairs are compared in tests/test_pairs.py.
 """
 import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db  # noqa: E402  (a requirement: missing, the session fails, never skips)
 
 
 def _mirror(b):
@@ -69,9 +69,9 @@ def test_source_nodes_trunks_mirror(asm, record_property):
     on either side of the axis (x -79.56 .. -77.56 and 75.16 .. 77.16 um for sa, the mirror
     of sb's in x), and each trunk spans its own net's tracks, which lie in different lanes:
     y 74.55 .. 211.01 um for sa against 76.95 .. 208.61 um for sb. A case failing here is
-    a LISTED MISS (data/brief_items.yaml holds check.source_tracks as listed): reported as
-    xfail, recorded in build/items/check.source_tracks.json with the figures, not a passing
-    check."""
+    a LISTED MISS (data/brief_items.yaml holds check.source_tracks as listed): the test
+    FAILS, without failing the session alone (tests/conftest.py), and is recorded in
+    build/items/check.source_tracks.json with the figures; it is not a passing check."""
     ta, tb = _key(asm.trunks["sa"]), _key(asm.trunks["sb"])
     tb_m = _key([_mirror(x) for x in asm.trunks["sb"]])
     la = sum(b.width() for b in asm.tracks["sa"])

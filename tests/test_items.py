@@ -442,16 +442,17 @@ def _scratch_session(tmp_path, body):
     stale = proj / "build" / items.RECORDS / "stale.json"
     stale.parent.mkdir(parents=True)
     stale.write_text("{}")
-    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-rxf",
+    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-rfE",
                         "tests/test_scratch.py"], cwd=proj, capture_output=True, text=True)
     recs = {f.stem: json.loads(f.read_text()) for f in (proj / "build" / items.RECORDS).glob("*.json")}
     return p, recs
 
 
 def test_records_of_a_session(tmp_path):
-    """Listed miss: xfail with a miss record and its figure; an unlisted item's failure fails
-    the session with a miss record; a crash is an error record and a failure; a pass is met;
-    parametrized tests write one record a parameter; the previous session's records go."""
+    """Listed miss: FAILED with a miss record and its figure; an unlisted item's failure
+    fails the session with a miss record; a crash is an error record and a failure; a pass is
+    met; parametrized tests write one record a parameter; the previous session's records go.
+    Nothing is skipped or xfailed."""
     p, recs = _scratch_session(tmp_path, SCRATCH_TESTS)
     out = p.stdout + p.stderr
     assert p.returncode == 1, out
@@ -464,10 +465,40 @@ def test_records_of_a_session(tmp_path):
     assert recs["fault.missized_lvs"]["outcome"] == "error"
     assert recs["check.pm_peaking[schematic]"]["outcome"] == "met"
     assert recs["check.pm_peaking[extracted]"]["outcome"] == "miss"
-    assert re.search(r"2 failed, 2 passed, 2 xfailed", out), out
-    assert "XFAIL" in out and "listed miss check.hd3_track" in out
-    assert "FAILED tests/test_scratch.py::test_gate_fails" in out
-    assert "FAILED tests/test_scratch.py::test_crash" in out
+    assert re.search(r"\b4 failed, 2 passed in", out), out
+    assert "xfail" not in out.lower() and "skipped" not in out
+    for t in ("test_listed_fails", "test_gate_fails", "test_crash", "test_param[extracted]"):
+        assert f"FAILED tests/test_scratch.py::{t}" in out, t
+    assert "listed misses: 2 test(s)" in out
+
+
+LISTED_ONLY = '''
+import pytest
+
+@pytest.mark.item("check.hd3_track")
+def test_listed_fails():
+    assert 22.7 <= 3.0, "HD3 track 22.7 dB"
+
+@pytest.mark.item("fault.open_lvs")
+def test_met():
+    assert True
+'''
+
+
+@pytest.mark.parametrize("extra, rc", [
+    ("", 0),                                                    # listed misses alone: exit 0
+    ("\ndef test_plain_fails():\n    assert False\n", 1),       # one other failure: exit 1
+    ("\n@pytest.fixture\ndef broken():\n    raise RuntimeError('x')\n\n"
+     "def test_setup_error(broken):\n    pass\n", 1),            # one error: exit 1
+])
+def test_listed_misses_alone_do_not_fail_the_session(tmp_path, extra, rc):
+    """The listed miss is reported FAILED; the session exits 0 only when every failure is a
+    listed miss and nothing else failed or errored."""
+    p, recs = _scratch_session(tmp_path, LISTED_ONLY + extra)
+    out = p.stdout + p.stderr
+    assert p.returncode == rc, out
+    assert "FAILED tests/test_scratch.py::test_listed_fails" in out
+    assert recs["check.hd3_track"]["outcome"] == "miss"
 
 
 def test_a_marked_test_no_item_reads_is_refused(tmp_path):

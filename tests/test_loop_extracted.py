@@ -41,7 +41,8 @@ once (flow.step_sim, a few minutes). Checks, at every CI corner:
    -24.1 at ff_cold_high (60.7, 4.06 dB), -19.6 at hh (67.8, 1.81 dB), all below the
    window, and -6.8 at ll (57.1, 1.48 dB) and no peaking at ss_hot_low (64.4) inside it.
    The extracted view is a LISTED MISS (data/brief_items.yaml holds
-   check.pm_peaking[extracted] as listed): reported as xfail and recorded with every
+   check.pm_peaking[extracted] as listed): the test FAILS, without failing the session
+   alone (tests/conftest.py), and is recorded with every
    corner's figures in build/items/check.pm_peaking[extracted].json; it is not a passing
    check, and the window stays at -12 .. +8 deg.
 

@@ -24,8 +24,9 @@ reduced R above the full one (min and max swapped, a sign slip in the shorts) fa
 never-higher gate. Seen on the earlier fold top: 0 to 2.39 ohm, up to 9.0 %, on
 MFA.d>MCA.s. Seen with the fold top's 132 fingers: 10.994 -> 8.755 ohm, 20.4 % lower, on
 MFA.d>MCA.s (fa and fb alike), then 8.6 % on M2A.d>MCA.s and 9.0 % on MTA.d>M1A.s; every
-other path 0 to 6.3 %. MFA.d>MCA.s is out of the 15 % bound: a LISTED MISS (the brief's
-items list holds check.reducer_r as listed), reported as xfail and recorded in
+other path 0 to 6.3 %. MFA.d>MCA.s is out of the 15 % bound: a LISTED MISS (data/
+brief_items.yaml holds check.reducer_r as listed): the test FAILS, without failing the
+session alone (tests/conftest.py), and is recorded in
 build/items/check.reducer_r.json with every path's figures; it is not a passing check, and
 the bound stays at 15 %.
 """

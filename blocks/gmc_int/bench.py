@@ -545,7 +545,7 @@ def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True, decks
     measurement at the tuned code (``gm_tuned_loop``: gm at 1 MHz through the same
     differential AC short, read in the sar deck), which is also the gm the hd3 deck's bench
     DAC returns and its HD3 is referred to. The product's flow passes no ``decks``; the
-    planted-fault tests run lean selections (op, sar, hd3; op, sar, meas, hd3).
+    planted-fault tests run op, sar and hd3 alone.
     """
     decks = set(DECKS if decks is None else decks)
     unknown = decks - set(DECKS) - {"op", "sar"}
@@ -613,34 +613,30 @@ def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True, decks
     results = {}
     for c in corners:
         code, gms = tuned[c.name]
+        r = {"code": code, "tune_in_range": bool(gms[0] <= cond["gm_target"] <= gms[top]),
+             "gm_tuned_loop": gms[code] * 1e6, "gm_code_0": gms[0] * 1e6,
+             "gm_code_top": gms[top] * 1e6, **drops[c.name]}
         gm = gms[code]                      # without meas: the tune loop's reading (see above)
-        r = {"gm": gm * 1e6}
         if "meas" in decks:
             m = read_pairs(sim / f"meas_{c.name}" / "meas.txt")
             f, gmf = _cplx(sim / f"meas_{c.name}" / "gm.txt")
             g1 = gmf[np.argmin(abs(np.log(f / cond["gm_freq_hz"])))]
-            g0 = gmf[0]
             band = f >= cond["loop"]["peak_f_hz"][0]
             gm = float(g1.real)
-            r = {"gm": gm * 1e6, "dc_gain": 20 * math.log10(m["a_ol"]),
-                 "dc_gain_gmgout": 20 * math.log10(abs(g0.real * m["z_out"]))}
+            r.update({"dc_gain": 20 * math.log10(m["a_ol"]),
+                      "dc_gain_gmgout": 20 * math.log10(abs(gmf[0].real * m["z_out"])),
+                      "gm_phase_deg": math.degrees(math.atan2(g1.imag, g1.real)),
+                      "gm_peak_db": float(20 * np.log10(np.abs(gmf[band]).max() / abs(g1))),
+                      "idd": m["idd"] * 1e3, "cm_error_mv": m["cm_error"] * 1e3,
+                      "offset_mv": m["offset"] * 1e3})
+        r["gm"] = gm * 1e6
         if "hd3" in decks:
             z = np.loadtxt(sim / f"hd3_{c.name}" / "z.txt", ndmin=2)
             tr = np.loadtxt(sim / f"hd3_{c.name}" / "tran.txt")
-            hd3, v1 = modulator_hd3(tr[:, 0], tr[:, 1], z[0, 1], z[-1, 1], gm, cond)
-            r.update(hd3=hd3, hd3_residual_v=v1)
-        if "meas" in decks:
-            r.update({"gm_phase_deg": math.degrees(math.atan2(g1.imag, g1.real)),
-                      "gm_peak_db": float(20 * np.log10(np.abs(gmf[band]).max() / abs(g1)))})
+            r["hd3"], r["hd3_residual_v"] = modulator_hd3(tr[:, 0], tr[:, 1], z[0, 1], z[-1, 1],
+                                                          gm, cond)
         if "noise" in decks:
-            nz = read_pairs(sim / f"noise_{c.name}" / "noise.txt")
-            r["noise"] = nz["noise_vrthz"] * 1e9
-        if "meas" in decks:
-            r.update({"idd": m["idd"] * 1e3, "cm_error_mv": m["cm_error"] * 1e3,
-                      "offset_mv": m["offset"] * 1e3})
-        r.update({"code": code, "tune_in_range": bool(gms[0] <= cond["gm_target"] <= gms[top]),
-                  "gm_tuned_loop": gms[code] * 1e6, "gm_code_0": gms[0] * 1e6,
-                  "gm_code_top": gms[top] * 1e6, **drops[c.name]})
+            r["noise"] = read_pairs(sim / f"noise_{c.name}" / "noise.txt")["noise_vrthz"] * 1e9
         r.update({f"op_{k}": v for k, v in op_nodes[c.name].items()})
         if view == "schematic" and "qs" in decks:
             dc = np.loadtxt(sim / f"qs_{c.name}" / "dc.txt")

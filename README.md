@@ -36,7 +36,10 @@ every test case held at its limit that misses (a *listed miss*, with its figure)
 check that cannot decide (a missing file or record). The items and the check that decides each
 from the files a run writes are in `data/brief_items.yaml`. The list is empty only when every
 item is built and met. `make test` prints it again after the test suite, with the tests'
-records (`build/items/`).
+records (`build/items/`). A listed miss is a test that FAILS and is reported so (pytest names
+it under "listed misses"); nothing is skipped or marked xfail for it. The session's exit status
+leaves such failures out only when every failure of the session is one (`tests/conftest.py`);
+any other failure or error fails it.
 
 The release state is the repository's tags, and nothing else (`kiln/release.py`; a git error
 is an error, never "not released"). Before the first tag the list gates nothing; from the
