@@ -15,12 +15,14 @@ export NUMBA_CPU_NAME := generic   # never host-tuned code (see sdm/engine.py)
 FIXTURES := tests/fixtures/corners.yaml tests/fixtures/test_tone.yaml
 # the input path in front of the integrator (pads and mux, schematic level) and its benches
 PATHSRC := blocks/path.py $(wildcard blocks/pad/*.py blocks/pad/*.spice blocks/mux/*.py blocks/mux/*.spice)
+# the 32-clock model-vs-transistor comparison inside the benches: the model and its stimuli
+COSIM := $(SDM) $(wildcard tests/cases/cosim/*.yaml)
 FLOW = $(PY) -m kiln.flow
 # independent steps side by side (the schematic benches beside DRC, LVS and extraction); each
 # step's output in one piece
 MAKEFLAGS += --jobs=3 --output-sync=target
 
-.PHONY: all test release unmet attempts setup help clean coeffs model bench $(BLOCKS:%=check-%)
+.PHONY: all test release unmet attempts convergence setup help clean coeffs model bench $(BLOCKS:%=check-%)
 .SECONDARY:
 .SECONDEXPANSION:   # blocks/$$*/$$*.spice: a pattern substitutes only its first %
 
@@ -40,6 +42,9 @@ unmet: .venv/.done  ## print the one unmet list from what build/ holds now
 
 attempts: build/gmc_int/sim_extracted.ok  ## the recorded attempts on the half-width HD3 proof (scripts/halfwidth_attempts.py)
 	$(PY) scripts/halfwidth_attempts.py
+
+convergence: build/gmc_int/sim_extracted.ok  ## the 32-clock comparison's transient step and reltol against a run 4x finer (scripts/cosim_convergence.py)
+	$(PY) scripts/cosim_convergence.py
 
 release:  ## `make test`, then tag VERSION (e.g. make release VERSION=v0.1) only if the unmet list is empty
 	@test -n "$(VERSION)" || { echo "usage: make release VERSION=v0.1" >&2; exit 2; }
@@ -84,10 +89,10 @@ build/%/lvs.ok: build/%/layout.json blocks/$$*/$$*.spice
 build/%/pex.ok: build/%/lvs.ok
 	$(FLOW) pex $*
 
-build/%/sim_schematic.ok: blocks/$$*/$$*.spice blocks/%/bench.py blocks/%/bench.yaml blocks/%/spec.yaml $(PATHSRC) $(FIXTURES) $(KILN) | .venv/.done
+build/%/sim_schematic.ok: blocks/$$*/$$*.spice blocks/%/bench.py blocks/%/bench.yaml blocks/%/spec.yaml $(PATHSRC) $(COSIM) $(FIXTURES) $(KILN) | .venv/.done
 	$(FLOW) sim-schematic $*
 
-build/%/sim_extracted.ok: build/%/pex.ok blocks/%/bench.py blocks/%/bench.yaml blocks/%/spec.yaml $(PATHSRC) $(FIXTURES)
+build/%/sim_extracted.ok: build/%/pex.ok blocks/%/bench.py blocks/%/bench.yaml blocks/%/spec.yaml $(PATHSRC) $(COSIM) $(FIXTURES)
 	$(FLOW) sim-extracted $*
 
 # a static pattern rule: make skips implicit-rule search for .PHONY targets

@@ -159,8 +159,10 @@ def step_sim(block, view, names=None):
     dut = schematic(block) if view == "schematic" else extracted(block)
     res = _mod(block, "bench").run(corners.pick(names), view, dut, b)
     for c, r in res.items():
+        # the figures; a nested record (e.g. the 32-clock comparison's detail) stays in the JSON
         print(f"{block} {view} {c}: " + ", ".join(
-            f"{k}={v:.4g}" if isinstance(v, float) else f"{k}={v}" for k, v in r.items()))
+            f"{k}={v:.4g}" if isinstance(v, float) else f"{k}={v}" for k, v in r.items()
+            if not isinstance(v, dict)))
     _judge(block, f"sim_{view}", True, "")
 
 

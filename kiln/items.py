@@ -307,7 +307,7 @@ def check_model_frontend(block, ctx):
         if d is None:
             out.append((f"not decided: {why}", ""))
             continue
-        for k in ("gm", "dc_gain", "hd3"):
+        for k in ("gm", "dc_gain", "hd3", "c_int", "t_fe_ns"):
             a, b = got.get(k), d.get(k)
             if not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in (a, b)) \
                     or not math.isclose(a, b, rel_tol=1e-12, abs_tol=0.0):

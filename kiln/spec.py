@@ -34,8 +34,10 @@ KEYS = {"id", "description", "unit", "min", "typ", "max", "brief", "condition", 
 ORIGINS = ("brief", "project")     # a row of the brief's table, or one the project added
 NEEDED = ("id", "description", "unit", "brief", "condition", "status", "views")
 # Rows of the brief's table that a block's spec must keep (the brief: "every row stays").
-BRIEF_ROWS = {"gmc_int": ("gm", "dc_gain", "hd3", "noise", "idd", "offset_sigma", "pad_cap",
-                          "mux_ron", "bw_01db", "drc_magic", "drc_klayout", "lvs")}
+# The brief's invariant (model and extracted integrator within 2 % of full scale over 32 clocks)
+# is a row too: cosim_32clk.
+BRIEF_ROWS = {"gmc_int": ("gm", "dc_gain", "hd3", "noise", "idd", "offset_sigma", "cosim_32clk",
+                          "pad_cap", "mux_ron", "bw_01db", "drc_magic", "drc_klayout", "lvs")}
 WIDTH = 120
 
 

@@ -135,12 +135,43 @@ class Run:
     omega: float
 
 
-def tones(loop, amplitude_v, omega):
-    """The front-end current's tones (a, w, phase) for u = a sin(w t): u - a3 u^3 expanded."""
-    a3 = loop.a3
-    out = [(amplitude_v * (1 - 0.75 * a3 * amplitude_v ** 2), omega, 0.0)]
+def cubic_tones(amplitude_v, omega, phase=0.0, dc=0.0, a3=0.0):
+    """Tones (a, w, phase) of f(u) = u - a3 u^3 for u = dc + a sin(w t + phase) (w in rad per
+    clock; a tone of w = 0 and phase pi/2 is a constant): with s = sin(theta),
+    u^3 = dc^3 + 3 dc^2 a s + 3 dc a^2 s^2 + a^3 s^3, s^2 = (1 - cos 2theta)/2,
+    s^3 = (3 s - sin 3theta)/4, so
+        DC          dc - a3 (dc^3 + 1.5 dc a^2)
+        sin theta   a - a3 (3 dc^2 a + 0.75 a^3)
+        cos 2theta  1.5 a3 dc a^2
+        sin 3theta  0.25 a3 a^3
+    Terms that are zero are left out (without dc and a3 the list is the sine alone)."""
+    a, ph = amplitude_v, phase
+    out = [(a * (1 - 0.75 * a3 * a ** 2 - 3 * a3 * dc ** 2), omega, ph)]
     if a3:
-        out.append((0.25 * a3 * amplitude_v ** 3, 3 * omega, 0.0))
+        out.append((0.25 * a3 * a ** 3, 3 * omega, 3 * ph))
+    if dc:
+        out.append((dc - a3 * (dc ** 3 + 1.5 * dc * a ** 2), 0.0, 0.5 * math.pi))
+        if a3:
+            out.append((1.5 * a3 * dc * a ** 2, 2 * omega, 2 * ph + 0.5 * math.pi))
+    return out
+
+
+def pole(loop, omega):
+    """H(j w) = 1 / (1 + j w t_fe) of the front end's pole (w in rad per clock): the block's
+    group delay from its input pins to its output current (``loop.Loop.t_fe``)."""
+    return 1.0 / (1.0 + 1j * omega * loop.t_fe * loop.fs)
+
+
+def tones(loop, amplitude_v, omega, phase=0.0, dc=0.0):
+    """The front-end current's tones (a, w, phase), per unit kin1, for u = dc + a sin(w t +
+    phase): the cubic u - a3 u^3 expanded (``cubic_tones``), each tone through the front end's
+    pole (``pole``: its steady state; amplitude |H|, phase + arg H)."""
+    out = []
+    for a, w, ph in cubic_tones(amplitude_v, omega, phase, dc, loop.a3):
+        if loop.t_fe:
+            h = pole(loop, w)
+            a, ph = a * abs(h), ph + float(np.angle(h))
+        out.append((a, w, ph))
     return out
 
 
@@ -154,9 +185,12 @@ def dac_weights(mismatch, seed):
     return out
 
 
-def prepare(loop, amplitude_v, omega, nsamp, mismatch=0.0, seed=1):
-    """Every array ``_loop`` reads, for a sine of ``amplitude_v`` (differential peak, V) at
-    ``omega`` rad/clock."""
+def prepare(loop, amplitude_v, omega, nsamp, mismatch=0.0, seed=1, phase=0.0, dc=0.0,
+            extra=()):
+    """Every array ``_loop`` reads, for an input u = dc + amplitude_v sin(omega t + phase)
+    (differential, V; omega in rad per clock, t in clocks from 0). ``extra``: further tones
+    (a, w, phase) of the front-end current (per unit kin1), added as they are (an open-loop
+    run's decaying start of the front end's pole, ``sdm.openloop``)."""
     if not math.isfinite(amplitude_v) or amplitude_v < 0:
         raise LoopError(f"input amplitude {amplitude_v!r} V: give a finite, non-negative amplitude")
     if amplitude_v > loop.fs_v * (1 + 1e-12):
@@ -168,9 +202,13 @@ def prepare(loop, amplitude_v, omega, nsamp, mismatch=0.0, seed=1):
     b1[0] = m["bu"][0]
     brest = m["bu"].copy()
     brest[0] = 0.0
-    w = sine_drive(m["A"], b1, tones(loop, amplitude_v, omega), nsamp)
-    w += sine_drive(m["A"], brest, [(amplitude_v, omega, 0.0)], nsamp)
-    uy = m["du"][0] * amplitude_v * np.sin(omega * np.arange(nsamp + 1))     # one clock ahead
+    w = sine_drive(m["A"], b1, tones(loop, amplitude_v, omega, phase, dc) + list(extra), nsamp)
+    plain = [(amplitude_v, omega, phase)] + ([(dc, 0.0, 0.5 * math.pi)] if dc else [])
+    w += sine_drive(m["A"], brest, plain, nsamp)
+    k = np.arange(nsamp + 1)
+    uy = m["du"][0] * amplitude_v * np.sin(omega * k + phase)     # one clock ahead
+    if dc:
+        uy = uy + m["du"][0] * dc
     cw1, cw2 = dac_weights(mismatch, seed)
     # _loop skips the entries the cascade makes zero: stage 2 never feeds stage 1, only DAC1
     # drives stage 1, and y2 reads stage 2's states only

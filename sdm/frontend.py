@@ -1,11 +1,14 @@
 """The front-end integrator's figures, as ngspice measured them, for stage 1's first integrator.
 
 ``make`` writes build/gmc_int/measure/<view>/<corner>.json (``blocks/gmc_int/bench.py``): gm
-(uA/V, after the tune), dc_gain (dB, outputs free, the CMFB at its own operating point) and hd3
-(dBc at the amplitude of tests/fixtures/test_tone.yaml's transistor section). The model takes
+(uA/V, after the tune), dc_gain (dB, outputs free, the CMFB at its own operating point), hd3
+(dBc at the amplitude of tests/fixtures/test_tone.yaml's transistor section), c_int (pF: the
+differential capacitance the outputs integrate on, from an AC current into them) and t_fe_ns
+(the pole that gives gm's phase at its 1 MHz reading). The model takes
 
-    kin1 = gm,   g_fe = gm / 10^(dc_gain/20)   (the leak on C1),
-    i = gm (u - a3 u^3),   a3 = 4 h / (A^2 (1 + 3 h)),  h = 10^(hd3/20)                       (3)
+    kin1 = gm,   g_fe = gm / 10^(dc_gain/20)   (the leak on C1),   C1 = c_int,
+    i = gm H(s) (u - a3 u^3),   H = 1 / (1 + s t_fe),
+    a3 = 4 h / (A^2 (1 + 3 h)),  h = 10^(hd3/20)                                              (3)
 
 (3) inverts HD3 = (a3 A^2/4) / (1 - 3 a3 A^2/4) of a cubic driven by A sin(wt); a3 > 0 is a
 compressive transconductor, which a degenerated pair is. Nothing here is typed: a missing file
@@ -37,8 +40,35 @@ def cubic(hd3_dbc, amplitude_v):
     return 4 * h / (amplitude_v ** 2 * (1 + 3 * h))
 
 
+FIGURES = ("gm", "dc_gain", "hd3", "c_int", "t_fe_ns")
+
+
+def figures(d, amplitude_v, source, where="the measurement"):
+    """{gm, dc_gain, hd3, c_int, t_fe_ns, a3, amplitude_v, source} from one measurement dict
+    (``d``: a corner's JSON as the bench writes it); LoopError names ``where`` if a figure is
+    missing or not that of a working integrator."""
+    try:
+        fig = {k: float(d[k]) for k in FIGURES}
+    except (KeyError, TypeError, ValueError) as e:
+        raise LoopError(f"{where}: malformed measurement (no figure {e}); every one of "
+                        f"{', '.join(FIGURES)} comes from the bench") from None
+    bad = [k for k, v in fig.items() if not math.isfinite(v)]
+    if bad or fig["gm"] <= 0 or fig["hd3"] >= 0 or fig["c_int"] <= 0 or fig["t_fe_ns"] < 0:
+        raise LoopError(f"{where}: {bad or 'gm <= 0, hd3 >= 0 dBc, c_int <= 0 or t_fe_ns < 0'} "
+                        "is not a figure of a working integrator")
+    fig["a3"] = cubic(fig["hd3"], amplitude_v)
+    fig["amplitude_v"] = amplitude_v
+    fig["source"] = source
+    return fig
+
+
+def tone_amplitude(tone_file=FIXTURES / "test_tone.yaml"):
+    """The HD3 row's amplitude (differential peak, V): the tone fixture's transistor section."""
+    return float(load_yaml(tone_file)["transistor"]["amplitude_vdiff"])
+
+
 def load(corner, view="extracted", build=BUILD, tone_file=FIXTURES / "test_tone.yaml"):
-    """{gm, dc_gain, hd3, a3, source} of one corner and view."""
+    """``figures`` of one corner and view, from its JSON."""
     if view not in VIEWS:
         raise LoopError(f"view {view!r}: use one of {', '.join(VIEWS)}")
     p = path(corner, view, build)
@@ -48,15 +78,10 @@ def load(corner, view="extracted", build=BUILD, tone_file=FIXTURES / "test_tone.
                               f"`make build/{BLOCK}/{target}` (or `make`)")
     try:
         d = json.loads(p.read_text())
-        fig = {k: float(d[k]) for k in ("gm", "dc_gain", "hd3")}
-    except (ValueError, KeyError, TypeError) as e:
+    except ValueError as e:
         raise LoopError(f"{p}: malformed measurement ({e}); rerun `make build/{BLOCK}/{target}`") from None
-    bad = [k for k, v in fig.items() if not math.isfinite(v)]
-    if bad or fig["gm"] <= 0 or fig["hd3"] >= 0:
-        raise LoopError(f"{p}: {bad or 'gm <= 0 or hd3 >= 0 dBc'} is not a figure of a working "
-                        f"integrator; rerun `make build/{BLOCK}/{target}`")
-    amp = float(load_yaml(tone_file)["transistor"]["amplitude_vdiff"])
-    fig["a3"] = cubic(fig["hd3"], amp)
-    fig["amplitude_v"] = amp
-    fig["source"] = f"ngspice {view} {corner}"
-    return fig
+    if not isinstance(d, dict):
+        raise LoopError(f"{p}: malformed measurement (not a JSON object); rerun "
+                        f"`make build/{BLOCK}/{target}`")
+    return figures(d, tone_amplitude(tone_file), f"ngspice {view} {corner}",
+                   f"{p} (rerun `make build/{BLOCK}/{target}`)")

@@ -8,6 +8,8 @@ synthesis below; the quantizer summing nodes are loaded by 1/ku.
 
     stage 1 (integrator + resonator, 3rd order, feed-forward)
         C1 dx1/dt = kin1 u - kfb1 v1 - g_fe x1                 g_fe: front-end output conductance
+        (with a measured front end: kin1 H(s) (u - a3 u^3), H = 1/(1 + s t_fe) its pole, C1 the
+        capacitance its outputs integrate on; ``build(frontend=...)``)
         C2 dx2/dt = kg1 x1 - kr1 x3
         C3 dx3/dt = kg2 x2
         y1 = (kff0 u + kff1 x1 + kff2 x2 + kff3 x3 - kd1 v1) / ku         kd1: DAC2 (ELD) branch
@@ -120,6 +122,7 @@ class Loop:
     ntf: tuple                   # ((zeros, poles) stage 1, (zeros, poles) stage 2), z-plane
     g_fe: float = 0.0            # front-end output conductance (A/V): gm / DC gain
     a3: float = 0.0              # front-end cubic (1/V^2): i = kin1 (u - a3 u^3)
+    t_fe: float = 0.0            # front-end pole (s): the input current lags u by 1/(1 + s t_fe)
     ge: float = 1.0              # inter-stage gain
     fs_v: float = FS_V
     source: str = "ideal"
@@ -230,7 +233,8 @@ def realize(A, b, tau, zeros, poles, direct, n=24):
 def build(tau=0.5, hinf=HINF, table=None, frontend=None):
     """The Loop at excess loop delay ``tau`` (clocks): Table I rescaled (``kiln.coeffs``), the
     synthesised branches of the module docstring, and optionally a measured front end
-    (``frontend``: dict with gm in uA/V, dc_gain in dB, a3 in 1/V^2, source)."""
+    (``frontend``: dict with gm in uA/V, dc_gain in dB, a3 in 1/V^2, c_int in pF, t_fe_ns in
+    ns, source; ``sdm.frontend.load``)."""
     if not 0.0 < tau <= 1.0:
         raise LoopError(f"excess loop delay tau = {tau} clocks: the DAC2 branch needs 0 < tau <= 1")
     if table is None:
@@ -274,10 +278,16 @@ def build(tau=0.5, hinf=HINF, table=None, frontend=None):
         raise LoopError(f"{table.path}: the synthesised loop is unstable (max |pole| {worst:.3f}); "
                         "check the coefficients against Table I")
     if frontend:
+        # the measured block in stage 1's first integrator: kin1, its leak, its cubic, the
+        # capacitance its outputs integrate on (C1 measured; the loop was synthesised for Table
+        # I's C1, and kfb1 is the DAC's, so a C1 off the design moves both kin1/C1 and kfb1/C1)
+        # and its pole; everything else stays as synthesised
         gm = frontend["gm"] * 1e-6
+        src = frontend["source"]
         loop = replace(loop, k={**loop.k, "kin1": gm}, g_fe=gm / 10 ** (frontend["dc_gain"] / 20),
-                       a3=frontend["a3"], source=frontend["source"],
-                       origin={**loop.origin, "kin1": frontend["source"]})
+                       a3=frontend["a3"], caps={**loop.caps, "C1": frontend["c_int"] * 1e-12},
+                       t_fe=frontend["t_fe_ns"] * 1e-9, source=src,
+                       origin={**loop.origin, "kin1": src})
     return loop
 
 

@@ -215,7 +215,11 @@ def run(out=BUILD / "model", tone_file=FIXTURES / "test_tone.yaml"):
     for name, a, b, c, d in sens:
         lines.append(f"  {name:<6}{a:10.2f}{b:10.2f}{c:10.2f}{d:10.2f}")
     nums["sensitivity"] = {r[0]: list(r[1:]) for r in sens}
-    lines += ["", f"== SNDR with the ngspice-measured front end (extracted view; gm, DC gain, HD3), tau {tau0:g} =="]
+    c1 = lp.caps["C1"] * 1e12
+    lines += ["", f"== SNDR with the ngspice-measured front end (extracted view; gm, DC gain, HD3, the "
+                  f"integrating capacitance C1 and the pole t_fe), tau {tau0:g} ==",
+              f"  kin1/C1 and kfb1/C1 are off their design by the measured C1 against {c1:.2f} pF: the gm "
+              "tune holds gm, nothing holds C1 (no capacitor trim is built; see the README)"]
     fe_rows = frontend_rows(tone, dbfs, tau0)
     nums["frontend"] = {}
     for name, s, fe in fe_rows:
@@ -224,8 +228,10 @@ def run(out=BUILD / "model", tone_file=FIXTURES / "test_tone.yaml"):
             nums["frontend"][name] = None
         else:
             lines.append(f"  {name:<13} SNDR {s:6.1f} dB  (ideal {base:.1f} dB)  gm {fe['gm']:.1f} uA/V, "
-                         f"DC gain {fe['dc_gain']:.1f} dB, HD3 {fe['hd3']:.1f} dBc at {fe['amplitude_v']:g} V")
-            nums["frontend"][name] = {"sndr": s, "gm": fe["gm"], "dc_gain": fe["dc_gain"], "hd3": fe["hd3"]}
+                         f"DC gain {fe['dc_gain']:.1f} dB, HD3 {fe['hd3']:.1f} dBc at {fe['amplitude_v']:g} V, "
+                         f"C1 {fe['c_int']:.3f} pF (kfb1/C1 {(c1 / fe['c_int'] - 1) * 100:+.1f} %), "
+                         f"t_fe {fe['t_fe_ns']:.2f} ns")
+            nums["frontend"][name] = {"sndr": s, **{k: fe[k] for k in frontend.FIGURES}}
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     plot(out / "fft.png", lp, filt, tone, dbfs)

@@ -31,8 +31,9 @@ from kiln.netlist import NetlistError, subckt
 BLOCK = "gmc_int"
 CI = corners.pick()
 TABLE, MC = corners.load()
-DECKS = {"schematic": ("tune", "meas", "hd3", "swing", "loop"),
-         "extracted": ("tune", "meas", "hd3", "loop")}
+DECKS = {"schematic": ("tune", "meas", "hd3", "swing", "loop", "cosim"),
+         "extracted": ("tune", "meas", "hd3", "loop", "cosim")}
+COSIM_CORNERS = load_yaml(ROOT / "blocks" / BLOCK / "bench.yaml")["cosim"]["corners"]
 BENCH_YAML = ROOT / "blocks" / BLOCK / "bench.yaml"
 
 
@@ -52,11 +53,24 @@ def seed_plan():
     return seeds, [seeds[i::k] for i in range(k)]
 
 
-def _generate(folder, view, kind, corner, cond, index=None, seeds=None):
+def _runs(kind, corner):
+    """The run folders of one kind of deck at one corner: the 32-clock comparison runs one a
+    stimulus, at its corners only; every other kind one a corner."""
+    if kind != "cosim":
+        return [f"{kind}_{corner.name}"]
+    from sdm import openloop
+    return [f"cosim_{corner.name}_{n}" for n in openloop.NAMES] if corner.name in COSIM_CORNERS else []
+
+
+def _generate(folder, view, kind, corner, cond, index=None, seeds=None, run=None):
     """The deck the bench would write, from its own deck functions (code: the middle one)."""
     dut = flow.schematic(BLOCK) if view == "schematic" else flow.extracted(BLOCK)
     code = cond["codes"] // 2
-    if kind == "tune":
+    if kind == "cosim":
+        from sdm import loop, openloop
+        st = {s.name: s for s in openloop.cases()}[run.rsplit("_", 1)[1]]
+        text = bench.cosim_deck(corner, dut, cond, code, st, 0.0, loop.build(loop.TAUS[0]))
+    elif kind == "tune":
         text = bench.tune_deck(corner, dut, cond)
     elif kind == "meas":
         text = bench.meas_deck(corner, dut, cond, code)
@@ -69,7 +83,7 @@ def _generate(folder, view, kind, corner, cond, index=None, seeds=None):
         text = bench.loop_deck(corner, pd, cond, code)
     else:
         text = bench.mc_deck(corner, MC.get("lib", "tt_mm"), dut, cond, code, seeds)
-    name = f"{kind}_{corner.name}" if index is None else f"mc_{index}"
+    name = run or (f"{kind}_{corner.name}" if index is None else f"mc_{index}")
     p = folder / name / "deck.spice"
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(text)
@@ -94,12 +108,13 @@ def decks(request, tmp_path_factory):
         sim = BUILD / BLOCK / "sim" / view
         for c in CI:
             for kind in kinds:
-                p = sim / f"{kind}_{c.name}" / "deck.spice"
-                origin = "build"
-                if not p.is_file():
-                    cnd, g = need()
-                    p, origin = _generate(g / view, view, kind, c, cnd), "generated"
-                out.append((view, kind, c, c.lib, p, origin))
+                for run in _runs(kind, c):
+                    p = sim / run / "deck.spice"
+                    origin = "build"
+                    if not p.is_file():
+                        cnd, g = need()
+                        p, origin = _generate(g / view, view, kind, c, cnd, run=run), "generated"
+                    out.append((view, kind, c, c.lib, p, origin))
         mc = [sim / f"mc_{i}" / "deck.spice" for i in range(len(plan))]
         origin = "build"
         if not all(p.is_file() for p in mc):

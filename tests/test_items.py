@@ -96,7 +96,7 @@ def test_missing_items_file_is_an_error(tmp_path):
 
 
 # records no test writes yet: each belongs to an item not built (its test comes with it)
-UNWRITTEN = {"view.verilog_a", "view.datasheet", "invariant.cosim_32clk",
+UNWRITTEN = {"view.verilog_a", "view.datasheet",
              "proof.esd_guard_check", "fault.lvs_size_past_tolerance", "fault.lvs_port_swap",
              "next.first_stage_cosim"}
 
@@ -235,7 +235,7 @@ def test_model_prints_zeros_sqnr_and_fft(tmp_path, repos, drop):
 
 def test_model_frontend_must_be_the_ngspice_figures(tmp_path, repos):
     d = _model(tmp_path)
-    fig = {"gm": 851.5, "dc_gain": 69.3, "hd3": -73.5}
+    fig = {"gm": 851.5, "dc_gain": 69.3, "hd3": -73.5, "c_int": 7.29, "t_fe_ns": 3.05}
     for c in CI:
         m = tmp_path / "build" / "blk" / "measure" / "extracted" / f"{c}.json"
         m.parent.mkdir(parents=True, exist_ok=True)
@@ -280,7 +280,7 @@ def test_rows_list_each_binding_row_not_met_with_its_cells(tmp_path, repos):
     root = _block(tmp_path)
     shutil.copy(ROOT / "blocks/gmc_int/spec.yaml", root / "spec.yaml")
     good = {"gm": 850.0, "dc_gain": 66.0, "hd3": -74.0, "noise": 12.0, "idd": 3.2,
-            "offset_sigma": 1.1, "loop_pm": 55.0, "pad_cap": 3.0, "mux_ron": 150.0, "bw_01db": 25.0}
+            "offset_sigma": 1.1, "cosim_32clk": 0.4, "loop_pm": 55.0, "pad_cap": 3.0, "mux_ron": 150.0, "bw_01db": 25.0}
     b = tmp_path / "build" / "blk"
     for v in ("schematic", "extracted"):
         (b / "measure" / v).mkdir(parents=True)

@@ -1,6 +1,7 @@
 """``make model`` (sdm.report) and the front end taken from ngspice (sdm.frontend). Tables cited
 are those of the seed paper, "A 12-bit@40MS/s Gm-C Cascade 3-2 Continuous-Time Sigma-Delta Modulator"."""
 import json
+from dataclasses import replace
 import re
 
 import numpy as np
@@ -66,8 +67,11 @@ def test_state_swings_within_table_ii(runs):
 
 
 def test_frontend_taken_from_ngspice_json():
-    """kin1, the leak and the cubic come from build/gmc_int/measure/extracted/<corner>.json, never
-    typed: kin1 = gm, g_fe = gm / 10^(A0/20), a3 from eq. (3), for every CI corner."""
+    """kin1, the leak, the cubic, C1 and the pole come from
+    build/gmc_int/measure/extracted/<corner>.json, never typed: kin1 = gm, g_fe = gm /
+    10^(A0/20), a3 from eq. (3), C1 = c_int, t_fe = t_fe_ns, for every CI corner; kfb1 and
+    the other capacitors stay the design's."""
+    lp0 = loop.build(0.5)
     for c in corners.pick():
         p = frontend.path(c.name)
         d = json.loads(p.read_text())
@@ -76,6 +80,10 @@ def test_frontend_taken_from_ngspice_json():
         assert lp.k["kin1"] == d["gm"] * 1e-6
         assert lp.g_fe == pytest.approx(d["gm"] * 1e-6 / 10 ** (d["dc_gain"] / 20), rel=1e-12)
         assert lp.a3 == frontend.cubic(d["hd3"], 0.3) and lp.source.endswith(c.name)
+        assert lp.caps["C1"] == d["c_int"] * 1e-12 and lp.t_fe == d["t_fe_ns"] * 1e-9
+        assert lp.k["kfb1"] == lp0.k["kfb1"]
+        assert {k: v for k, v in lp.caps.items() if k != "C1"} == \
+            {k: v for k, v in lp0.caps.items() if k != "C1"}
 
 
 @pytest.mark.parametrize("hd3", [-90.0, -72.8, -63.8, -40.0])
@@ -94,17 +102,20 @@ def test_cubic_reproduces_hd3(hd3):
 
 
 def test_sndr_with_front_end_against_hand_sum():
-    """SNDR with the measured front end at each CI corner against the hand sum of the ideal
-    SQNR and the front end's HD3 scaled to the tone's amplitude (HD3 ~ A^2): within 1 dB."""
+    """SNDR with the measured front end at each CI corner against the hand sum of the SQNR of
+    the loop with that corner's C1 alone (the capacitance moves the first integrator's
+    coefficients, hence the NTF: 6.5 dB lost at hh and ll) and the front end's HD3 scaled to
+    the tone's amplitude (HD3 ~ A^2): within 1 dB."""
     lp0 = loop.build(0.5)
     f = cancel.filters(lp0)
-    ideal, _ = report.run_tone(lp0, f, TONE, DBFS)
     amp = TONE.full_scale_v * 10 ** (DBFS / 20)
     for c in corners.pick():
         fe = frontend.load(c.name)
         s, r = report.run_tone(loop.build(0.5, frontend=fe), f, TONE, DBFS)
+        with_c, _ = report.run_tone(replace(lp0, caps={**lp0.caps, "C1": fe["c_int"] * 1e-12}),
+                                    f, TONE, DBFS)
         hd3 = fe["hd3"] + 40 * np.log10(amp / fe["amplitude_v"])
-        hand = -10 * np.log10(10 ** (-ideal / 10) + 10 ** (hd3 / 10))
+        hand = -10 * np.log10(10 ** (-with_c / 10) + 10 ** (hd3 / 10))
         assert s == pytest.approx(hand, abs=1.0), c.name
 
 
@@ -122,6 +133,14 @@ def test_malformed_json(tmp_path):
     (p / "tt.json").write_text('{"gm": 850}')
     with pytest.raises(loop.LoopError, match="malformed"):
         frontend.load("tt", build=tmp_path)
+    # each of the five figures is needed: one missing is malformed
+    whole = {"gm": 850.0, "dc_gain": 69.0, "hd3": -73.0, "c_int": 7.3, "t_fe_ns": 3.0}
+    for k in whole:
+        (p / "tt.json").write_text(json.dumps({n: v for n, v in whole.items() if n != k}))
+        with pytest.raises(loop.LoopError, match=f"malformed.*{k}"):
+            frontend.load("tt", build=tmp_path)
+    (p / "tt.json").write_text(json.dumps(whole))
+    assert frontend.load("tt", build=tmp_path)["c_int"] == 7.3
 
 
 def test_report_lists_every_ci_corner(runs):

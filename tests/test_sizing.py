@@ -151,3 +151,33 @@ def test_loop_amplifier_headroom_at_the_signal_peak(pdk, devices, tmp_path):
     print(f"old sizes: at +peak ya {was['ya_hi']:.3f} V, loop amplifier margin "
           f"{was['maa_margin'] * 1e3:.0f} mV")
     assert was["maa_margin"] < LOOP_AMP_MARGIN_V
+
+
+@pytest.fixture(scope="module")
+def hand_tt(pdk, tmp_path_factory):
+    return sizing.analyse("tt", folder=tmp_path_factory.mktemp("hand_tt"))
+
+
+def test_integrating_capacitance_hand_against_the_benches(hand_tt, sch, ext):
+    """The hand budget of the capacitance the outputs integrate on against the bench's AC
+    measurement (c_int) at tt: the schematic's against the budget less the layout allowance,
+    the extraction's against the whole budget, each within 2 % (measured: -1.3 % and -0.45 %:
+    the CMFB pair's gate counted as cgg, a little short). A factor 2 on any MiM, or the
+    CMFB MiM counted whole instead of half, moves either by 10 % or more."""
+    parts = hand_tt["c_int_pF"]
+    assert hand_tt["c_int"] == pytest.approx(sum(v for k, v in parts.items() if k != "total"))
+    assert parts["total"] - parts["layout"] == pytest.approx(sch["tt"]["c_int"], rel=0.02)
+    assert parts["total"] == pytest.approx(ext["tt"]["c_int"], rel=0.02)
+
+
+def test_mim_side_is_the_hand_analysis(hand_tt, devices):
+    """The four integrating MiM are square, all the same, at the side the hand analysis asks
+    for 7.3 pF within 0.2 um (hand 26.6 um; the netlist's 26.5 um, set by the extraction,
+    gives 7.29 pF there), and the hand's capacitance at the netlist's side is 7.3 pF within
+    1 %."""
+    sides = {(devices[n].params["W"], devices[n].params["L"]) for n in ("C1A", "C1B", "C2A", "C2B")}
+    assert len(sides) == 1
+    (w, length), = sides
+    assert w == length
+    assert abs(w - hand_tt["mim_side_um"]) <= 0.2
+    assert hand_tt["c_int"] == pytest.approx(sizing.C1_TARGET_F * 1e12, rel=0.01)

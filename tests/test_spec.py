@@ -23,7 +23,8 @@ CASES = ROOT / "tests" / "cases" / "spec"
 CORNERS = ["tt", "ss_hot_low", "ff_cold_high"]
 CI = [c.name for c in corners.pick()]
 GOOD = {"gm": 850.0, "dc_gain": 66.0, "hd3": -74.0, "noise": 12.0, "idd": 3.2,
-        "offset_sigma": 1.1, "loop_pm": 55.0, "pad_cap": 0.7, "mux_ron": 150.0, "bw_01db": 25.0}
+        "offset_sigma": 1.1, "cosim_32clk": 0.4, "loop_pm": 55.0, "pad_cap": 0.7, "mux_ron": 150.0,
+        "bw_01db": 25.0}
 SIGNOFF_OK = {"drc_magic": 0, "drc_klayout": 0, "lvs": 0}
 
 
@@ -68,6 +69,10 @@ def test_spec_has_every_row_of_the_brief():
     assert {r.id for r in s.rows if r.status == "stretch"} == {"pad_cap", "mux_ron", "bw_01db"}
     assert all(by[k].views == ["layout"] and by[k].max == 0 and by[k].status == "binding"
                for k in ("drc_magic", "drc_klayout", "lvs"))
+    # the brief's invariant as a row: within 2 % of full scale at typical and two extreme corners
+    c = by["cosim_32clk"]
+    assert (c.max, c.min, c.status, c.unit) == (2, None, "binding", "%FS")
+    assert c.corners == ["tt", "ss_hot_low", "ff_cold_high"] and "extracted" in c.views
     # no limit eased: noise holds the brief's 20 nV/rtHz
     assert by["noise"].max == 20 and by["noise"].brief == "<= 20 nV/rtHz"
     assert not hasattr(by["noise"], "revised")
@@ -391,6 +396,17 @@ def test_brief_rows_parsed():
         "bw_01db": ("stretch", ">= 10 MHz")}
 
 
+def test_invariant_row_carries_the_briefs_figure():
+    """The brief's invariant ("Their outputs agree within 2% of full scale, at typical and two
+    extreme corners") is the row cosim_32clk at that figure."""
+    text = " ".join(BRIEF.read_text().split())
+    m = re.search(r"Their outputs agree within (\d+(?:\.\d+)?)% of full scale", text)
+    assert m, "the brief's invariant sentence is not found"
+    row = rows()["cosim_32clk"]
+    assert row.max == float(m.group(1)) and row.min is None
+    assert spec._brief_limit(row.brief) == (None, float(m.group(1)), None)
+
+
 def test_spec_rows_carry_the_briefs_figures():
     """Each brief row is a spec row of origin brief, with the brief's status, unit and figure
     (its `brief` text, read by kiln.spec as the same bounds); the checker's BRIEF_ROWS holds
@@ -410,7 +426,8 @@ def test_spec_rows_carry_the_briefs_figures():
             assert want is None or got == pytest.approx(want, rel=1e-12), rid
     # the spec's other rows are sign-off rows (max 0) or rows the project added
     extra = set(by) - set(brief_rows())
-    assert {r for r in extra if by[r].origin == "brief"} == {"drc_magic", "drc_klayout", "lvs"}
+    assert {r for r in extra if by[r].origin == "brief"} == {"drc_magic", "drc_klayout", "lvs",
+                                                             "cosim_32clk"}
     assert {r for r in extra if by[r].origin == "project"} == {"loop_pm"}
 
 

@@ -23,7 +23,9 @@ Decks, per corner and view (schematic netlist, or the reduced extraction):
         input-referred offset = the servo's voltage); open-loop gain at 1 Hz (outputs free);
         gm from 1 Hz to 500 MHz through the AC short (gm at 1 MHz, gm at 1 Hz, peaking); the
         differential output impedance at 1 Hz (AC current into the outputs): DC gain again as
-        gm / gout.
+        gm / gout; and at the gm frequency the capacitance the outputs integrate on, c_int =
+        Im(1/Z)/w of the same AC current (the loop's C1). t_fe_ns, the front end's pole, is
+        tan(-phase)/(2 pi f) of gm at the point of its reading.
   qs    (schematic view) a DC sweep of the input over +-amplitude, the outputs into a 100 ohm
         differential resistor, the servo frozen at its value: the quasi-static transfer curve,
         HD3 by FFT of the curve sampled on a sine, and gm as its slope at zero. (On the
@@ -46,6 +48,12 @@ Decks, per corner and view (schematic netlist, or the reduced extraction):
         a copy of the netlist (``probed``), as a simulator's loop probe is; on the extraction
         the devices are found by model, size and nets (kiln.pairs.match gives them) and the
         probe goes into the wire feeding their finger gates (kiln.loopprobe).
+  cosim the transistor leg of the brief's invariant (``cosim_deck``), at the corners of
+        bench.yaml's cosim (tt, ss_hot_low, ff_cold_high): each stimulus of
+        tests/cases/cosim/ (the input at the pads, a bench DAC1 of 15 ideal unit currents
+        into the free outputs) over 32 clocks; the model (``sdm.openloop``), with this run's
+        gm, DC gain, HD3, c_int and t_fe, against it: ``cosim_32clk`` and its detail
+        (``cosim_figures``).
   mc    offset Monte Carlo (the corner file's monte_carlo: lib tt_mm, seeds first_seed..): per
         seed ``setseed; mc_source; op`` in one run per worker; offset = -servo voltage.
 
@@ -70,7 +78,7 @@ SUPPLIES = ("vdd", "vss")    # the pins every bench drives from an ideal source
 # loop probes: (tag, instances whose gate is broken together, terminal index of the gate)
 PROBES = (("a", ("XM2A",), 2), ("b", ("XM2B",), 2), ("cm", ("XMNVA", "XMNVB"), 2))
 # the decks ``run`` may leave out (op and sar always run); ``run(decks=...)`` selects
-DECKS = ("tune", "noise", "meas", "hd3", "qs", "swing", "loop", "mc")
+DECKS = ("tune", "noise", "meas", "hd3", "qs", "swing", "loop", "mc", "cosim")
 
 
 def conditions():
@@ -288,6 +296,7 @@ def meas_deck(corner, dut, cond, code, nodeset=None):
     states: outputs free (open-loop gain), AC-shorted (gm from 1 Hz to 500 MHz in one sweep),
     driven by a current (output impedance)."""
     fdc = cond["dc_gain_freq_hz"]
+    fgm = cond["gm_freq_hz"]
     amp = cond["tone"]["amplitude_vdiff"]
     n = int(cond["qs_hd3"]["sweep_points"])
     step = 2 * amp / n
@@ -317,6 +326,9 @@ alter @io[acmag]=1
 ac lin 1 {fdc} {fdc}
 let z = real(v(outp) - v(outn))
 echo "z_out $&z" >> meas.txt
+ac lin 1 {fgm} {fgm}
+let c = imag(1 / (v(outp) - v(outn))) / ({2 * math.pi * fgm:.10g})
+echo "c_int $&c" >> meas.txt
 alter @io[acmag]=0
 .endc
 .end
@@ -365,6 +377,65 @@ alter @io[acmag]=0
 tran {step:.6g} {periods / f0:.6g} 0 {step:.6g}
 let vo = v(outp) - v(outn)
 wrdata tran.txt vo
+.endc
+.end
+"""
+
+
+def dac_pwl(levels, unit_a, t_edges, t_end, edge_s):
+    """PWL points of one ideal unit current: ``levels[j]`` (+1 or -1, times ``unit_a``) from
+    edge j on (``t_edges[0]`` = 0: the level before the first edge), each change a linear ramp
+    of ``edge_s`` centred on its edge, so each edge moves the same charge as a step."""
+    pts = [(0.0, levels[0] * unit_a)]
+    for j in range(1, len(levels)):
+        if levels[j] != levels[j - 1]:
+            te = t_edges[j]
+            pts += [(te - edge_s / 2, levels[j - 1] * unit_a), (te + edge_s / 2, levels[j] * unit_a)]
+    pts.append((t_end, levels[-1] * unit_a))   # t_end: a clock past the run's end (no breakpoint at its stop)
+    return " ".join(f"{t:.12g} {v:.12g}" for t, v in pts)
+
+
+def cosim_deck(corner, dut, cond, code, stim, i_before, lp, nodeset=None):
+    """The transistor leg of the 32-clock comparison (brief invariant; ``sdm.openloop`` is the
+    model's): the input ``stim.u(t)`` at the pads (a sine with its phase at t = 0), and a bench
+    DAC1 into the outputs, ideal current steering: 15 unit currents I_u = kfb1 FS/15 between
+    outp and outn (``lp``: the model's loop, its kfb1, FS, fs and tau), unit k steered by code d(n) (k < d: -I_u into outp, else +I_u, so the
+    differential current is -kfb1 v1 as in the model) from (n + tau)/fs on, each edge a ramp of
+    ``edge_ps`` centred on it. Before tau the DAC carries ``i_before`` (the units at the code
+    before the window plus a hold current for the difference), so the operating point at t = 0
+    is at rest with the bench servo nulling the block's own offset only. The outputs are free;
+    the CMFB sets their common mode. One thread; the time step limited to 1/(fs max_step_per_clock)
+    and the output put on the grid of sub points a clock (``linearize``)."""
+    from sdm.openloop import ELEMENTS, level
+    cs = cond["cosim"]
+    kfb1, fs, tau = lp.k["kfb1"], lp.fs, lp.tau
+    T = 1 / fs
+    n = len(stim.codes)
+    t_end = n * T
+    edge = float(cs["edge_ps"]) * 1e-12
+    unit = kfb1 * lp.fs_v / ELEMENTS
+    t_edges = [0.0] + [(k + tau) * T for k in range(n)]
+    codes = [stim.code_before] + list(stim.codes)
+    lines = []
+    for k in range(ELEMENTS):
+        lv = [-1 if k < d else 1 for d in codes]
+        lines.append(f"Idac{k} outn outp pwl({dac_pwl(lv, unit, t_edges, t_end + T, edge)})")
+    # the hold: i_before less what the units carry at the code before (-kfb1 v1 into outp)
+    hold = -(i_before - kfb1 * float(level(lp, codes[0])))
+    lines.append(f"Ihold outn outp pwl({dac_pwl([1, 0], hold, t_edges[:2], t_end + T, edge)})")
+    vd = (f"Vd vd 0 dc 0 sin(0 {stim.amplitude_v:.10g} {stim.omega * fs / (2 * math.pi):.10g} 0 0 "
+          f"{math.degrees(stim.phase):.10g})")
+    sub = int(cs["sub"])
+    tmax = T / int(cs["max_step_per_clock"])
+    return _head(corner.lib, corner, dut, cond, code, vd=vd, nodeset=nodeset) + "\n".join(lines) + f"""
+.options klu reltol={cs['reltol']}
+.control
+save v(outp) v(outn) v(svc)
+tran {T / sub:.10g} {t_end:.10g} 0 {tmax:.10g}
+let x = v(outp) - v(outn)
+let s = v(svc)
+linearize x s
+wrdata cosim.txt x s
 .endc
 .end
 """
@@ -554,6 +625,12 @@ def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True, decks
     loop = loop and "loop" in decks
     mc = mc and "mc" in decks
     cond = conditions()
+    # the 32-clock comparison needs the figures the model reads (meas: gm, leak, C, pole; hd3)
+    cosim = "cosim" in decks and {"meas", "hd3"} <= decks
+    if cosim:
+        from sdm import loop as _loop, openloop
+        stims = openloop.cases()            # a missing or garbled stimulus fails the run
+        lp0 = _loop.build(_loop.TAUS[0])
     dut = Path(dut or SCHEMATIC).resolve()
     out = Path(out or BUILD / BLOCK)
     sim = out / "sim" / view
@@ -592,6 +669,11 @@ def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True, decks
             jobs.append((sim / f"qs_{c.name}", qs_deck(c, dut, cond, code, n), ["dc.txt"]))
         if view == "schematic" and "swing" in decks:
             jobs.append((sim / f"swing_{c.name}", swing_deck(c, dut, cond, code), ["swing.txt"]))
+        if cosim and c.name in cond["cosim"]["corners"]:
+            for st in stims:
+                jobs.append((sim / f"cosim_{c.name}_{st.name}",
+                             cosim_deck(c, dut, cond, code, st, gms[code] * float(st.u(0.0)), lp0, n),
+                             ["cosim.txt"]))
         if loop:
             pd = probed(dut, sim / f"loop_{c.name}_dut.spice")
             jobs.append((sim / f"loop_{c.name}", loop_deck(c, pd, cond, code, n),
@@ -603,7 +685,7 @@ def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True, decks
         jobs += [(sim / f"mc_{i}", mc_deck(mc_corner, lib, dut, cond, tuned["tt"][0], g,
                                             ns["tt"]), ["mc.txt"]) for i, g in enumerate(groups)]
     # the longest runs first, so the pool ends together
-    order = {"mc": 0, "hd3": 1, "meas": 2, "qs": 3, "swing": 4, "loop": 5, "noise": 6}
+    order = {"cosim": 0, "mc": 1, "hd3": 2, "meas": 3, "qs": 4, "swing": 5, "loop": 6, "noise": 7}
     jobs.sort(key=lambda j: order.get(Path(j[0]).name.split("_")[0], 9))
     ngspice.run_all(jobs)
     extra = _path_figures(corners) if view == "schematic" and "qs" in decks else {}
@@ -620,12 +702,15 @@ def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True, decks
         if "meas" in decks:
             m = read_pairs(sim / f"meas_{c.name}" / "meas.txt")
             f, gmf = _cplx(sim / f"meas_{c.name}" / "gm.txt")
-            g1 = gmf[np.argmin(abs(np.log(f / cond["gm_freq_hz"])))]
+            i1 = int(np.argmin(abs(np.log(f / cond["gm_freq_hz"]))))
+            g1, f1 = gmf[i1], float(f[i1])
             band = f >= cond["loop"]["peak_f_hz"][0]
             gm = float(g1.real)
             r.update({"dc_gain": 20 * math.log10(m["a_ol"]),
                       "dc_gain_gmgout": 20 * math.log10(abs(gmf[0].real * m["z_out"])),
                       "gm_phase_deg": math.degrees(math.atan2(g1.imag, g1.real)),
+                      "t_fe_ns": float(-g1.imag / g1.real / (2 * math.pi * f1)) * 1e9,
+                      "c_int": m["c_int"] * 1e12,
                       "gm_peak_db": float(20 * np.log10(np.abs(gmf[band]).max() / abs(g1))),
                       "idd": m["idd"] * 1e3, "cm_error_mv": m["cm_error"] * 1e3,
                       "offset_mv": m["offset"] * 1e3})
@@ -650,6 +735,8 @@ def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True, decks
         r.update(extra.get(c.name, {}))
         if loop:
             r.update(loop_figures(sim / f"loop_{c.name}"))
+        if cosim and c.name in cond["cosim"]["corners"]:
+            r.update(cosim_figures(sim, c.name, r, stims, gms[code], view))
         results[c.name] = r
     if mc_corner:
         mc = np.array([row for i in range(len(groups)) for row in _rows(sim / f"mc_{i}" / "mc.txt")])
@@ -662,6 +749,31 @@ def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True, decks
     for name, r in results.items():
         write_measure(out, view, name, r)
     return results
+
+
+def cosim_figures(sim, corner, r, stims, gm_sar, view):
+    """The 32-clock comparison at one corner (``sdm.openloop.compare``): the model with this
+    run's own figures (``r``: gm, dc_gain, hd3, c_int, t_fe_ns) against each stimulus's
+    transistor run. ``cosim_32clk``: the largest of the stimuli's largest differences (% FS);
+    per stimulus its figure, its clock-edge figure, the ideal model's and the split."""
+    from sdm import frontend, openloop
+    fe = frontend.figures(r, frontend.tone_amplitude(), f"ngspice {view} {corner}",
+                          f"{BLOCK} {view} {corner}")
+    out, detail = {}, {}
+    for st in stims:
+        a = np.loadtxt(sim / f"cosim_{corner}_{st.name}" / "cosim.txt", ndmin=2)
+        c = openloop.compare(fe, st, a[:, 0], a[:, 1], gm_sar * float(st.u(0.0)))
+        c["servo_v"] = float(a[0, 3])
+        # the leg's run time, for the record only (ngspice's own figure; None if not printed)
+        m = re.search(r"Total elapsed time \(seconds\) = (\S+)",
+                      (sim / f"cosim_{corner}_{st.name}" / "deck.log").read_text(errors="replace"))
+        c["run_s"] = float(m.group(1)) if m else None
+        detail[st.name] = c
+        out[f"cosim_{st.name}"] = c["fine"]
+        out[f"cosim_{st.name}_edges"] = c["edges"]
+    out["cosim_32clk"] = max(out[f"cosim_{st.name}"] for st in stims)
+    out["cosim_detail"] = detail
+    return out
 
 
 def _path_figures(corners):

@@ -120,9 +120,9 @@ XMCX2 cmn cmx vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2
 XMCN cmn cmn vss vss sky130_fd_pr__nfet_01v8 L=2 W=40 nf=8
 XCXP outp vss sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 XCXN outn vss sky130_fd_pr__cap_mim_m3_1 W=28 L=28
-* ---- integrating capacitance: 4 x 30 um x 30 um MiM, two antiparallel halves (7.3 pF)
-XC1A outp outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC1B outp outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2A outn outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC2B outn outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+* ---- integrating capacitance: 4 MiM, two antiparallel halves; with the CMFB capacitors, devices and wiring on the outputs they make the loop's C1 = 7.3 pF (sizing.py)
+XC1A outp outn sky130_fd_pr__cap_mim_m3_1 W=26.5 L=26.5
+XC1B outp outn sky130_fd_pr__cap_mim_m3_1 W=26.5 L=26.5
+XC2A outn outp sky130_fd_pr__cap_mim_m3_1 W=26.5 L=26.5
+XC2B outn outp sky130_fd_pr__cap_mim_m3_1 W=26.5 L=26.5
 .ends gmc_int

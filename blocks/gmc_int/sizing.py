@@ -43,7 +43,7 @@ IBIAS = 25e-6          # the bias reference current (bench.yaml's ibias_a)
 # planned node voltages at the typical corner (V): the drain voltages each device is
 # characterised at. sa: input common mode 1.27 V less Vgs1; xa: VDD less Vsg of the loop
 # amplifier; fa: set by the fold cascode's bias; ka: set by the sink cascode's bias.
-PLAN = {"sa": 0.55, "xa": 1.29, "fa": 1.38, "ka": 0.34, "out": 0.80}
+PLAN = {"sa": 0.55, "xa": 1.29, "fa": 1.38, "ka": 0.34, "out": 0.80, "cmx": 0.9}
 SIGNAL_VPK = 0.3       # differential peak input (the HD3 row)
 
 
@@ -115,6 +115,7 @@ def branch_currents(by, ibias=IBIAS):
     c["I2"] = c["tail"] - c["I1"]                        # M2A's bias
     c["sink"] = c["fold"] - c["I2"]                      # the fold cascode's current
     c["sink_cm"] = c["sink"] - c["sink_fix"]             # the CMFB's share at balance
+    c["cmfb_half"] = c["cmfb_tail"] / 2                  # each CMFB pair device at balance
     # every branch from vdd: the references (ibias itself, MPB, MPC, MPN, MPF, MPS, MPT), the
     # followers' feeds, the loop amplifiers, the fold tops, the CMFB tails (through MCX, MCY)
     # and MCX2 (a copy of cmx: half of both CMFB tails at balance)
@@ -125,7 +126,7 @@ def branch_currents(by, ibias=IBIAS):
 
 
 # the operating-point parameters characterise() reads of each device
-CHAR = ("gm", "gds", "id", "vdsat", "cgd", "vgs")
+CHAR = ("gm", "gds", "id", "vdsat", "cgd", "vgs", "cdd", "capbd", "cgg")
 
 
 # device, current key, |Vds| (V), polarity
@@ -139,7 +140,8 @@ def _devices(plan, vdd):
             ("MCA", "sink", plan["fa"] - plan["out"], "p"),
             ("MNCA", "sink", plan["out"] - plan["ka"], "n"),
             ("MNA", "sink_fix", plan["ka"], "n"),
-            ("MNVA", "sink_cm", plan["ka"], "n")]
+            ("MNVA", "sink_cm", plan["ka"], "n"),
+            ("MC1A", "cmfb_half", vdd - plan["cmx"], "n")]
 
 
 def characterise(corner, items, folder, f_noise=None):
@@ -190,9 +192,9 @@ def characterise(corner, items, folder, f_noise=None):
            if l.strip()] if f_noise else [])
     out = {}
     for i, (tag, *_rest) in enumerate(items):
-        gm, gds, idd, vdsat, cgd, vgs = vals[k * i:k * i + k]
+        gm, gds, idd, vdsat, cgd, vgs, cdd, capbd, cgg = vals[k * i:k * i + k]
         out[tag] = {"gm": gm, "gds": gds, "id": abs(idd), "vdsat": abs(vdsat), "cgd": abs(cgd),
-                    "vgs": abs(vgs)}
+                    "vgs": abs(vgs), "c_drain": abs(cdd) + abs(capbd), "cgg": abs(cgg)}
         if nz:
             out[tag]["in2"] = nz[i] ** 2
     return out
@@ -261,6 +263,43 @@ def _path_noise2(corner, by_pad=None):
     return 2 * kt4 * r_pad, r_pad
 
 
+# The integrating capacitance the loop needs (Table I's C1 rescaled to 120 MHz, kiln.coeffs)
+C1_TARGET_F = 7.30e-12
+# The layout's share of the outputs' capacitance (wiring and the MiM plates' parasitics), which
+# no schematic holds: the extracted c_int less the schematic's at tt, both from `make` (the bench's
+# meas deck) at the commit that brought it in: 7.292 - 6.644 pF with the 26.5 um MiM (0.756 pF with 30 um). An
+# allowance the MiM size is cut by.
+C_LAYOUT_F = 0.65e-12
+
+
+def integrating_capacitance(by, d, corner="tt"):
+    """The differential capacitance the outputs integrate on (F), by part: the four MiM (two
+    antiparallel halves, all four between outp and outn), half of each output's capacitance
+    to ground (the CMFB MiM CXP, CXN; the drains of the fold cascode MCA and the sink cascode
+    MNCA: the characterised cdd + capbd; the gate of the CMFB pair device on it, MC1A: its
+    cgg), and the layout's allowance C_LAYOUT_F. ``d``: the
+    characterisation (``characterise``)."""
+    mim = sum(mim_farad(by[n].params["W"], by[n].params["L"], corner) for n in ("C1A", "C1B", "C2A", "C2B"))
+    cx = mim_farad(by["CXP"].params["W"], by["CXP"].params["L"], corner) / 2
+    dev = (d["MCA"]["c_drain"] + d["MNCA"]["c_drain"]) / 2
+    gate = d["MC1A"]["cgg"] / 2
+    return {"mim": mim, "cmfb_mim": cx, "drains": dev, "cmfb_gate": gate, "layout": C_LAYOUT_F,
+            "total": mim + cx + dev + gate + C_LAYOUT_F}
+
+
+def mim_side_um(target_f, rest_f, corner="tt"):
+    """The side (um, on the 0.01 um grid, at or above the exact root) of four square MiM that,
+    beside ``rest_f`` (F: everything else on the outputs), make ``target_f``."""
+    lo, hi = 1.0, 30.0
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if 4 * mim_farad(mid, mid, corner) + rest_f < target_f:
+            lo = mid
+        else:
+            hi = mid
+    return math.ceil(round(hi * 100, 6)) / 100
+
+
 def analyse(corner_name="tt", folder=None):
     """Hand-analysis figures at one corner; returns a dict (see the module doc)."""
     from blocks.gmc_int import bench as _bench
@@ -305,6 +344,7 @@ def analyse(corner_name="tt", folder=None):
     for name, key in (("MT tails", "MTA"), ("MF fold tops", "MFA"), ("MN sinks", "MNA"),
                       ("MNV CMFB sinks", "MNVA"), ("MP1 follower feeds", "MP1A")):
         off[name] = 2 * (d[key]["gm"] * sig(key) / (2 * G)) ** 2
+    cint = integrating_capacitance(by, d, corner.lib)
     i_pk = G * SIGNAL_VPK
     peak = headroom(corner, by, cur, G, cond["vcm_in_v"], d["M1A"]["vgs"], folder / "peak")
     return {"corner": corner.name, "code": code, "gm": G * 1e6,
@@ -321,6 +361,8 @@ def analyse(corner_name="tt", folder=None):
             "offset_sigma": math.sqrt(sum(off.values())) * 1e3,
             "offset_mV": {k: math.sqrt(v) * 1e3 for k, v in off.items()},
             "idd": cur["idd"] * 1e3,
+            "c_int": cint["total"] * 1e12, "c_int_pF": {k: v * 1e12 for k, v in cint.items()},
+            "mim_side_um": mim_side_um(C1_TARGET_F, cint["total"] - cint["mim"], corner.lib),
             "headroom_V": peak,
             "branch_uA": {k: v * 1e6 for k, v in cur.items() if k != "idd"}}
 
@@ -369,6 +411,9 @@ def report(corner_name="tt"):
            f"{pk['mta_margin'] * 1e3:.0f} mV",
            f"  modulation: peak signal {h['signal_peak_uA']:.0f} uA = {h['m_M2']:.2f} of M2's bias, "
            f"{h['m_cascode']:.2f} of the fold cascode's; Rout {h['rout_Mohm']:.2f} Mohm a side",
+           f"  integrating capacitance {h['c_int']:.3f} pF (sim {sim.get('c_int', float('nan')):.3f}, schematic: "
+           "no wiring): " + ", ".join(f"{k} {v:.3f}" for k, v in h["c_int_pF"].items() if k != "total")
+           + f"; four MiM of {h['mim_side_um']:g} um make it {C1_TARGET_F * 1e12:g} pF",
            "  noise budget (nV/rtHz, input): " + ", ".join(
                f"{k} {v:.1f}" for k, v in sorted(h["noise_nV"].items(), key=lambda t: -t[1])),
            "  offset budget (mV sigma): " + ", ".join(
