@@ -267,8 +267,9 @@ def _path_noise2(corner, by_pad=None):
 C1_TARGET_F = 7.30e-12
 # The layout's share of the outputs' capacitance (wiring and the MiM plates' parasitics), which
 # no schematic holds: the extracted c_int less the schematic's at tt, both from `make` (the bench's
-# meas deck) at the commit that brought it in: 7.292 - 6.644 pF with the 26.5 um MiM (0.756 pF with 30 um). An
-# allowance the MiM size is cut by.
+# meas deck) at commit fb089af: 7.292 - 6.644 pF with the 26.5 um MiM (0.756 pF with the 30 um
+# MiM before it, the same AC measurement run on that layout outside the flow). An allowance the
+# MiM size is cut by.
 C_LAYOUT_F = 0.65e-12
 
 

@@ -88,6 +88,28 @@ sinks; a CMFB of two degenerated pairs against `vocm` sets the sinks' variable p
 res_high_po halves with an nfet switch at its centre (the differential virtual ground: the
 switch sees no signal swing). The tune code pins `t0..t4` are driven by the bench.
 
+**The integrating capacitance is the loop's C1 = 7.3 pF as the outputs see it**, not as the
+MiM alone. Four MiM between the outputs (two antiparallel halves) sit beside each output's
+capacitance to ground: the CMFB's MiM CXP/CXN, the cascode drains, the CMFB pair's gates and
+the layout's wiring and plate parasitics, half of each counting differentially. With four
+30 um MiM (7.27 pF on their own) the extraction integrated on 8.99 pF at tt and 9.98 pF at hh
+(the AC measurement below, run on that layout outside the flow): every loop coefficient
+k/(C1 fs) of the first integrator was 19 % low (27 % at hh). The hand analysis
+(`blocks/gmc_int/sizing.py`, `integrating_capacitance`: 7.26 pF at tt) budgets each part and
+asks for a 26.6 um side; the netlist takes 26.5 um, which the extraction puts at 7.29 pF. The
+benches measure the capacitance as a figure of record, `c_int`: an AC current into the free
+outputs at 1 MHz, C = Im(1/Z)/w (outside the flow, on both layouts, it stayed within 0.2 % of
+that up to 60 MHz). The model reads it per corner, like gm, DC gain and HD3.
+
+Nothing holds C1 across corners: the gm tune holds gm within 852 uA/V +-5 %, but the MiM
+spreads with the kit's capacitor corners (c_int 6.54 pF at ll to 8.09 pF at hh on the
+extraction, -10 % and +11 % about tt), so kin1/C1 and kfb1/C1 move with it. The seed paper
+keeps the time constant by tuning gm; here gm is a row of its own, so the designer's way to
+hold both is a capacitor trim beside the gm tune: binary-weighted MiM segments switched onto
+the outputs by a loop of the same kind. It is not built. `make model` prints the modulator's
+SNDR at each CI corner with the capacitance as measured; at hh and ll it loses 6.3 to 6.7 dB
+(the comparison's section).
+
 ## The floorplan
 
 `blocks/gmc_int/layout.py` states the plan as a designer draws it, and `kiln.floorplan` builds
@@ -129,7 +151,9 @@ mirror wiring of every net that no axis device touches, and the pair's mirrored 
 gm 852 uA/V +-5 % after the tune, DC gain >= 60 dB, HD3 <= -70 dBc, input noise <= 20 nV/rtHz,
 supply current <= 5 mA, offset sigma <= 2 mV (binding); pad capacitance <= 1 pF, mux
 on-resistance <= 200 ohm, -0.1 dB bandwidth >= 10 MHz (stretch: measured and printed, gating
-nothing); DRC (both decks) and LVS as rows with max 0. `kiln.spec` refuses any limit that
+nothing); DRC (both decks) and LVS as rows with max 0; and the brief's invariant as the row
+`cosim_32clk` (model and transistor integrator within 2 % of full scale over 32 clocks, at tt
+and the two extreme corners). `kiln.spec` refuses any limit that
 differs from the brief's figure and any `revised` entry; `tests/test_spec.py` reads the brief
 (`tests/fixtures/BRIEF.md`) and moves each bound of each row by 1e-6 either way to show it.
 The project adds one binding row of its own, `loop_pm` (the local loops' phase margin
@@ -142,21 +166,22 @@ path (tails, output sinks, fold tops, the followers' feeds, the CMFB sinks) domi
 budget. The row stands in the unmet list, with its cells, until the front end is redesigned
 for it; no limit was eased to hide it.
 
-Figures of the current design, schematic / extracted, at the CI corners (from `make` on the
-design of commit 7289549; the clean-clone `make test` at commit 308091a, which changes no
-circuit or layout, printed the same spec table):
+Figures of the current design, schematic / extracted, at the CI corners (from `make` at
+commit fb089af):
 
-| corner | code | gm uA/V | DC gain dB | HD3 dBc | noise nV/rtHz | idd mA | loop PM deg |
-|---|---|---|---|---|---|---|---|
-| tt | 13 / 14 | 851.5 / 857.6 | 70.2 / 69.3 | -75.8 / -73.5 | 27.1 / 27.1 | 3.87 / 3.85 | 58.4 / 64.0 |
-| ss_hot_low | 15 / 16 | 843.8 / 850.3 | 66.0 / 64.4 | -74.7 / -71.2 | 28.3 / 28.3 | 3.85 / 3.83 | 58.4 / 64.4 |
-| ff_cold_high | 11 / 12 | 848.7 / 857.0 | 71.1 / 70.4 | -77.8 / -76.0 | 25.7 / 25.7 | 3.88 / 3.87 | 60.7 / 60.7 |
-| hh | 20 / 21 | 850.0 / 851.5 | 70.2 / 69.2 | -75.5 / -73.2 | 27.1 / 27.3 | 3.87 / 3.85 | 61.9 / 67.6 |
-| ll | 5 / 6 | 848.5 / 856.8 | 70.1 / 69.4 | -76.1 / -73.9 | 27.1 / 27.1 | 3.87 / 3.86 | 54.1 / 57.1 |
+| corner | code | gm uA/V | DC gain dB | HD3 dBc | noise nV/rtHz | idd mA | loop PM deg | C1 pF | t_fe ns |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 13 / 14 | 851.5 / 857.6 | 70.2 / 69.3 | -75.8 / -73.5 | 27.1 / 27.1 | 3.87 / 3.85 | 58.4 / 64.0 | 6.644 / 7.292 | 3.10 / 3.05 |
+| ss_hot_low | 15 / 16 | 843.8 / 850.3 | 66.0 / 64.4 | -74.8 / -71.2 | 28.3 / 28.3 | 3.85 / 3.83 | 58.4 / 64.4 | 6.676 / 7.336 | 3.44 / 3.40 |
+| ff_cold_high | 11 / 12 | 848.7 / 857.0 | 71.1 / 70.4 | -77.7 / -75.9 | 25.7 / 25.7 | 3.88 / 3.87 | 60.7 / 60.7 | 6.626 / 7.265 | 2.75 / 2.64 |
+| hh | 20 / 21 | 850.0 / 851.5 | 70.2 / 69.2 | -75.5 / -73.2 | 27.1 / 27.3 | 3.87 / 3.85 | 61.9 / 67.2 | 7.439 / 8.089 | 3.32 / 3.27 |
+| ll | 5 / 6 | 848.5 / 856.8 | 70.1 / 69.4 | -76.0 / -73.8 | 27.1 / 27.1 | 3.87 / 3.86 | 54.1 / 57.1 | 5.892 / 6.539 | 2.89 / 2.82 |
 
-Offset sigma (40 fixed seeds, tt_mm): 1.13 mV on both views. Stretch rows (schematic only: the
-pad and mux are not laid out yet): pad capacitance 0.072 to 0.096 pF, mux on-resistance 85 to
-181 ohm, -0.1 dB bandwidth 260 to 323 MHz.
+The 32-clock comparison (row `cosim_32clk`) is in its own section below.
+
+Offset sigma (40 fixed seeds, tt_mm): 1.13 mV on the schematic, 0.90 mV extracted. Stretch
+rows (schematic only: the pad and mux are not laid out yet): pad capacitance 0.072 to
+0.096 pF, mux on-resistance 85 to 181 ohm, -0.1 dB bandwidth 260 to 323 MHz.
 
 ## What the benches measure, and how
 
@@ -182,6 +207,11 @@ pad and mux are not laid out yet): pad capacitance 0.072 to 0.096 pF, mux on-res
   independent check; a stress figure with the full 0.3 V in-phase output swing into 1/gm is
   printed too (no row).
 - **Noise** input-referred at 1 MHz, outputs free, pads and mux included.
+- **The integrating capacitance** `c_int`: an AC current into the free outputs at 1 MHz, C =
+  Im(1/Z)/w; and **the front end's pole** `t_fe_ns`: tan(-phase of gm)/(2 pi f) at the gm
+  reading (the block's group delay from the pads to the output current, about 3 ns).
+- **The 32-clock comparison** with the model (`cosim`, at tt, ss_hot_low, ff_cold_high): see
+  the section below.
 - **Stability**: Tian's double injection at each half's M2 gate and at the CMFB's sink gates
   (loop probes inserted into a copy of the netlist), on both views; the smaller phase margin
   is the row `loop_pm`, with the peaking of the closed-loop gm from 1 to 500 MHz printed
@@ -249,6 +279,80 @@ pad and mux are not laid out yet): pad capacitance 0.072 to 0.096 pF, mux on-res
   noise and offset budgets device by device, DC gain, supply current, and the headroom
   of the loop amplifier and the tail at the signal peaks.
 
+## Model against transistor: the 32-clock comparison
+
+The brief's invariant is a binding row of the spec, `cosim_32clk` (<= 2 % of full scale at
+tt, ss_hot_low and ff_cold_high, both views). Full scale is the DAC's reference, 0.5 V
+differential (Table II's FS, the unit every DAC level and quantizer threshold of the model is
+in). The two sides:
+
+- **The model** (`sdm/openloop.py`): stage 1's first integrator, driven by an outside input and
+  an outside DAC1 code sequence, through the closed loop's own code path (`engine.prepare`:
+  the same matrices, the exact discretisation of the NRZ DAC with the half-clock delay, the
+  same input drive with the front end's cubic and pole). It reads gm, DC gain (the leak), HD3
+  (the cubic), the integrating capacitance and the pole from the same corner's ngspice run.
+  x1 comes out at each clock edge and on a grid of 16 points a clock; both are exact and
+  agree at the edges to rounding, and an independent ODE solution (`solve_ivp`) agrees within
+  2 uV (`tests/test_openloop.py`).
+- **The transistor** (`blocks/gmc_int/bench.py`, deck `cosim`): the pads, the mux and the
+  integrator (the reduced extraction on the extracted view) at the tuned code, the input sine
+  at the pads, and a bench DAC1 of 15 ideal unit currents (kfb1 x 0.5 V / 15 each) switched
+  by the codes half a clock after each clock edge, each edge a 20 ps ramp centred on it, into
+  the free outputs; the CMFB sets the common mode. Before the first DAC edge the DAC carries
+  gm u(0), so the operating point at t = 0 is at rest and the bench servo nulls the block's
+  own offset only; the model starts at the same rest. One ngspice thread, the step at most
+  1/16 of a clock, the output put on the model's grid.
+- **The stimuli** (`tests/cases/cosim/`, written by `python -m sdm.openloop --write`, checked
+  against a fresh run by the tests): `tone`, the fixture tone's DAC1 codes of a closed-loop run
+  of the ideal model over clocks 1024..1055 (after settling); `step`, the same input with codes
+  that swing the DAC from 0 to 12 about them; `dac`, no input and codes swinging 0..15 about a
+  zero-mean pattern: the DAC path alone. In each x1 stays within Table II's 0.3 V.
+
+Figures (from `make` at commit fb089af), % of full scale. The split: the largest change of the
+model's output, any stimulus, when that one figure is put back at its design value (kin1 852
+uA/V, C1 7.3 pF, no leak, no cubic, no pole). Legs: each transistor run's own time, s, one
+ngspice thread.
+
+| corner | view | tone | step | dac | row | ideal model tone / step / dac | split: gm, C1, leak, cubic, pole | legs s |
+|---|---|---|---|---|---|---|---|---|
+| tt | schematic | 0.145 | 0.174 | 0.078 | 0.174 | 6.6 / 8.8 / 4.9 | 0.24, 4.93, 0.10, 0.08, 7.21 | 15 / 18 / 16 |
+| tt | extracted | 0.149 | 0.424 | 0.426 | 0.426 | 4.5 / 4.8 / 0.5 | 2.29, 0.05, 0.10, 0.09, 6.51 | 62 / 77 / 60 |
+| ss_hot_low | schematic | 0.108 | 0.147 | 0.152 | 0.152 | 11.1 / 13.1 / 4.5 | 3.68, 4.67, 0.17, 0.08, 7.87 | 18 / 17 / 15 |
+| ss_hot_low | extracted | 0.116 | 0.448 | 0.486 | 0.486 | 8.0 / 8.4 / 0.8 | 0.71, 0.24, 0.17, 0.11, 7.12 | 63 / 77 / 59 |
+| ff_cold_high | schematic | 0.141 | 0.162 | 0.054 | 0.162 | 7.0 / 9.3 / 5.0 | 1.48, 5.09, 0.09, 0.06, 6.40 | 16 / 15 / 19 |
+| ff_cold_high | extracted | 0.139 | 0.407 | 0.406 | 0.407 | 3.8 / 4.2 / 0.6 | 2.07, 0.24, 0.09, 0.07, 5.67 | 80 / 78 / 71 |
+
+Every cell is within the 2 % and within the 0.5 % aimed at (the closest: 0.486 % FS, the DAC
+alone at ss_hot_low, extracted). Read as a designer would:
+
+- **What the model must read.** In open loop over 32 clocks the input current and the DAC's
+  nearly cancel, and what is left integrates: a 0.7 % gm error (857.6 against 852 uA/V at tt,
+  extracted) moves x1 by 2.3 % FS, the 3 ns pole by 5.7 to 7.9 % FS, and the capacitance by
+  about 5 % FS on the schematic (6.64 pF: no wiring) but 0.05 to 0.24 % on the extraction
+  (7.27 to 7.34 pF). The model with every figure at its design value misses by up to 13 % FS.
+  The leak and the cubic are small here (<= 0.17 % FS).
+- **What is left** is the DAC path on the extraction. With no input (`dac`) the model misses
+  by 0.41 to 0.49 % FS on the extraction and 0.05 to 0.15 % on the schematic; with the
+  closed-loop codes, whose steps are small and which the input mostly balances (`tone`), by
+  0.11 to 0.15 % on both views. The largest difference on the 16-point grid is the one at the
+  clock edges to within 0.005 % FS extracted (0.06 % on the schematic): it is a drift over the
+  window, not a transient at the DAC edges. No run here separates it further; what the model
+  leaves out of the extracted block is the gm's peaking at 100 to 500 MHz (1.4 dB at tt,
+  `gm_peak_db`) beyond the one pole, and any delay of the DAC's charge on its way through the
+  outputs' wiring and cascode nodes (the model's C1 is one capacitance).
+- **Numerics.** The bench's step (1/16 of a clock, 521 ps) and reltol (1e-3) against a run 4x
+  finer in both (1/64 of a clock, 2.5e-4) moves the output by 0.0005 (tone), 0.0009 (step)
+  and 0.0018 % FS (dac) at tt on the extraction, against the bound 0.05 % FS (`make
+  convergence` at commit fb089af; the finer legs took 108 s).
+- **Catches.** A planted model error (`tests/cases/plants/model_kin1_105.patch`: kin1 x 1.05 in
+  a copy of `sdm/`) fails the comparison; so do C1 halved or doubled, gm negated and the codes a
+  clock late; a missing or garbled stimulus stops the bench before any ngspice run.
+
+The same model in closed loop (`make model` at commit fb089af), SNDR at the tone fixture with each
+corner's measured front end (ideal loop 69.6 dB): tt 69.4, ss_hot_low 69.6, ff_cold_high 69.5,
+hh 62.9, ll 63.3 dB. At hh and ll the capacitance is 10 to 11 % off (8.09 and 6.54 pF) and
+6.3 to 6.7 dB are lost: the case for the capacitor trim above.
+
 ## The behavioural modulator (`sdm/`, `make model`)
 
 Tables and figures cited here are those of the seed paper, "A 12-bit@40MS/s Gm-C Cascade 3-2
@@ -294,6 +398,6 @@ Python (the reference) and compiled by numba (CPU model "generic"), with identic
 `make model` prints, per delay (half a clock and one clock), the coefficients, `NTF zeros stage
 N`, max |pole| and H_inf, state swings against 0.3 V, `peak SQNR X dB at Y dBFS` (sweep -30..0
 dBFS), the SQNR at the fixture's coherent tone beside the linear model's prediction; then the
-DWA table, the +-1 % sensitivity table and the SNDR with the front end's gm, DC gain and HD3
-read from `build/gmc_int/measure/extracted/<corner>.json` (written by the benches; never
-typed) at every CI corner. It writes `build/model/{summary.txt,model.json,fft.png}`.
+DWA table, the +-1 % sensitivity table and the SNDR with the front end's gm, DC gain, HD3,
+integrating capacitance and pole read from `build/gmc_int/measure/extracted/<corner>.json`
+(written by the benches; never typed) at every CI corner. It writes `build/model/{summary.txt,model.json,fft.png}`.
