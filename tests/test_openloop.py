@@ -272,3 +272,60 @@ print(json.dumps(out))
     assert max(planted.values()) > LIMIT, planted          # the row fails
     driven = [st.name for st in openloop.cases() if st.amplitude_v > 0]
     assert driven and all(planted[n] > LIMIT for n in driven), planted   # each with an input
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+def test_pole_is_the_group_delay_of_gm(view, sch, ext):
+    """t_fe_ns (the pole the model reads, from gm's phase at its one reading) against the
+    group delay of the whole gm sweep the meas deck saved: -d(phase)/d(w) between 0.1 and
+    3 MHz, at every CI corner, within 2 % (measured at tt, extracted: 3.05 ns both ways; for a
+    3 ns pole or pure delay the two estimates differ by less than 0.4 % below 3 MHz). A factor
+    2, the phase in the wrong unit or its sign flipped is far outside."""
+    figs = {"schematic": sch, "extracted": ext}[view]
+    for c in corners.pick():
+        a = np.loadtxt(BUILD / "gmc_int" / "sim" / view / f"meas_{c.name}" / "gm.txt", ndmin=2)
+        f, ph = a[:, 0], np.unwrap(np.angle(a[:, 1] + 1j * a[:, 2]))
+        sel = (f >= 1e5) & (f <= 3e6)
+        assert sel.sum() >= 10
+        slope = np.polyfit(2 * np.pi * f[sel], ph[sel], 1)[0]
+        assert figs[c.name]["t_fe_ns"] == pytest.approx(-slope * 1e9, rel=0.02), c.name
+
+
+def test_compare_takes_the_largest_difference_in_both_orders():
+    """``compare``'s figures are the largest |difference|: a transistor waveform equal to the
+    model's but for +a at one grid point and -b at another (a != b, both orders, both signs
+    first) gives max(a, b) on the grid, and at the clock edges when both points are edges."""
+    fe = FE
+    st = openloop.cases()[0]
+    lp = loop.build(0.5, frontend=fe)
+    ib = lp.k["kin1"] * float(st.u(0.0))
+    r = openloop.integrate(lp, st, ib)
+    t_s = r.t / lp.fs
+    for (i, a), (j, b) in (((32, 1e-3), (160, -3e-3)), ((32, -3e-3), (160, 1e-3)),
+                           ((160, 1e-3), (32, -3e-3)), ((160, -3e-3), (32, 1e-3))):
+        x = r.x.copy()
+        x[i] += a
+        x[j] += b
+        c = openloop.compare(fe, st, t_s, x, ib)
+        assert c["fine"] == pytest.approx(0.6, rel=1e-6)     # 3 mV of 0.5 V full scale
+        assert c["edges"] == pytest.approx(c["fine"], rel=1e-6)
+
+
+def test_row_is_the_largest_stimulus_in_both_orders(tmp_path, monkeypatch):
+    """cosim_32clk is the largest of the stimuli's figures, whatever their order."""
+    from blocks.gmc_int import bench
+    figs = [0.2, 1.7, 0.9]
+    names = [s.name for s in openloop.cases()]
+    for order in (figs, figs[::-1]):
+        vals = dict(zip(names, order))
+        monkeypatch.setattr(openloop, "compare", lambda fe, st, t, x, ib: {
+            "fine": vals[st.name], "edges": vals[st.name] / 2, "split": {}})
+        for n in names:
+            f = tmp_path / f"cosim_tt_{n}"
+            f.mkdir(exist_ok=True)
+            (f / "cosim.txt").write_text("0 0 0 0\n1e-9 0 1e-9 0\n")
+            (f / "deck.log").write_text("")
+        r = {"gm": 852.0, "dc_gain": 69.0, "hd3": -73.0, "c_int": 7.3, "t_fe_ns": 3.0}
+        out = bench.cosim_figures(tmp_path, "tt", r, openloop.cases(), 852e-6, "extracted")
+        assert out["cosim_32clk"] == max(order) == 1.7
+        assert [out[f"cosim_{n}"] for n in names] == order
