@@ -13,8 +13,8 @@ Items: a test marked ``@pytest.mark.item("<record>")`` decides an item of the br
 reads the record is ``listed: true`` in the items file, an assertion failure is a listed miss:
 the test is reported FAILED, as it is, and stands in the unmet list with its figure; the
 session's exit status leaves it out only when every failure of the session is a listed miss
-(kiln.items fails the run on it from the first release on). Nothing is skipped or marked
-xfail for it. Every other failure, and every error, fails the session as usual. The session
+(kiln.items fails the run on it from the first release on); its pytest outcome is FAILED and
+nothing else. Every other failure, and every error, fails the session as usual. The session
 starts by removing build/items/, so every record is this session's.
 """
 import json

@@ -452,7 +452,7 @@ def test_records_of_a_session(tmp_path):
     """Listed miss: FAILED with a miss record and its figure; an unlisted item's failure
     fails the session with a miss record; a crash is an error record and a failure; a pass is
     met; parametrized tests write one record a parameter; the previous session's records go.
-    Nothing is skipped or xfailed."""
+    The session's summary counts failed and passed tests and no other outcome."""
     p, recs = _scratch_session(tmp_path, SCRATCH_TESTS)
     out = p.stdout + p.stderr
     assert p.returncode == 1, out
@@ -465,8 +465,9 @@ def test_records_of_a_session(tmp_path):
     assert recs["fault.missized_lvs"]["outcome"] == "error"
     assert recs["check.pm_peaking[schematic]"]["outcome"] == "met"
     assert recs["check.pm_peaking[extracted]"]["outcome"] == "miss"
-    assert re.search(r"\b4 failed, 2 passed in", out), out
-    assert "xfail" not in out.lower() and "skipped" not in out
+    summary = re.search(r"^(\d+ \w+(?:, \d+ \w+)*) in [\d.]+s", out, re.M)     # the -q summary line
+    assert summary and summary.group(1) == "4 failed, 2 passed", out
+    assert set(re.findall(r"\d+ (\w+)", summary.group(1))) == {"failed", "passed"}
     for t in ("test_listed_fails", "test_gate_fails", "test_crash", "test_param[extracted]"):
         assert f"FAILED tests/test_scratch.py::{t}" in out, t
     assert "listed misses: 2 test(s)" in out
