@@ -291,6 +291,7 @@ def check_model(path, ctx):
 
 
 def check_model_frontend(block, ctx):
+    from sdm.frontend import FIGURES          # every figure the model reads from ngspice
     m, why = _json(ctx.build / "model" / "model.json", ctx)
     if m is None:
         return [(f"not decided: {why} (make model writes it)", "")]
@@ -307,7 +308,7 @@ def check_model_frontend(block, ctx):
         if d is None:
             out.append((f"not decided: {why}", ""))
             continue
-        for k in ("gm", "dc_gain", "hd3", "c_int", "t_fe_ns"):
+        for k in FIGURES:
             a, b = got.get(k), d.get(k)
             if not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in (a, b)) \
                     or not math.isclose(a, b, rel_tol=1e-12, abs_tol=0.0):

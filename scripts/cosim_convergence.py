@@ -39,7 +39,7 @@ def main():
     lp = loop.build(loop.TAUS[0])
     jobs = []
     for st in openloop.cases():
-        ib = d["gm_tuned_loop"] * 1e-6 * float(st.u(0.0))
+        ib = st.i_rest(d["gm_tuned_loop"] * 1e-6)
         jobs.append((sim / f"cosim_{CORNER}_{st.name}_finer",
                      bench.cosim_deck(c, dut, fine, d["code"], st, ib, lp,
                                       (sim / f"op_{CORNER}.ns").resolve()), ["cosim.txt"]))

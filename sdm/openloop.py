@@ -61,6 +61,17 @@ class Stimulus:
         """The input at t (clocks)."""
         return self.amplitude_v * np.sin(self.omega * np.asarray(t, float) + self.phase)
 
+    def i_rest(self, gm_a):
+        """i_before of the module docstring as a bench sets it: gm u(0) (A), for a front end of
+        ``gm_a`` (A/V); the model then finds its own rest for it (``rest_dc``)."""
+        return gm_a * float(self.u(0.0))
+
+    def doc(self):
+        """The stimulus as its file holds it (FIELDS)."""
+        return dict(name=self.name, amplitude_v=self.amplitude_v, omega_rad_per_clock=self.omega,
+                    phase_rad=self.phase, codes=list(self.codes), code_before=self.code_before,
+                    source=self.source)
+
 
 def level(loop, code):
     """DAC1's ideal level (V) of a code: FS/15 (2 d - 15)."""
@@ -196,53 +207,45 @@ def step_codes(d, h):
     return out
 
 
+def widest(lp, st, base):
+    """``st`` with the codes ``step_codes(base, h)`` for the largest h for which the model
+    ``lp``'s x1, started at rest (``Stimulus.i_rest`` of kin1), stays within Table II's swing;
+    and that h."""
+    for h in range(ELEMENTS, 0, -1):          # a fixed count: the largest h that fits
+        out = replace(st, codes=tuple(step_codes(base, h)))
+        if np.abs(integrate(lp, out, out.i_rest(lp.k["kin1"])).x).max() <= SWING_V:
+            return out, h
+    raise LoopError(f"{st.name}: no step pattern keeps x1 within Table II's {SWING_V} V")
+
+
 def stimuli(tone, dbfs, tau=0.5):
-    """The three 32-clock stimuli, from a closed-loop run of the ideal model (``loop.build``)
-    at the fixture tone. ``tone``: its DAC1 codes d(settle) .. d(settle + 31), the code before
-    and the input's phase at clock ``settle``. ``step``: the same input, and ``step_codes`` of
-    those codes with the largest h (codes) for which the ideal model's x1, started at rest
-    with i_before = kin1 u(0), stays within Table II's 0.3 V. ``dac``: no input, and
-    ``step_codes`` about 7, 8, 7, 8, ... likewise: the DAC path alone (what the input path
-    adds is then the difference)."""
+    """The three 32-clock stimuli (Stimulus), from a closed-loop run of the ideal model
+    (``loop.build``) at the fixture tone. ``tone``: its DAC1 codes d(settle) .. d(settle + 31),
+    the code before and the input's phase at clock ``settle``. ``step``: the same input, and
+    ``step_codes`` of those codes at the largest h for which the ideal model's x1, started at
+    rest, stays within Table II's 0.3 V (``widest``). ``dac``: no input, and ``step_codes``
+    about 7, 8, 7, 8, ... likewise: the DAC path alone (what the input path adds is then the
+    difference)."""
     from . import loop as _loop
     lp = _loop.build(tau)
     amp = tone.full_scale_v * 10 ** (dbfs / 20)
     n0 = tone.settle
     r = engine.simulate(lp, amp, tone.omega, n0 + CLOCKS)
     d = [int(c) for c in r.codes[n0:n0 + CLOCKS, 0]]
-    before = int(r.codes[n0 - 1, 0])
     phase = float(math.remainder(tone.omega * n0, 2 * math.pi))
     src = (f"sdm.openloop.stimuli: the ideal model (loop.build({tau:g})) in closed loop at the "
            f"tone fixture ({dbfs:g} dBFS, {tone.cycles} cycles in {tone.n_fft}), DAC1 codes of "
            f"clocks {n0}..{n0 + CLOCKS - 1}")
-    base = dict(amplitude_v=amp, omega_rad_per_clock=tone.omega, phase_rad=phase,
-                code_before=before)
-    out = [dict(name="tone", codes=d, source=src, **base)]
-    for h in range(ELEMENTS, 0, -1):              # a fixed count: the largest h that fits
-        codes = step_codes(d, h)
-        st = Stimulus("step", amp, tone.omega, phase, tuple(codes), before)
-        x = integrate(lp, st, lp.k["kin1"] * float(st.u(0.0))).x
-        if np.abs(x).max() <= SWING_V:
-            break
-    else:
-        raise LoopError("no step pattern keeps x1 within Table II's swing")
-    out.append(dict(name="step", codes=codes, source=src + f"; step_codes(h = {h}): the DAC "
-                    f"swings across its range, x1 within {SWING_V} V", **base))
-    # the DAC alone: no input, step_codes about a code pattern of zero mean (7, 8, 7, 8, ...)
-    mid = [ELEMENTS // 2, ELEMENTS // 2 + 1] * (CLOCKS // 2)
-    for h in range(ELEMENTS, 0, -1):
-        codes = step_codes(mid, h)
-        st = Stimulus("dac", 0.0, tone.omega, phase, tuple(codes), mid[-1])
-        if np.abs(integrate(lp, st, 0.0).x).max() <= SWING_V:
-            break
-    else:
-        raise LoopError("no DAC pattern keeps x1 within Table II's swing")
-    out.append(dict(name="dac", amplitude_v=0.0, omega_rad_per_clock=tone.omega,
-                    phase_rad=phase, code_before=mid[-1], codes=codes,
-                    source=f"sdm.openloop.stimuli: no input; step_codes(h = {h}) about the codes "
-                    f"{mid[0]}, {mid[1]}, {mid[0]}, ... (zero mean): the DAC path alone, x1 within "
-                    f"{SWING_V} V"))
-    return out
+    tone_st = Stimulus("tone", amp, tone.omega, phase, tuple(d), int(r.codes[n0 - 1, 0]), src)
+    step, h = widest(lp, replace(tone_st, name="step"), d)
+    step = replace(step, source=src + f"; step_codes(h = {h}): the DAC swings across its range, "
+                   f"x1 within {SWING_V} V")
+    mid = [ELEMENTS // 2, ELEMENTS // 2 + 1] * (CLOCKS // 2)      # zero mean
+    dac, h = widest(lp, Stimulus("dac", 0.0, tone.omega, phase, (), mid[-1]), mid)
+    dac = replace(dac, source=f"sdm.openloop.stimuli: no input; step_codes(h = {h}) about the "
+                  f"codes {mid[0]}, {mid[1]}, {mid[0]}, ... (zero mean): the DAC path alone, x1 "
+                  f"within {SWING_V} V")
+    return [tone_st, step, dac]
 
 
 def write_cases(folder=None):
@@ -255,12 +258,12 @@ def write_cases(folder=None):
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
     for s in stimuli(tone, dbfs):
-        p = folder / f"{s['name']}.yaml"
+        p = folder / f"{s.name}.yaml"
         head = ("# A 32-clock stimulus of the model-vs-transistor comparison (brief invariant), "
                 "written by\n# `python -m sdm.openloop --write`; tests/test_openloop.py checks "
                 "it against a fresh run.\n")
-        p.write_text(head + yaml.safe_dump({k: s[k] for k in FIELDS}, sort_keys=False,
-                                           default_flow_style=None, width=100))
+        p.write_text(head + yaml.safe_dump(s.doc(), sort_keys=False, default_flow_style=None,
+                                           width=100))
         paths.append(p)
     return paths
 

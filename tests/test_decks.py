@@ -33,7 +33,8 @@ CI = corners.pick()
 TABLE, MC = corners.load()
 DECKS = {"schematic": ("tune", "meas", "hd3", "swing", "loop", "cosim"),
          "extracted": ("tune", "meas", "hd3", "loop", "cosim")}
-COSIM_CORNERS = load_yaml(ROOT / "blocks" / BLOCK / "bench.yaml")["cosim"]["corners"]
+COSIM_CORNERS = next(r for r in spec.load(ROOT / "blocks" / BLOCK / "spec.yaml").rows
+                     if r.id == "cosim_32clk").corners
 BENCH_YAML = ROOT / "blocks" / BLOCK / "bench.yaml"
 
 

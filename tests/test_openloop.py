@@ -32,12 +32,13 @@ def test_committed_stimuli_are_the_models_own():
     """tests/cases/cosim/{tone,step,dac}.yaml are what ``stimuli`` writes now from the tone
     fixture: the codes exactly, the input to 1e-15."""
     tone, dbfs = tone_from_fixture(load_yaml(FIXTURES / "test_tone.yaml"))
-    fresh = {s["name"]: s for s in openloop.stimuli(tone, dbfs)}
+    fresh = {s.name: s for s in openloop.stimuli(tone, dbfs)}
     for st in openloop.cases():
         f = fresh[st.name]
-        assert list(st.codes) == f["codes"] and st.code_before == f["code_before"], st.name
+        assert st.codes == f.codes and st.code_before == f.code_before, st.name
         assert (st.amplitude_v, st.omega, st.phase) == pytest.approx(
-            (f["amplitude_v"], f["omega_rad_per_clock"], f["phase_rad"]), rel=1e-15, abs=1e-15)
+            (f.amplitude_v, f.omega, f.phase), rel=1e-15, abs=1e-15)
+        assert st.source == f.source
     by = {s.name: s for s in openloop.cases()}
     assert list(by) == ["tone", "step", "dac"]
     assert min(by["step"].codes) == 0 and max(by["step"].codes) >= 12   # across the range
@@ -50,7 +51,7 @@ def test_edges_are_the_fine_grid_at_the_clock():
     equal at the clock edges to 1e-12 V, with and without a measured front end."""
     for lp in (loop.build(0.5), loop.build(0.5, frontend=FE)):
         for st in openloop.cases():
-            r = openloop.integrate(lp, st, lp.k["kin1"] * 0.9 * float(st.u(0.0)))
+            r = openloop.integrate(lp, st, 0.9 * st.i_rest(lp.k["kin1"]))
             assert np.abs(r.x[::r.sub] - r.edges).max() < 1e-12
 
 
@@ -92,7 +93,7 @@ def test_open_loop_against_an_ode_solver(fe):
     wrongly each move x1 by millivolts."""
     lp = loop.build(0.5, frontend=fe)
     for st in openloop.cases():
-        ib = lp.k["kin1"] * float(st.u(0.0)) * 1.01
+        ib = 1.01 * st.i_rest(lp.k["kin1"])
         r = openloop.integrate(lp, st, ib)
         x, u_dc = _ode(lp, st, ib, r.t / lp.fs)
         assert r.u_dc == pytest.approx(u_dc, abs=1e-12)
@@ -200,7 +201,7 @@ def test_model_agrees_with_the_extracted_integrator(ext, corner, record_property
     figs = {}
     for st in openloop.cases():
         a = _waves("extracted", corner, st.name)
-        ib = d["gm_tuned_loop"] * 1e-6 * float(st.u(0.0))
+        ib = st.i_rest(d["gm_tuned_loop"] * 1e-6)
         c = openloop.compare(fe, st, a[:, 0], a[:, 1], ib)
         figs[st.name] = c["fine"]
         assert c["fine"] == pytest.approx(d[f"cosim_{st.name}"], abs=1e-9)
@@ -227,7 +228,7 @@ def test_comparison_catches_a_factor_two_and_a_swapped_sign(ext):
     fe = frontend.figures(d, frontend.tone_amplitude(), "ngspice extracted tt")
     st = {s.name: s for s in openloop.cases()}["tone"]
     a = _waves("extracted", "tt", "tone")
-    ib = d["gm_tuned_loop"] * 1e-6 * float(st.u(0.0))
+    ib = st.i_rest(d["gm_tuned_loop"] * 1e-6)
     ok = openloop.compare(fe, st, a[:, 0], a[:, 1], ib)["fine"]
     assert ok <= LIMIT
     late = replace(st, codes=(st.code_before,) + st.codes[:-1])
@@ -254,7 +255,7 @@ fe = frontend.figures(d, frontend.tone_amplitude(), "x")
 out = {{}}
 for st in openloop.cases({str(openloop.CASES)!r}):
     a = np.loadtxt({str(BUILD / 'gmc_int' / 'sim' / 'extracted')!r} + f"/cosim_tt_{{st.name}}/cosim.txt")
-    out[st.name] = openloop.compare(fe, st, a[:, 0], a[:, 1], d["gm_tuned_loop"] * 1e-6 * float(st.u(0.0)))["fine"]
+    out[st.name] = openloop.compare(fe, st, a[:, 0], a[:, 1], st.i_rest(d["gm_tuned_loop"] * 1e-6))["fine"]
 print(json.dumps(out))
 """
 
@@ -298,7 +299,7 @@ def test_compare_takes_the_largest_difference_in_both_orders():
     fe = FE
     st = openloop.cases()[0]
     lp = loop.build(0.5, frontend=fe)
-    ib = lp.k["kin1"] * float(st.u(0.0))
+    ib = st.i_rest(lp.k["kin1"])
     r = openloop.integrate(lp, st, ib)
     t_s = r.t / lp.fs
     for (i, a), (j, b) in (((32, 1e-3), (160, -3e-3)), ((32, -3e-3), (160, 1e-3)),

@@ -49,7 +49,7 @@ Decks, per corner and view (schematic netlist, or the reduced extraction):
         the devices are found by model, size and nets (kiln.pairs.match gives them) and the
         probe goes into the wire feeding their finger gates (kiln.loopprobe).
   cosim the transistor leg of the brief's invariant (``cosim_deck``), at the corners of
-        bench.yaml's cosim (tt, ss_hot_low, ff_cold_high): each stimulus of
+        spec.yaml's row cosim_32clk (tt, ss_hot_low, ff_cold_high): each stimulus of
         tests/cases/cosim/ (the input at the pads, a bench DAC1 of 15 ideal unit currents
         into the free outputs) over 32 clocks; the model (``sdm.openloop``), with this run's
         gm, DC gain, HD3, c_int and t_fe, against it: ``cosim_32clk`` and its detail
@@ -82,11 +82,13 @@ DECKS = ("tune", "noise", "meas", "hd3", "qs", "swing", "loop", "mc", "cosim")
 
 
 def conditions():
-    """bench.yaml plus the tone fixture and the gm target of spec.yaml."""
+    """bench.yaml plus the tone fixture, the gm target of spec.yaml and the corners of its row
+    cosim_32clk."""
     cond = load_yaml(HERE / "bench.yaml")
     cond["tone"] = load_yaml(FIXTURES / "test_tone.yaml")["transistor"]
     rows = {r.id: r for r in _spec.load(HERE / "spec.yaml").rows}
     cond["gm_target"] = rows["gm"].typ * 1e-6
+    cond["cosim"]["corners"] = list(rows["cosim_32clk"].corners)   # the row's corners
     cond["codes"] = 2 ** int(cond["tune"]["bits"])
     return cond
 
@@ -672,7 +674,7 @@ def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True, decks
         if cosim and c.name in cond["cosim"]["corners"]:
             for st in stims:
                 jobs.append((sim / f"cosim_{c.name}_{st.name}",
-                             cosim_deck(c, dut, cond, code, st, gms[code] * float(st.u(0.0)), lp0, n),
+                             cosim_deck(c, dut, cond, code, st, st.i_rest(gms[code]), lp0, n),
                              ["cosim.txt"]))
         if loop:
             pd = probed(dut, sim / f"loop_{c.name}_dut.spice")
@@ -762,7 +764,7 @@ def cosim_figures(sim, corner, r, stims, gm_sar, view):
     out, detail = {}, {}
     for st in stims:
         a = np.loadtxt(sim / f"cosim_{corner}_{st.name}" / "cosim.txt", ndmin=2)
-        c = openloop.compare(fe, st, a[:, 0], a[:, 1], gm_sar * float(st.u(0.0)))
+        c = openloop.compare(fe, st, a[:, 0], a[:, 1], st.i_rest(gm_sar))
         c["servo_v"] = float(a[0, 3])
         # the leg's run time, for the record only (ngspice's own figure; None if not printed)
         m = re.search(r"Total elapsed time \(seconds\) = (\S+)",
