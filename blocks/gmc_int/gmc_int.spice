@@ -1,72 +1,100 @@
-* Front-end Gm-C integrator of kiln-sigma, full form.
+* Front-end Gm-C integrator of kiln-sigma, full form, noise-efficient bias sources.
 * Each half (A shown; B mirrors it) is a source follower held at constant current by a loop:
 *   M1A (nfet_01v8 in deep n-well, body = source) follows inp at sa; MP1A feeds it I1 = 200 uA.
 *   The loop amplifier (PMOS common source MAA with sink MSA, Miller capacitance CCA with its
 *   nulling resistor RZA) senses M1A's drain xa and drives the gate of the current injector
 *   M2A (nfet_01v8_lvt, source on sa), so M1A's current - and its Vgs - stays constant and sa
 *   copies inp. The differential input therefore appears across the degeneration network
-*   between sa and sb (RA + RB, each two parallel units, and the switched trim segments), and M2A delivers the network's
-*   current, i = vid / R, to the fold node fa. Tail MTA sinks I1 + I2 = 800 uA from sa.
-*   Fold: MFA sources 1.1 mA into fa; cascode MCA carries it, less M2A's current, to outn;
-*   cascoded sinks (MNCA over MNA + the CMFB-controlled MNVA) take 500 uA from outn. Input inp
-*   therefore drives outp up through side B's mirror image: the integrator is non-inverting.
+*   between sa and sb (RA + RB, each two parallel units, and the switched trim segments), and
+*   M2A delivers the network's current, i = vid / R, to the fold node fa. Tail MTA sinks
+*   I1 + I2 = 790 uA from sa.
+*   Fold: MFA sources 1.13 mA into fa; cascode MCA carries it, less M2A's current, to outn;
+*   cascoded sinks (MNCA over MNA + the CMFB-controlled MNVA) take 0.55 mA from outn. Input
+*   inp therefore drives outp up through side B's mirror image: the integrator is non-inverting.
+* Noise: every bias source in the signal path (tail MTA, fold top MFA, fixed sink MNA, CMFB
+*   sink MNVA, follower feed MP1A) carries a res_high_po source resistor that takes most of its
+*   headroom: a resistor of drop V carrying I injects 4kT I/V into the output, a plain MOS
+*   source of the same current 4kT gamma gm (gamma ~2.2 in the kit's model), several times
+*   more for the same headroom. Each mirror reference carries a resistor of the same drop
+*   (R_ref = ratio x R), so the ratios hold; the references of the cascode biases (MPC, MNC)
+*   carry a resistor of that drop too, so that the cascodes' source nodes (fa, ka) sit a fixed
+*   Vds above the resistor drop at every corner (a replica). The source resistors of a pair
+*   are unit segments in common centroid on the axis (A B B A ..., a dummy unit at each end).
+*   Hand analysis (noise budget device by device, headroom per corner, offset with the
+*   resistors' Pelgrom coefficient): blocks/gmc_int/sizing.py.
 * gm tune: five binary-weighted trim segments between sa and sb, each split in two equal
 *   res_high_po halves with an nfet switch at its centre (the differential virtual ground, so
 *   the switch sees no signal swing). Pins t0..t4 (logic, VDD = on) are driven by the tune loop.
 * CMFB: two resistively degenerated nfet_01v8_lvt pairs compare outp and outn with vocm; the
 *   output-side current (cmx) is mirrored into cmn, which sets the variable part of the sinks.
 *   CXP/CXN give the common-mode loop its dominant pole.
-* Headroom under signal (1.71 V corner): at the positive peak M2A carries I2 + 256 uA, so the
-*   loop amplifier's output ya = sa + 0.15 V + Vgs2 must stay a margin below VDD - Vdsat(MAA);
-*   MAA (W 360) and M2A (W 300) are wide for a low Vdsat and a low Vgs2 (hand margin 165 mV
-*   at ss_hot_low; at W 120 / 200 it was 55 mV and the transient HD3 fell to -72.9 dBc there,
-*   -65.4 dBc at 1.65 V). The tail MTA (W 800, same 800 uA: MT0 W 25) is wide for a low
-*   Vdsat at the negative peak of sa: its channel-length modulation under the 0.3 V swing of
-*   sa is the largest single third-order term of the output current.
 * Sizes: blocks/gmc_int/sizing.py (hand analysis). L, W in um (the kit's lib sets scale=1u);
 * W is the total width of nf fingers.
 * Pins: supply, ground/substrate, inputs, outputs, output common-mode reference, bias reference
 * current (25 uA, sunk by the block), tune code (t0 = LSB).
 .subckt gmc_int vdd vss inp inn outp outn vocm ibias t0 t1 t2 t3 t4
-* ---- bias from ibias (25 uA into the diode MB0)
+* ---- bias from ibias (25 uA into the diode MB0); each reference 25 uA
 XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=2
 XMB1 pb ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=2
 XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=30 nf=3
-XMB2 vcp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=2
-XMPC vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1
 XMPN vcn pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=30 nf=3
-XMNC vcn vcn vss vss sky130_fd_pr__nfet_01v8 L=4 W=2.5 nf=1
-XMB5 pf ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=2
-XMPF pf pf vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=60 nf=3
 XMPS ns pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=30 nf=3
-XMNS ns ns vss vss sky130_fd_pr__nfet_01v8 L=4 W=40 nf=2
 XMPT nt pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=30 nf=3
-XMT0 nt nt vss vss sky130_fd_pr__nfet_01v8 L=4 W=25 nf=2
+*   cascode biases: diode + resistor of the fold's (resp. sink's) drop, so fa (ka) tracks
+XMB2 vcp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=2
+XMPC vcp vcp epc vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=7 nf=1
+XRPC vdd epc vss sky130_fd_pr__res_high_po_0p69 L=20.61
+XMNC vcn vcn enc vss sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1
+XRNC enc vss vss sky130_fd_pr__res_high_po_0p69 L=18.74
+*   degenerated mirror references: fold top (pf), follower feed (pp), fixed sink (ns), tail (nt)
+XMB5 pf ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=2
+XMPF pf pf epf vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=94 nf=4
+XRPF vdd epf vss sky130_fd_pr__res_high_po_0p69 L=20.61
+XMB6 pp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=2
+XMPP pp pp epp vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=60 nf=6
+XRPP vdd epp vss sky130_fd_pr__res_high_po_0p69 L=15.87
+XMNS ns ns ens vss sky130_fd_pr__nfet_01v8 L=2 W=40 nf=2
+XRNS ens vss vss sky130_fd_pr__res_high_po_0p69 L=18.74
+XMT0 nt nt et0 vss sky130_fd_pr__nfet_01v8 L=2 W=56 nf=4
+XRT0 et0 vss vss sky130_fd_pr__res_high_po_0p69 L=17.99
 * ---- input followers: deep n-well, body = source; dummies on the island's source/body net
-XM1A xa inp sa sa sky130_fd_pr__nfet_01v8 L=1 W=80 nf=16
-XM1B xb inn sb sb sky130_fd_pr__nfet_01v8 L=1 W=80 nf=16
+XM1A xa inp sa sa sky130_fd_pr__nfet_01v8 L=1 W=200 nf=40
+XM1B xb inn sb sb sky130_fd_pr__nfet_01v8 L=1 W=200 nf=40
 XM1DA sa sa sa sa sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4
 XM1DB sb sb sb sb sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4
-XMP1A xa pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=240 nf=24
-XMP1B xb pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=240 nf=24
+* ---- follower feeds, degenerated: RPA, RPB two units each (A B B A with end dummies)
+XMP1A xa pp epa vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=480 nf=48
+XMP1B xb pp epb vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=480 nf=48
+XRPA1 vdd epa vss sky130_fd_pr__res_high_po_2p85 L=16.28
+XRPA2 vdd epa vss sky130_fd_pr__res_high_po_2p85 L=16.28
+XRPB1 vdd epb vss sky130_fd_pr__res_high_po_2p85 L=16.28
+XRPB2 vdd epb vss sky130_fd_pr__res_high_po_2p85 L=16.28
+XRDPL vss vss vss sky130_fd_pr__res_high_po_2p85 L=16.28
+XRDPR vss vss vss sky130_fd_pr__res_high_po_2p85 L=16.28
 * ---- loop amplifiers: common source, Miller capacitance with nulling resistor
 XMAA ya xa vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=360 nf=36
 XMAB yb xb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=360 nf=36
-*   Sized for the extracted view: the layout's wiring C on xa, ya and sa cost the loop 14-21
-*   deg of phase margin (measured); a larger Cc (25 um MiM), a smaller Rz and the amplifier at
-*   450 uA (MSA W 180) give it back (extracted proxy: 60-69 deg at the CI corners, T(3 MHz)
-*   34-36 dB against 37-39)
 XMSA ya ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=180 nf=36
 XMSB yb ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=180 nf=36
 XRZA ya yza vss sky130_fd_pr__res_high_po_5p73 L=8.5
 XRZB yb yzb vss sky130_fd_pr__res_high_po_5p73 L=8.5
-XCCA yza xa sky130_fd_pr__cap_mim_m3_1 W=25 L=25
-XCCB yzb xb sky130_fd_pr__cap_mim_m3_1 W=25 L=25
-* ---- current injectors and tails
-XM2A fa ya sa vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=300 nf=30
-XM2B fb yb sb vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=300 nf=30
-XMTA sa nt vss vss sky130_fd_pr__nfet_01v8 L=4 W=800 nf=80
-XMTB sb nt vss vss sky130_fd_pr__nfet_01v8 L=4 W=800 nf=80
+XCCA yza xa sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCCB yzb xb sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+* ---- current injectors and tails; tail resistors RTA, RTB four units each
+XM2A fa ya sa vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=450 nf=45
+XM2B fb yb sb vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=450 nf=45
+XMTA sa nt eta vss sky130_fd_pr__nfet_01v8 L=2 W=1800 nf=180
+XMTB sb nt etb vss sky130_fd_pr__nfet_01v8 L=2 W=1800 nf=180
+XRTA1 eta vss vss sky130_fd_pr__res_high_po_5p73 L=18.46
+XRTA2 eta vss vss sky130_fd_pr__res_high_po_5p73 L=18.46
+XRTA3 eta vss vss sky130_fd_pr__res_high_po_5p73 L=18.46
+XRTA4 eta vss vss sky130_fd_pr__res_high_po_5p73 L=18.46
+XRTB1 etb vss vss sky130_fd_pr__res_high_po_5p73 L=18.46
+XRTB2 etb vss vss sky130_fd_pr__res_high_po_5p73 L=18.46
+XRTB3 etb vss vss sky130_fd_pr__res_high_po_5p73 L=18.46
+XRTB4 etb vss vss sky130_fd_pr__res_high_po_5p73 L=18.46
+XRDTL vss vss vss sky130_fd_pr__res_high_po_5p73 L=18.46
+XRDTR vss vss vss sky130_fd_pr__res_high_po_5p73 L=18.46
 * ---- degeneration: RA, RB to the centre node mid, each two matched unit segments in parallel
 *   (RA1 RB1 .. RB2 RA2: common centroid about the axis in the layout), a dummy unit at each end
 *   of the row (all terminals on vss); and the trim segments (halves + switch)
@@ -91,33 +119,60 @@ XS3 c3a t3 c3b vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 XR4A sa c4a vss sky130_fd_pr__res_high_po_5p73 L=32
 XR4B sb c4b vss sky130_fd_pr__res_high_po_5p73 L=32
 XS4 c4a t4 c4b vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1
-* ---- fold: tops and cascodes
-XMFA fa pf vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2640 nf=132
-XMFB fb pf vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2640 nf=132
-XMCA outn vcp fa vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=600 nf=30
-XMCB outp vcp fb vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=600 nf=30
-* ---- output sinks: fixed (ns) + CMFB-controlled (cmn), cascoded
-XMNCA outn vcn ka vss sky130_fd_pr__nfet_01v8 L=2 W=240 nf=12
-XMNCB outp vcn kb vss sky130_fd_pr__nfet_01v8 L=2 W=240 nf=12
-XMNA ka ns vss vss sky130_fd_pr__nfet_01v8 L=4 W=620 nf=31
-XMNB kb ns vss vss sky130_fd_pr__nfet_01v8 L=4 W=620 nf=31
-XMNVA ka cmn vss vss sky130_fd_pr__nfet_01v8 L=2 W=60 nf=12
-XMNVB kb cmn vss vss sky130_fd_pr__nfet_01v8 L=2 W=60 nf=12
-* ---- CMFB: degenerated pairs against vocm
+* ---- fold: tops (six source units a side) and cascodes
+XMFA fa pf efa vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=4320 nf=216
+XMFB fb pf efb vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=4320 nf=216
+XRFA1 vdd efa vss sky130_fd_pr__res_high_po_5p73 L=22.28
+XRFA2 vdd efa vss sky130_fd_pr__res_high_po_5p73 L=22.28
+XRFA3 vdd efa vss sky130_fd_pr__res_high_po_5p73 L=22.28
+XRFA4 vdd efa vss sky130_fd_pr__res_high_po_5p73 L=22.28
+XRFA5 vdd efa vss sky130_fd_pr__res_high_po_5p73 L=22.28
+XRFA6 vdd efa vss sky130_fd_pr__res_high_po_5p73 L=22.28
+XRFB1 vdd efb vss sky130_fd_pr__res_high_po_5p73 L=22.28
+XRFB2 vdd efb vss sky130_fd_pr__res_high_po_5p73 L=22.28
+XRFB3 vdd efb vss sky130_fd_pr__res_high_po_5p73 L=22.28
+XRFB4 vdd efb vss sky130_fd_pr__res_high_po_5p73 L=22.28
+XRFB5 vdd efb vss sky130_fd_pr__res_high_po_5p73 L=22.28
+XRFB6 vdd efb vss sky130_fd_pr__res_high_po_5p73 L=22.28
+XRDFL vss vss vss sky130_fd_pr__res_high_po_5p73 L=22.28
+XRDFR vss vss vss sky130_fd_pr__res_high_po_5p73 L=22.28
+XMCA outn vcp fa vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=1350 nf=54
+XMCB outp vcp fb vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=1350 nf=54
+* ---- output sinks: fixed (ns) + CMFB-controlled (cmn), degenerated, cascoded
+XMNCA outn vcn ka vss sky130_fd_pr__nfet_01v8 L=2 W=360 nf=18
+XMNCB outp vcn kb vss sky130_fd_pr__nfet_01v8 L=2 W=360 nf=18
+XMNA ka ns ena vss sky130_fd_pr__nfet_01v8 L=2 W=720 nf=36
+XMNB kb ns enb vss sky130_fd_pr__nfet_01v8 L=2 W=720 nf=36
+XRNA1 ena vss vss sky130_fd_pr__res_high_po_5p73 L=17.05
+XRNA2 ena vss vss sky130_fd_pr__res_high_po_5p73 L=17.05
+XRNB1 enb vss vss sky130_fd_pr__res_high_po_5p73 L=17.05
+XRNB2 enb vss vss sky130_fd_pr__res_high_po_5p73 L=17.05
+XRDNL vss vss vss sky130_fd_pr__res_high_po_5p73 L=17.05
+XRDNR vss vss vss sky130_fd_pr__res_high_po_5p73 L=17.05
+XMNVA ka cmn eva vss sky130_fd_pr__nfet_01v8 L=1 W=30 nf=6
+XMNVB kb cmn evb vss sky130_fd_pr__nfet_01v8 L=1 W=30 nf=6
+XRVA1 eva vss vss sky130_fd_pr__res_high_po_2p85 L=26.08
+XRVA2 eva vss vss sky130_fd_pr__res_high_po_2p85 L=26.08
+XRVB1 evb vss vss sky130_fd_pr__res_high_po_2p85 L=26.08
+XRVB2 evb vss vss sky130_fd_pr__res_high_po_2p85 L=26.08
+XRDVL vss vss vss sky130_fd_pr__res_high_po_2p85 L=26.08
+XRDVR vss vss vss sky130_fd_pr__res_high_po_2p85 L=26.08
+* ---- CMFB: degenerated pairs against vocm; its mirror into the sinks degenerated alike
 XMCT1 ct1 ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=40 nf=8
 XMCT2 ct2 ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=40 nf=8
-XMC1A cmx outp e1a vss sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2
-XMC1B cmy vocm e1b vss sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2
-XMC2A cmx outn e2a vss sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2
-XMC2B cmy vocm e2b vss sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2
-XRE1A e1a ct1 vss sky130_fd_pr__res_high_po_0p69 L=3.13
-XRE1B e1b ct1 vss sky130_fd_pr__res_high_po_0p69 L=3.13
-XRE2A e2a ct2 vss sky130_fd_pr__res_high_po_0p69 L=3.13
-XRE2B e2b ct2 vss sky130_fd_pr__res_high_po_0p69 L=3.13
+XMC1A cmx outp e1a vss sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=4
+XMC1B cmy vocm e1b vss sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=4
+XMC2A cmx outn e2a vss sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=4
+XMC2B cmy vocm e2b vss sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=4
+XRE1A e1a ct1 vss sky130_fd_pr__res_high_po_0p69 L=1.5
+XRE1B e1b ct1 vss sky130_fd_pr__res_high_po_0p69 L=1.5
+XRE2A e2a ct2 vss sky130_fd_pr__res_high_po_0p69 L=1.5
+XRE2B e2b ct2 vss sky130_fd_pr__res_high_po_0p69 L=1.5
 XMCX cmx cmx vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2
 XMCY cmy cmy vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2
 XMCX2 cmn cmx vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2
-XMCN cmn cmn vss vss sky130_fd_pr__nfet_01v8 L=2 W=40 nf=8
+XMCN cmn cmn ecn vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4
+XRCN ecn vss vss sky130_fd_pr__res_high_po_2p85 L=19.25
 XCXP outp vss sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 XCXN outn vss sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 * ---- integrating capacitance: 4 MiM, two antiparallel halves; with the CMFB capacitors, devices and wiring on the outputs they make the loop's C1 = 7.3 pF (sizing.py)
