@@ -125,6 +125,37 @@ def branch_currents(by, ibias=IBIAS):
     return c
 
 
+# The noise budget's groups: each group's schematic instances (names without the X; a name
+# ending in "*" stands for its numbered units, e.g. RTA* = RTA1, RTA2, ...). The hand budget
+# (``analyse``: noise_nV) and the bench's measured breakdown (bench.noise_breakdown: ngspice's
+# per-device contributions, both halves, input-referred) use the same groups; what no group
+# names (loop amplifiers, injectors, cascodes, CMFB, bias) is "other". "pad and mux" is the
+# path in front (its instances are outside the integrator: bench names XPADP, XPADN, XMUX).
+NOISE_GROUPS = {
+    "M1 input followers": ("M1A", "M1B"),
+    "MT tails": ("MTA", "MTB", "RTA*", "RTB*"),
+    "MF fold tops": ("MFA", "MFB", "RFA*", "RFB*"),
+    "MN fixed sinks": ("MNA", "MNB", "RNA*", "RNB*"),
+    "MNV CMFB sinks": ("MNVA", "MNVB", "RVA*", "RVB*"),
+    "MP1 follower feeds": ("MP1A", "MP1B", "RPA*", "RPB*"),
+    "degeneration network and trim": ("RA*", "RB*", "R0A", "R0B", "R1A", "R1B", "R2A", "R2B",
+                                      "R3A", "R3B", "R4A", "R4B", "S0", "S1", "S2", "S3", "S4"),
+}
+PATH_GROUP = "pad and mux"
+OTHER_GROUP = "other"
+
+
+def noise_group(instance):
+    """The noise group of schematic instance ``instance`` (without the X; case ignored)."""
+    name = instance.upper()
+    for group, members in NOISE_GROUPS.items():
+        for m in members:
+            if name == m or (m.endswith("*") and name.startswith(m[:-1])
+                             and name[len(m) - 1:].isdigit()):
+                return group
+    return OTHER_GROUP
+
+
 # the operating-point parameters characterise() reads of each device
 CHAR = ("gm", "gds", "id", "vdsat", "cgd", "vgs", "cdd", "capbd", "cgg")
 
