@@ -85,3 +85,20 @@ def load(corner, view="extracted", build=BUILD, tone_file=FIXTURES / "test_tone.
                         f"`make build/{BLOCK}/{target}`")
     return figures(d, tone_amplitude(tone_file), f"ngspice {view} {corner}",
                    f"{p} (rerun `make build/{BLOCK}/{target}`)")
+
+
+def state_swing(amplitude_v, f_hz, tone_file=FIXTURES / "test_tone.yaml"):
+    """The first integrator's state swing (V, differential peak: the largest |x1| at the clock
+    edges) of the ideal model (``loop.build`` at the first excess-loop delay of ``loop.TAUS``)
+    driven by ``amplitude_v`` (differential peak) at ``f_hz``, over the behavioural tone
+    fixture's settling and record clocks. It is the output swing the transistor integrator
+    must take at that input in the modulator (the HD3 bench's loaded condition reads it)."""
+    from . import engine, loop
+    lp = loop.build(loop.TAUS[0])
+    b = load_yaml(tone_file)["behavioural"]
+    n = int(b["n_fft"]) + int(b["settle_samples"])
+    run = engine.simulate(lp, amplitude_v, 2 * math.pi * f_hz / lp.fs, n)
+    if any(run.overload):
+        raise LoopError(f"the model overloads at {amplitude_v:g} V, {f_hz:g} Hz: no state swing "
+                        "of a working modulator")
+    return float(run.xmax[0])

@@ -99,7 +99,10 @@ from kiln.netlist import subckt
 BLOCK = "gmc_int"
 TARGET = 852.0
 KEYS = ("gm", "gm_slope", "dc_gain", "dc_gain_gmgout", "hd3", "hd3_qs", "noise", "idd", "code",
-        "tune_in_range", "gm_code_0", "gm_code_top", "t3_a_db", "op_sa", "op_ya")
+        "tune_in_range", "gm_code_0", "gm_code_top", "t3_a_db", "op_sa", "op_ya", "hd3_mod",
+        "hd3_load", "hd3_qs_load", "hd3_load_v", "swing_model_v", "hd3_load_ohm", "noise_groups")
+# the two HD3 conditions (spec row hd3: the worse) and the quasi-static figure checking each
+HD3_PAIRS = (("modulator", "hd3_mod", "hd3_qs"), ("loaded", "hd3_load", "hd3_qs_load"))
 HD3_TRACK_DB = 3.0          # |HD3 transient - quasi-static| at every CI corner (check.hd3_track)
 HD3_BETTER_DB = 1.0         # the transient never better than the quasi-static by more (hard gate)
 
@@ -154,6 +157,65 @@ def test_loop_margin_of_a_two_pole_loop():
     assert pm == pytest.approx(pm0, abs=0.1)
     assert t3 == pytest.approx(20 * math.log10(abs(t(3e6))), abs=0.01)
     assert bench.loop_margin(f, 0.5 * np.ones_like(f))[:2] == (None, None)   # never above 1
+
+
+def test_worse_hd3_is_the_larger_in_both_orders():
+    assert bench.worse_hd3(-80.0, -72.0) == -72.0
+    assert bench.worse_hd3(-72.0, -80.0) == -72.0
+    assert bench.worse_hd3(-75.5) == -75.5
+    with pytest.raises(ValueError):
+        bench.worse_hd3()
+
+
+_CONTRIB = """frequency = 1.000000e+06
+inoise_spectrum = {i:e}
+onoise_spectrum = {o:e}
+onoise.m.xs.xmta.msky130_fd_pr__nfet_01v8 = {a:e}
+onoise.m.xs.xmta.msky130_fd_pr__nfet_01v8.id = {a:e}
+onoise.m.xs.xmtb.msky130_fd_pr__nfet_01v8 = {a:e}
+onoise_r.xs.xrta1.x0.rbody = {b:e}
+onoise_r.xs.xrta1.x0.rbody_thermal = {b:e}
+onoise_r.xs.xra1.x0.rhead = {c:e}
+onoise.m.xmux.xpan.msky130_fd_pr__pfet_01v8_lvt = {c:e}
+onoise_d.xpadn.xdn2.dsky130_fd_pr__diode_pw2nd_05v5 = {c:e}
+onoise_d.xpadn.xdn2.dsky130_fd_pr__diode_pw2nd_05v5_id = {c:e}
+onoise.m.xs.xmaa.msky130_fd_pr__pfet_01v8_lvt = {d:e}
+"""
+
+
+def _contrib(gain=20.0, a=3e-8, b=4e-8, c=1e-8, d=0.0):
+    total = math.sqrt(2 * a * a + b * b + 3 * c * c + d * d)
+    return _CONTRIB.format(i=total / gain, o=total, a=a, b=b, c=c, d=d)
+
+
+def test_noise_breakdown_groups_refers_and_sums():
+    """Each generator's total (not its parts) divided by the gain onoise/inoise, summed in
+    power per group of sizing.noise_group; the pads and mux are the path's group."""
+    g = bench.noise_breakdown(_contrib(gain=20.0))
+    assert g["MT tails"] == pytest.approx(math.sqrt(2 * 3e-8 ** 2 + 4e-8 ** 2) / 20 * 1e9, rel=1e-6)
+    assert g["degeneration network and trim"] == pytest.approx(1e-8 / 20 * 1e9, rel=1e-6)
+    assert g[sizing.PATH_GROUP] == pytest.approx(math.sqrt(2) * 1e-8 / 20 * 1e9, rel=1e-6)
+    assert g["other"] == 0.0
+    assert list(g) == sorted(g, key=lambda k: -g[k])          # largest first
+
+
+@pytest.mark.parametrize("damage", ["drop_total", "drop_generator", "garble_value", "unknown_place",
+                                    "unknown_kind"])
+def test_noise_breakdown_refuses_a_garbled_file(damage):
+    text = _contrib()
+    if damage == "drop_total":
+        text = text.replace("inoise_spectrum", "inoise_spectrumx")
+    elif damage == "drop_generator":             # one generator's line lost: the sum falls short
+        text = text.replace("onoise_r.xs.xrta1.x0.rbody = ", "onoise_r.xs.xrta1.x0.rbodyx = ")
+    elif damage == "garble_value":
+        text = text.replace("onoise.m.xs.xmtb.msky130_fd_pr__nfet_01v8 = ", "onoise.m.xs.xmtb.msky130_fd_pr__nfet_01v8 = 9")
+    elif damage == "unknown_place":
+        text = text.replace("onoise.m.xmux.xpan", "onoise.m.xother.xpan")
+    else:
+        text = text.replace("onoise_d.xpadn.xdn2.dsky130_fd_pr__diode_pw2nd_05v5 =",
+                            "onoise_q.xpadn.xdn2.qsky130 =")
+    with pytest.raises(ngspice.BenchError):
+        bench.noise_breakdown(text)
 
 
 # ------------------------------------------------------------------------ schematic results
@@ -212,11 +274,13 @@ def test_dc_gain_open_loop_matches_gm_times_zout(schematic_results):
 
 
 def _hd3_rows(schematic_results):
+    """{(corner, condition): transient - quasi-static (dB)} for both HD3 conditions."""
     rows = {}
     for name, r in schematic_results.items():
-        rows[name] = r["hd3"] - r["hd3_qs"]
-        print(f"{name}: HD3 transient {r['hd3']:.2f} dBc, quasi-static {r['hd3_qs']:.2f} dBc "
-              f"(difference {rows[name]:+.2f} dB)")
+        for cond, tr, qs in HD3_PAIRS:
+            rows[(name, cond)] = r[tr] - r[qs]
+            print(f"{name} {cond}: HD3 transient {r[tr]:.2f} dBc, quasi-static {r[qs]:.2f} dBc "
+                  f"(difference {rows[(name, cond)]:+.2f} dB)")
     return rows
 
 
@@ -233,12 +297,53 @@ def test_hd3_transient_tracks_quasi_static(schematic_results, record_property):
     corner out of the band is a listed miss (check.hd3_track), recorded with the figure of
     every corner, not a passing check (the module doc gives the measured values)."""
     rows = _hd3_rows(schematic_results)
+    pairs = {c: (tr, qs) for c, tr, qs in HD3_PAIRS}
     record_property("figure", ", ".join(
-        f"{n} {schematic_results[n]['hd3']:.2f}/{schematic_results[n]['hd3_qs']:.2f} dBc "
-        f"({d:+.2f} dB)" for n, d in rows.items()) + f" (transient/quasi-static; band "
+        f"{n} {c} {schematic_results[n][pairs[c][0]]:.2f}/{schematic_results[n][pairs[c][1]]:.2f} dBc "
+        f"({d:+.2f} dB)" for (n, c), d in rows.items()) + f" (transient/quasi-static; band "
         f"{HD3_TRACK_DB:g} dB)")
-    out = {n: round(d, 2) for n, d in rows.items() if abs(d) > HD3_TRACK_DB}
+    out = {f"{n} {c}": round(d, 2) for (n, c), d in rows.items() if abs(d) > HD3_TRACK_DB}
     assert not out, f"HD3 transient vs quasi-static beyond {HD3_TRACK_DB:g} dB at {out}"
+
+
+def test_hd3_row_is_the_worse_condition(schematic_results):
+    """The row's HD3 is the worse (larger dBc) of the two conditions at every corner."""
+    for name, r in schematic_results.items():
+        print(f"{name}: HD3 modulator {r['hd3_mod']:.2f}, loaded {r['hd3_load']:.2f}, row {r['hd3']:.2f} dBc")
+        assert r["hd3"] == max(r["hd3_mod"], r["hd3_load"]), name
+
+
+def test_loaded_condition_gives_the_models_swing(schematic_results):
+    """The loaded HD3 condition's output swing is the behavioural model's first-integrator
+    swing at the row's input, read from the model (sdm.frontend.state_swing), never typed:
+    the record equals the model's figure now, the load is swing / (|gm| A), and the
+    transient's fundamental output lands on the swing within 2 % (the load's resistor
+    against the integrating capacitance at 1 MHz: 0.6 kohm against 22 kohm, 0.04 %; the
+    output impedance ~2 Mohm: 0.03 %)."""
+    from sdm import frontend
+    cond = bench.conditions()
+    want = frontend.state_swing(cond["tone"]["amplitude_vdiff"], cond["tone"]["f_hz"])
+    assert 0.05 < want < 0.3                     # a modulator's state, below the 0.3 V limit
+    for name, r in schematic_results.items():
+        print(f"{name}: model swing {r['swing_model_v']:.4f} V, load {r['hd3_load_ohm']:.1f} ohm, "
+              f"transient fundamental {r['hd3_load_v']:.4f} V")
+        assert r["swing_model_v"] == pytest.approx(want, rel=1e-9), name
+        load = r["swing_model_v"] / (r["gm_tuned_loop"] * 1e-6 * cond["tone"]["amplitude_vdiff"])
+        assert r["hd3_load_ohm"] == pytest.approx(load, rel=1e-9), name
+        assert r["hd3_load_v"] == pytest.approx(want, rel=0.02), name
+
+
+def test_noise_groups_add_to_the_total(schematic_results):
+    """The measured breakdown (ngspice's per-generator contributions, both halves, input-
+    referred) adds in power to the bench's total at every corner (0.5 %: bench.noise_breakdown
+    refuses more), and every group of the hand budget (sizing.NOISE_GROUPS) is in it."""
+    for name, r in schematic_results.items():
+        g = r["noise_groups"]
+        total = math.sqrt(sum(v * v for v in g.values()))
+        print(f"{name}: " + ", ".join(f"{k} {v:.2f}" for k, v in g.items()) + f"; total {total:.2f} "
+              f"against {r['noise']:.2f} nV/rtHz")
+        assert total == pytest.approx(r["noise"], rel=5e-3), name
+        assert set(sizing.NOISE_GROUPS) | {sizing.PATH_GROUP} <= set(g), name
 
 
 def test_tuned_gm_codes_and_table(schematic_results):

@@ -279,17 +279,73 @@ def pick_code(table, target, bits=5):
 
 def noise_deck(corner, dut, cond, code, nodeset=None):
     """Input-referred noise at 1 MHz, outputs free (no short, no load). ngspice runs .noise
-    with its default sparse solver only, so noise has a deck of its own."""
+    with its default sparse solver only, so noise has a deck of its own. One frequency point
+    with a summary (pts_per_summary 1): ngspice then keeps each noise generator's output
+    contribution (V/rtHz) beside the totals, written to contrib.txt (``noise_breakdown``)."""
     fn = cond["noise_freq_hz"]
     return _head(corner.lib, corner, dut, cond, code, nodeset=nodeset) + f""".control
-noise v(outp,outn) vd dec 10 {fn / 10:.6g} {fn * 10:.6g}
-setplot previous
-* spectrum plot: 10 points a decade from fn/10, so index 10 is fn
-let vn = inoise_spectrum[10]
+noise v(outp,outn) vd lin 1 {fn:.6g} {fn:.6g} 1
+setplot noise1
+let vn = inoise_spectrum
 echo "noise_vrthz $&vn" > noise.txt
+print all > contrib.txt
 .endc
 .end
 """
+
+
+# ngspice's per-generator lines "onoise<sep><kind>.<path>.<last> = <V/rtHz>": MOS (m), resistor
+# (r), diode (d). A generator's total is the line whose last segment names the device (MOS
+# "msky130_fd_pr__<model>", diode "dsky130_fd_pr__<model>") or the resistor's body or head;
+# the others are its parts (.id, .1overf, _thermal, _id, ...).
+_NOISE_LINE = re.compile(r"^onoise[._](?P<kind>[a-z])\.(?P<name>\S+) = (?P<v>\S+)$", re.M)
+
+
+def _noise_total(kind, name):
+    last = name.rsplit(".", 1)[-1]
+    if kind == "m":
+        return last.startswith("msky130_fd_pr__")
+    if kind == "r":
+        return last in ("rbody", "rhead")
+    if kind == "d":
+        return last.startswith("dsky130_fd_pr__") and not re.search(r"_(1overf|id|rs)$", last)
+    raise ngspice.BenchError(f"noise contributions: generator kind {kind!r} ({name}) is not one "
+                             "of MOS, resistor, diode")
+
+
+def noise_breakdown(text):
+    """{group: nV/rtHz input-referred} from a noise deck's contrib.txt (``text``): each noise
+    generator's output contribution divided by the gain onoise/inoise, summed in power by
+    sizing.noise_group of its integrator instance (xs.x<name>); the pads and the mux
+    (xpadp, xpadn, xmux) are sizing.PATH_GROUP. Raises BenchError when a total is missing, a
+    generator sits in no known place, or the generators' powers do not add up to the total
+    within 0.5 % (an unparsed line)."""
+    from blocks.gmc_int import sizing
+    tot = {k: float(m.group(1)) for k in ("inoise_spectrum", "onoise_spectrum")
+           for m in [re.search(rf"^{k} = (\S+)$", text, re.M)] if m}
+    if len(tot) != 2 or tot["inoise_spectrum"] <= 0:
+        raise ngspice.BenchError("noise contributions: no inoise_spectrum/onoise_spectrum total")
+    gain = tot["onoise_spectrum"] / tot["inoise_spectrum"]
+    groups, power = {}, 0.0
+    for m in _NOISE_LINE.finditer(text):
+        if not _noise_total(m.group("kind"), m.group("name")):
+            continue
+        parts = m.group("name").split(".")
+        if parts[0] == "xs" and len(parts) >= 2 and parts[1].startswith("x"):
+            group = sizing.noise_group(parts[1][1:])
+        elif parts[0] in ("xpadp", "xpadn", "xmux"):
+            group = sizing.PATH_GROUP
+        else:
+            raise ngspice.BenchError(f"noise contributions: generator {m.group('name')} "
+                                     "is in no known place (integrator, pads, mux)")
+        p = (float(m.group("v")) / gain) ** 2
+        groups[group] = groups.get(group, 0.0) + p
+        power += p
+    if not groups or abs(power / tot["inoise_spectrum"] ** 2 - 1) > 5e-3:
+        raise ngspice.BenchError(f"noise contributions: the generators' powers add to "
+                                 f"{power ** 0.5 * 1e9:.3f} nV/rtHz against the total "
+                                 f"{tot['inoise_spectrum'] * 1e9:.3f} (an unparsed contribution)")
+    return {g: v ** 0.5 * 1e9 for g, v in sorted(groups.items(), key=lambda t: -t[1])}
 
 
 def meas_deck(corner, dut, cond, code, nodeset=None):
@@ -337,14 +393,21 @@ alter @io[acmag]=0
 """
 
 
-def qs_deck(corner, dut, cond, code, nodeset=None):
+def qs_deck(corner, dut, cond, code, nodeset=None, r_load2=None):
     """The quasi-static transfer curve: a DC sweep of the input over +-amplitude, the outputs
     into a differential resistor, the servo frozen at its operating-point value. The sweep's
     Newton tolerance is tight (bench.yaml): each point's error must stay far below the
-    curve's third-order part (~1e-4 of the signal)."""
+    curve's third-order part (~1e-4 of the signal). With ``r_load2`` the sweep runs again
+    into that resistor (the loaded HD3 condition's, ``swing_load``): dc2.txt."""
     amp = cond["tone"]["amplitude_vdiff"]
     step = 2 * amp / int(cond["qs_hd3"]["sweep_points"])
     rq = float(cond["qs_hd3"]["r_load_ohm"])
+    sweep = f"dc vd {-amp:.6g} {amp + step / 2:.6g} {step:.6g}"
+    second = "" if r_load2 is None else f"""alter rl {r_load2:.6g}
+{sweep}
+let iout2 = (v(outp) - v(outn)) / {r_load2:.6g}
+wrdata dc2.txt iout2
+"""
     return _head(corner.lib, corner, dut, cond, code, vd="Vd vd 0 dc 0", nodeset=nodeset) + f""".options klu reltol={cond['qs_hd3']['reltol']}
 .control
 save v(outp) v(outn) v(svc)
@@ -353,22 +416,26 @@ let svo = v(svc)
 alter esv gain=0
 alter vos dc=$&svo
 alter rl {rq:g}
-dc vd {-amp:.6g} {amp + step / 2:.6g} {step:.6g}
+{sweep}
 let iout = (v(outp) - v(outn)) / {rq:g}
 wrdata dc.txt iout
-.endc
+{second}.endc
 .end
 """
 
 
-def hd3_deck(corner, dut, cond, code, g_dac, nodeset=None):
-    """Modulator condition: outputs free, bench DAC g_dac; Z(f), Z(3f) from an AC run."""
+def hd3_deck(corner, dut, cond, code, g_dac, nodeset=None, f0=None, r_load=1e12):
+    """The tone at the pads (amplitude of the tone fixture, frequency ``f0``, default the
+    fixture's), outputs free on the integrating capacitance with a bench DAC of ``g_dac``
+    (the modulator condition) or loaded by a differential resistor ``r_load`` (``g_dac`` 0:
+    the loaded condition); Z(f), Z(3f) of the outputs as loaded, from an AC run."""
     tone = cond["tone"]
-    f0 = tone["f_hz"]
+    f0 = f0 or tone["f_hz"]
     periods = tone["periods_settle"] + tone["periods_record"]
     step = 1 / (f0 * cond["tran"]["samples_per_period"])
     vd = f"Vd vd 0 dc 0 ac 0 sin(0 {tone['amplitude_vdiff']} {f0})"
-    return _head(corner.lib, corner, dut, cond, code, vd=vd, g_dac=g_dac, nodeset=nodeset) + f""".options klu reltol={cond['tran']['reltol']}
+    return _head(corner.lib, corner, dut, cond, code, vd=vd, g_dac=g_dac, nodeset=nodeset,
+                 r_load=r_load) + f""".options klu reltol={cond['tran']['reltol']}
 .control
 save v(outp) v(outn)
 alter @io[acmag]=1
@@ -382,6 +449,24 @@ wrdata tran.txt vo
 .endc
 .end
 """
+
+
+def swing_load(cond, gm, swing_v=None):
+    """The differential load (ohm) under which the tone's current |gm| A gives the output the
+    first integrator's swing in the modulator (``sdm.frontend.state_swing`` at the tone's
+    amplitude and frequency; ``swing_v`` overrides it). Returns (ohm, swing V)."""
+    from sdm import frontend
+    tone = cond["tone"]
+    if swing_v is None:
+        swing_v = frontend.state_swing(tone["amplitude_vdiff"], tone["f_hz"])
+    return swing_v / (abs(gm) * tone["amplitude_vdiff"]), swing_v
+
+
+def worse_hd3(*values):
+    """The worse (larger, in dBc) of the HD3 figures of the benches' conditions: the row's."""
+    if not values:
+        raise ValueError("no HD3 figure")
+    return max(values)
 
 
 def dac_pwl(levels, unit_a, t_edges, t_end, edge_s):
@@ -568,18 +653,27 @@ def slope_at_zero(vin, iout):
     return float(CubicSpline(np.asarray(vin)[order], np.asarray(iout)[order])(0.0, 1))
 
 
-def modulator_hd3(t, vo, z1, z3, gm, cond):
-    """HD3 (dBc) of the integrator current in the modulator condition: the third harmonic of
-    the free output voltage over the output impedance at 3f, against the fundamental current
-    |gm| A. Returns (hd3, residual fundamental voltage)."""
+def modulator_hd3(t, vo, z1, z3, gm, cond, f0=None):
+    """HD3 (dBc) of the integrator current: the third harmonic of the output voltage over the
+    outputs' impedance at 3f (as the deck loads them: free, or the loaded condition's
+    resistor), against the fundamental current |gm| A. ``f0``: the tone (default the
+    fixture's). Returns (hd3, fundamental of the output voltage)."""
     tone = cond["tone"]
-    f0, nrec, spp = tone["f_hz"], tone["periods_record"], cond["tran"]["samples_per_period"]
+    f0 = f0 or tone["f_hz"]
+    nrec, spp = tone["periods_record"], cond["tran"]["samples_per_period"]
     n = nrec * spp
     grid = t[-1] - nrec / f0 + np.arange(n) / (spp * f0)
     spec = np.abs(np.fft.rfft(np.interp(grid, t, vo))) * 2 / n
     v1, v3 = spec[nrec], spec[3 * nrec]
     i3 = v3 / z3
     return 20 * math.log10(max(i3, 1e-30) / (abs(gm) * tone["amplitude_vdiff"])), float(v1)
+
+
+def _hd3_read(folder, gm, cond, f0=None):
+    """(HD3 dBc, fundamental of the output V) of one hd3_deck run folder (``modulator_hd3``)."""
+    z = np.loadtxt(Path(folder) / "z.txt", ndmin=2)
+    tr = np.loadtxt(Path(folder) / "tran.txt")
+    return modulator_hd3(tr[:, 0], tr[:, 1], z[0, 1], z[-1, 1], gm, cond, f0)
 
 
 def _rows(path):
@@ -654,23 +748,39 @@ def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True, decks
                  for c in corners]
     ngspice.run_all(jobs)
     tuned = {c.name: read_sar(sim / f"sar_{c.name}" / "sar.txt") for c in corners}
+    # the loaded HD3 condition: the load that gives the model's first-integrator swing
+    swing = None
+    if "hd3" in decks:
+        from sdm import frontend
+        swing = frontend.state_swing(cond["tone"]["amplitude_vdiff"], cond["tone"]["f_hz"])
+    loads = {c.name: swing_load(cond, tuned[c.name][1][tuned[c.name][0]], swing) if swing else None
+             for c in corners}
     # wave 2: everything at the tuned code
     jobs = []
     for c in corners:
         code, gms = tuned[c.name]
         n = ns[c.name]
         if "noise" in decks:
-            jobs.append((sim / f"noise_{c.name}", noise_deck(c, dut, cond, code, n), ["noise.txt"]))
+            jobs.append((sim / f"noise_{c.name}", noise_deck(c, dut, cond, code, n),
+                         ["noise.txt", "contrib.txt"]))
         if "meas" in decks:
             jobs.append((sim / f"meas_{c.name}", meas_deck(c, dut, cond, code, n),
                          ["meas.txt", "gm.txt"]))
         if "hd3" in decks:
             jobs.append((sim / f"hd3_{c.name}", hd3_deck(c, dut, cond, code, gms[code], n),
                          ["tran.txt", "z.txt"]))
+            jobs.append((sim / f"hd3l_{c.name}", hd3_deck(c, dut, cond, code, 0.0, n,
+                                                          r_load=loads[c.name][0]),
+                         ["tran.txt", "z.txt"]))
         if view == "schematic" and "qs" in decks:
-            jobs.append((sim / f"qs_{c.name}", qs_deck(c, dut, cond, code, n), ["dc.txt"]))
+            r2 = loads[c.name][0] if loads[c.name] else None
+            jobs.append((sim / f"qs_{c.name}", qs_deck(c, dut, cond, code, n, r2),
+                         ["dc.txt"] + (["dc2.txt"] if r2 else [])))
         if view == "schematic" and "swing" in decks:
             jobs.append((sim / f"swing_{c.name}", swing_deck(c, dut, cond, code), ["swing.txt"]))
+            jobs.append((sim / f"hd3f_{c.name}", hd3_deck(c, dut, cond, code, gms[code], n,
+                                                          f0=cond["hd3_high_f_hz"]),
+                         ["tran.txt", "z.txt"]))
         if cosim and c.name in cond["cosim"]["corners"]:
             for st in stims:
                 jobs.append((sim / f"cosim_{c.name}_{st.name}",
@@ -687,7 +797,8 @@ def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True, decks
         jobs += [(sim / f"mc_{i}", mc_deck(mc_corner, lib, dut, cond, tuned["tt"][0], g,
                                             ns["tt"]), ["mc.txt"]) for i, g in enumerate(groups)]
     # the longest runs first, so the pool ends together
-    order = {"cosim": 0, "mc": 1, "hd3": 2, "meas": 3, "qs": 4, "swing": 5, "loop": 6, "noise": 7}
+    order = {"cosim": 0, "mc": 1, "hd3": 2, "hd3l": 2, "hd3f": 2, "meas": 3, "qs": 4, "swing": 5,
+             "loop": 6, "noise": 7}
     jobs.sort(key=lambda j: order.get(Path(j[0]).name.split("_")[0], 9))
     ngspice.run_all(jobs)
     extra = _path_figures(corners) if view == "schematic" and "qs" in decks else {}
@@ -718,17 +829,26 @@ def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True, decks
                       "offset_mv": m["offset"] * 1e3})
         r["gm"] = gm * 1e6
         if "hd3" in decks:
-            z = np.loadtxt(sim / f"hd3_{c.name}" / "z.txt", ndmin=2)
-            tr = np.loadtxt(sim / f"hd3_{c.name}" / "tran.txt")
-            r["hd3"], r["hd3_residual_v"] = modulator_hd3(tr[:, 0], tr[:, 1], z[0, 1], z[-1, 1],
-                                                          gm, cond)
+            r["hd3_mod"], r["hd3_residual_v"] = _hd3_read(sim / f"hd3_{c.name}", gm, cond)
+            r["hd3_load"], r["hd3_load_v"] = _hd3_read(sim / f"hd3l_{c.name}", gm, cond)
+            r["hd3_load_ohm"], r["swing_model_v"] = loads[c.name]
+            r["hd3"] = worse_hd3(r["hd3_mod"], r["hd3_load"])
+        if view == "schematic" and "swing" in decks:
+            r["hd3_high_f"] = _hd3_read(sim / f"hd3f_{c.name}", gm, cond,
+                                        cond["hd3_high_f_hz"])[0]
         if "noise" in decks:
             r["noise"] = read_pairs(sim / f"noise_{c.name}" / "noise.txt")["noise_vrthz"] * 1e9
+            if view == "schematic":
+                r["noise_groups"] = noise_breakdown(
+                    (sim / f"noise_{c.name}" / "contrib.txt").read_text())
         r.update({f"op_{k}": v for k, v in op_nodes[c.name].items()})
         if view == "schematic" and "qs" in decks:
             dc = np.loadtxt(sim / f"qs_{c.name}" / "dc.txt")
             r["hd3_qs"] = quasi_static_hd3(dc[:, 0], dc[:, 1], tone["amplitude_vdiff"])
             r["gm_slope"] = slope_at_zero(dc[:, 0], dc[:, 1]) * 1e6
+            if loads[c.name]:
+                dc2 = np.loadtxt(sim / f"qs_{c.name}" / "dc2.txt")
+                r["hd3_qs_load"] = quasi_static_hd3(dc2[:, 0], dc2[:, 1], tone["amplitude_vdiff"])
         if view == "schematic" and "swing" in decks:
             sw = np.loadtxt(sim / f"swing_{c.name}" / "swing.txt")
             r["hd3_swing"] = float(harmonic_dbc(sw[:, 0], sw[:, 1], tone["f_hz"],
