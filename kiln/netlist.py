@@ -12,6 +12,35 @@ for _w in ("0p35", "0p69", "1p41", "2p85", "5p73"):
     NODES[f"sky130_fd_pr__res_high_po_{_w}"] = 3
 
 
+# The junction geometry of a MOS line: the drain and source areas and perimeters (um^2, um)
+# of nf fingers of width w = W / nf in a row, source and drain strips alternating, each strip
+# SD_STRIP_UM long (Magic's sky130 generator, kiln.devices; its extraction gives every finger
+# ad/as of SD_STRIP_UM x w for an end strip and half that for a shared one, perimeters
+# 2 (w + SD_STRIP_UM) per strip, split alike). A strip between two fingers is shared, so a
+# device of nf fingers has nf + 1 strips: for even nf, nf/2 drain strips (all inner) and
+# nf/2 + 1 source strips (both ends); for odd nf, (nf + 1)/2 of each. LVS ignores these
+# (the kit's netgen setup deletes as, ad, ps, pd); the simulator takes them as the junctions'
+# size, so the schematic carries the capacitance the layout has.
+SD_STRIP_UM = 0.29
+JUNCTION_KEYS = ("AD", "AS", "PD", "PS")
+
+
+def is_mos(model):
+    return model.startswith(("sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_"))
+
+
+def mos_junctions(w_total, nf):
+    """{AD, AS, PD, PS} of a MOS of total width ``w_total`` (um) in ``nf`` fingers (see above)."""
+    nf = int(nf)
+    if nf < 1 or w_total <= 0:
+        raise NetlistError(f"no junctions for W={w_total} nf={nf}")
+    wf = w_total / nf
+    n_d = nf // 2 if nf % 2 == 0 else (nf + 1) // 2
+    n_s = nf // 2 + 1 if nf % 2 == 0 else (nf + 1) // 2
+    strip_a, strip_p = SD_STRIP_UM * wf, 2 * (wf + SD_STRIP_UM)
+    return {"AD": n_d * strip_a, "AS": n_s * strip_a, "PD": n_d * strip_p, "PS": n_s * strip_p}
+
+
 @dataclass
 class Device:
     name: str          # instance name without the leading X
