@@ -2,10 +2,11 @@
 by channels and local trunks (klayout.db).
 
 A plan is a list of rows, bottom to top. Each row holds the instances on the axis (``mid``,
-left to right, centred on x = 0; one with ``Inst.mirror`` drawn reflected, as the right half of
-a common-centroid device) and the A half's instances (``a``, from the axis outward); the
-B half is the mirror image: instance ``b[i]`` is placed as ``a[i]`` reflected about x = 0 (its
-macro drawn mirrored), so the two signal halves are geometrically one another's mirror.
+left to right, centred on x = 0, or split at a given place on x = 0 (``Row.split``); one
+with ``Inst.mirror`` drawn reflected, as the right half of a common-centroid device) and the
+A half's instances (``a``, from the axis outward); the B half is the mirror image: instance
+``b[i]`` is placed as ``a[i]`` reflected about x = 0 (its macro drawn mirrored), so the two
+signal halves are geometrically one another's mirror.
 Which net of B mirrors which net of A follows from the instance pairs (terminal by terminal):
 ``sa`` <-> ``sb``, ``fa`` <-> ``fb``, ``outn`` <-> ``outp``; a net that maps to itself (a
 supply, a bias line, the degeneration centre) is an axis net.
@@ -53,10 +54,15 @@ class FloorplanError(ValueError):
 @dataclass
 class Row:
     """One row of the plan: ``mid`` on the axis (left to right), ``a`` the A half from the axis
-    outward, ``b`` their mirror images (same order, same macro geometry)."""
+    outward, ``b`` their mirror images (same order, same macro geometry). ``split``: where
+    the axis falls in ``mid`` (``mid[:split]`` left of it, ``mid[split:]`` right of it, one
+    ``gap`` apart across x = 0); None centres ``mid`` as a whole. A common-centroid row with
+    devices of unequal width at its ends (a reference beside its mirror's units) then keeps
+    its centre on the axis."""
     mid: list = field(default_factory=list)
     a: list = field(default_factory=list)
     b: list = field(default_factory=list)
+    split: int = None
 
 
 class _R:
@@ -99,20 +105,33 @@ def _has_met4(macro):
 
 def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap=1.0,
              row_gap=2.0, channel_margin=0.6, axis_gap=2.0, edge_margin=3.0,
-             supply_trunk_w=6.0, pins=None, axis=(), match=()):
+             supply_trunk_w=6.0, pins=None, axis=(), match=(), shield=(), space=None):
     """Place ``rows`` (bottom to top, each a Row) mirrored about x = 0 and wire every net.
 
     ``ports``: net names (pins on their trunks). ``widths``: net -> wire width (um) of its tracks
     and trunks; others get the narrowest width a via2 and a via3 allow. ``supplies``: nets given
     trunks at both outer edges (``supply_trunk_w`` wide) and a track wherever they land.
     ``pins``: net -> "top"/"bottom", the end of its trunk that carries its pin (a supply's
-    pin where most of its current is drawn); others at the end nearer most of their
-    landings. ``axis``: supplies that also get a trunk on the axis, in their channel at the
-    pin's end; their pin is on it (the feed point between the halves). ``match``: pairs of
-    nets whose tracks in a channel they share (in lanes of their own) are drawn equally long,
-    the shorter one carried on past its last stub (equal wire capacitance: a common-centroid
-    device's inner and outer nets); a matched pair of mirror nets also gets trunks on both
-    sides of the axis, each net the mirror image of itself."""
+    pin where most of its current is drawn); or "left"/"right": the net's trunk over the
+    middle of its landings and its ``match`` partner's on that side of the axis instead of
+    at their median, its pin at the end nearer most of its landings (a common-centroid
+    pair's inputs, A's outer and B's inner, entering over the middle of their own halves,
+    mirror images of each other: each then about as far from its own landings as the
+    other); others at the end nearer most of their landings. ``axis``: supplies that also
+    get a trunk on the axis, in their channel at the pin's end; their pin is on it (the feed
+    point between the halves). ``match``: pairs of nets whose tracks in a channel they share
+    (in lanes of their own) are drawn equally long, the shorter one carried on past its last
+    stub (equal wire capacitance: a common-centroid device's inner and outer nets), the
+    first net's lane nearer the row in a channel below a row, the second's in a channel
+    above one (a path from one row to the next, or across a row on its trunks, then has one
+    near and one far lane whichever net it is on); a matched pair of mirror nets also gets
+    trunks on both sides of the axis, each net the mirror image of itself. ``shield``: pairs
+    of nets whose lanes, in a channel holding both of them and two supplies, lie between the
+    supplies' lanes (supply, one net, the other, supply): each net then has one supply and
+    its partner beside it. ``space``: net -> extra spacing (um) on each side of its tracks,
+    beyond the rule's (less coupling to its neighbours; Magic's extraction counts a track's
+    coupling to a rail unequally for vdd and vss, so a matched pair beside the two rails is
+    matched only as far as that coupling is small)."""
     R = _R()
     widths = dict(widths or {})
     wmin = _snap(max(R.m3_w, R.m4_w, R.v2 + 2 * R.v2_m3, R.v3 + 2 * R.v3_m3_adj,
@@ -130,15 +149,27 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
     for row in rows:
         items = []
         effs = [_eff(i.macro) for i in row.mid]
-        total = sum(e.width() for e in effs) + gap * max(len(effs) - 1, 0)
-        x = -total / 2
-        for inst, e in zip(row.mid, effs):
-            if inst.mirror:         # reflected: its left edge is -e.right
-                items.append((inst, db.DTrans(db.DTrans.M90, db.DVector(_snap(x + e.right), 0.0))))
-            else:
-                items.append((inst, db.DTrans(_snap(x - e.left), 0.0)))
-            x += e.width() + gap
-        x = -(total / 2 + gap) if row.mid else -axis_gap / 2
+        span = lambda es: sum(e.width() for e in es) + gap * max(len(es) - 1, 0)
+        if row.split is None:
+            half = span(effs) / 2
+            starts = [(-half, row.mid, effs)]
+        else:
+            k = row.split
+            if not 0 < k < len(row.mid):
+                raise FloorplanError(f"row {[i.name for i in row.mid]}: axis split {k} is not "
+                                     "inside the row")
+            lw, rw = span(effs[:k]), span(effs[k:])
+            half = max(lw, rw) + gap / 2
+            starts = [(-gap / 2 - lw, row.mid[:k], effs[:k]), (gap / 2, row.mid[k:], effs[k:])]
+        for x, insts, es in starts:
+            for inst, e in zip(insts, es):
+                if inst.mirror:         # reflected: its left edge is -e.right
+                    items.append((inst, db.DTrans(db.DTrans.M90,
+                                                  db.DVector(_snap(x + e.right), 0.0))))
+                else:
+                    items.append((inst, db.DTrans(_snap(x - e.left), 0.0)))
+                x += e.width() + gap
+        x = -(half + gap) if row.mid else -axis_gap / 2
         for ia, ib in zip(row.a, row.b):
             e = _eff(ia.macro)
             dx = _snap(x - e.right)
@@ -261,6 +292,15 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
                 take(n, -x2, wid(n), min(chans[n]), max(chans[n]))
             done |= {n, p}
         else:
+            side = (pins or {}).get(n)
+            if side in ("left", "right"):       # over the middle of its half
+                mates = {m for pr in match or () if n in pr for m in pr}
+                sgn = -1 if side == "left" else 1
+                ends = [b.center().x for m in mates | {n} for ch in chans.get(m, ())
+                        for b in land[ch][m] if b.center().x * sgn > 0]
+                if not ends:
+                    raise FloorplanError(f"pin of {n} on the {side}: no landing there")
+                x0 = (min(ends) + max(ends)) / 2
             take(n, search(x0, wid(n), c0, c1), wid(n), c0, c1)
             done.add(n)
 
@@ -285,10 +325,26 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
                     seen.add(p)
                     continue
             groups.append([n])
+        for a, b in match or ():    # the first nearer the row below it, the second above
+            ia = next((i for i, g in enumerate(groups) if g == [a]), None)
+            ib = next((i for i, g in enumerate(groups) if g == [b]), None)
+            if ia is not None and ib is not None and (ia < ib) == bool(ch % 2):
+                groups[ia], groups[ib] = groups[ib], groups[ia]
+        for a, b in shield or ():
+            sup = [g for g in groups if g[0] in supplies]
+            pair = [g for g in groups if g[0] in (a, b) and len(g) == 1]
+            if len(sup) >= 2 and len(pair) == 2:
+                rest = [g for g in groups if g not in sup[:2] + pair]
+                groups = sup[:1] + pair + sup[1:2] + rest
         lanes[ch] = groups
 
+    space = dict(space or {})
+
+    def lane_w(g):          # a lane's tracks with the extra spacing their nets ask
+        return max(wid(n) + 2 * space.get(n, 0.0) for n in g)
+
     def lane_h(g):
-        return max(wid(n) for n in g) + R.m3_sp
+        return lane_w(g) + R.m3_sp
 
     # 5. stack the rows: each channel holds its lanes, wells and keep-outs stay apart
     y = 0.0
@@ -309,7 +365,7 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
         for ch, edge, sgn in ((2 * r, bb.bottom + dy, -1), (2 * r + 1, bb.top + dy, 1)):
             off = channel_margin
             for g in lanes.get(ch, []):
-                w = max(wid(n) for n in g)
+                w = lane_w(g)
                 for n in g:
                     track_y[(ch, n)] = (_snap(edge + sgn * (off + w / 2)), wid(n))
                 off += lane_h(g)
@@ -392,8 +448,9 @@ def assemble(layout, top, rows, ports, widths=None, supplies=("vdd", "vss"), gap
         box = min(asm.trunks[n], key=lambda b: abs(b.center().x) if n in axis else b.left)
         ys = [track_y[(ch, n)][0] for ch in chans[n] for _ in land[ch][n]]
         h = min(2.0, box.height())
-        end = (pins or {}).get(n) or ("top" if sorted(ys)[len(ys) // 2] > box.center().y
-                                      else "bottom")
+        end = (pins or {}).get(n)
+        if end not in ("top", "bottom"):
+            end = "top" if sorted(ys)[len(ys) // 2] > box.center().y else "bottom"
         if end == "top":
             pb = db.DBox(box.left, box.top - h, box.right, box.top)
         else:

@@ -68,7 +68,10 @@ def test_source_nodes_trunks_mirror(asm, record_property):
     (572.82 um each, 0.00 %), but the trunks are not mirror images: each net has one trunk
     on either side of the axis (x -79.56 .. -77.56 and 75.16 .. 77.16 um for sa, the mirror
     of sb's in x), and each trunk spans its own net's tracks, which lie in different lanes:
-    y 74.55 .. 211.01 um for sa against 76.95 .. 208.61 um for sb. A case failing here is
+    y 74.55 .. 211.01 um for sa against 76.95 .. 208.61 um for sb. With the source resistor
+    rows (branch layout15): tracks 606.10 um each (0.00 %), trunks x -84.10 .. -81.10 and
+    84.50 .. 87.50 um for sa (sb's mirrored in x), y 93.48 .. 308.52 um for sa against
+    90.08 .. 305.12 um for sb: as long as each other, one lane pitch apart. A case failing here is
     a LISTED MISS (data/brief_items.yaml holds check.source_tracks as listed): the test
     FAILS, without failing the session alone (tests/conftest.py), and is recorded in
     build/items/check.source_tracks.json with the figures; it is not a passing check."""
@@ -148,3 +151,90 @@ def test_net_mirrored_two_ways_is_refused(pdk):
                              Inst("N2B", m(), {"d": "xc", "g": "y", "s": "vss", "b": "vss"})])]
     with pytest.raises(floorplan.FloorplanError, match="mirrors both"):
         floorplan.assemble(ly, "t", rows, ["x", "y", "vss"])
+
+
+UNIT = r"R[TNVPF][AB]\d"
+
+
+@pytest.mark.parametrize("kind", list("TNVPF"))
+def test_source_resistor_rows_are_common_centroid(asm, kind):
+    """Each bias source's resistor units (RTA1.., RTB1.. for the tail; N fixed sinks, V CMFB
+    sinks, P follower feeds, F fold tops) are one row on the axis: the A units' centroid and
+    the B units' on x = 0 (to the nm), every unit's mirror image a unit of the same half
+    (A B B A ...), the right one drawn reflected, and a dummy unit at each end of the row."""
+    import re
+    where = {inst.name: t * inst.macro.bbox for inst, t in asm.placed}
+    units = {n: b for n, b in where.items() if re.fullmatch(f"R{kind}[AB]\\d", n)}
+    dummies = {n: where[n] for n in (f"RD{kind}L", f"RD{kind}R")}
+    assert len(units) >= 4
+    for half in "AB":
+        xs = [b.center().x for n, b in units.items() if n[2] == half]
+        assert abs(sum(xs) / len(xs)) < 1e-3, (kind, half, xs)
+    ys = {round(b.bottom, 3) for b in list(units.values()) + list(dummies.values())}
+    assert len(ys) == 1, ("units and dummies not in one row", kind, ys)
+    mirrored = {inst.name: t.is_mirror() for inst, t in asm.placed}
+    for n, b in units.items():
+        img = [m for m, c in units.items() if _key([c]) == _key([_mirror(b)])]
+        assert len(img) == 1 and img[0][2] == n[2], (n, img)
+        assert mirrored[n] == (b.center().x > 0), n
+    left = min(list(units.values()) + list(dummies.values()), key=lambda b: b.left)
+    right = max(list(units.values()) + list(dummies.values()), key=lambda b: b.right)
+    assert left == dummies[f"RD{kind}L"] and right == dummies[f"RD{kind}R"]
+    assert _key([dummies[f"RD{kind}L"]]) == _key([_mirror(dummies[f"RD{kind}R"])])
+
+
+def test_inputs_enter_as_mirror_images_between_the_rails(asm):
+    """inp's pin trunk is inn's reflected in x (each over the middle of its own half of the pair);
+    their tracks are equally long and lie, 1 um further apart than the rule, between the vdd
+    and vss tracks of their channel."""
+    tp, tn = asm.trunks["inp"], asm.trunks["inn"]
+    assert len(tp) == len(tn) == 1
+    (a,), (b,) = tp, tn                  # each on its own track's lane: x mirrored
+    assert a.center().x < 0 and (round(a.left, 3), round(a.right, 3)) == \
+        (round(-b.right, 3), round(-b.left, 3)), (a, b)
+    (p,), (n,) = asm.tracks["inp"], asm.tracks["inn"]
+    assert abs(p.width() - n.width()) < 1e-6
+    lo, hi = sorted((p, n), key=lambda b: b.bottom)
+    rails = [b for r in ("vdd", "vss") for b in asm.tracks[r]
+             if b.top <= lo.bottom and lo.bottom - b.top < 2.5 or
+             b.bottom >= hi.top and b.bottom - hi.top < 2.5]
+    assert sorted(r for r in ("vdd", "vss") for b in asm.tracks[r] if b in rails) == ["vdd", "vss"]
+    assert hi.bottom - lo.top >= 2.0 - 1e-6                     # 1 um more each side
+
+
+def test_matched_lanes_alternate_across_a_gap(asm):
+    """sa and sb cross the gap between the degeneration row and the pair row (the pair's
+    sources in the channel under the pair, the units' ends in the one over the degeneration
+    row): the net nearer the pair row in the upper channel is the farther one from the
+    degeneration row in the lower channel, so both paths have one near and one far lane."""
+    from blocks.gmc_int import layout as lay
+    row = {inst.name: t * inst.macro.bbox for inst, t in asm.placed}
+    deg_top = max(row[n].top for n in ("RA1", "RB1", "M2A"))
+    pair_bottom = min(b.bottom for inst, t in asm.placed if inst.name == "M1"
+                      for b in [t * inst.macro.bbox])
+    gap = lambda net: sorted(b.center().y for b in asm.tracks[net]
+                             if deg_top < b.center().y < pair_bottom)
+    sa, sb = gap("sa"), gap("sb")
+    assert len(sa) == len(sb) == 2
+    assert sa[1] - sb[1] == pytest.approx(sa[0] - sb[0], abs=1e-3), (sa, sb)
+    assert lay.MATCH and ("sa", "sb") in lay.MATCH
+
+
+def test_axis_split_puts_the_split_on_the_axis(pdk):
+    from kiln import floorplan
+    ly = db.Layout()
+    ly.dbu = 0.001
+    Inst, m = _small(ly)
+    mk = lambda n: Inst(n, m(), {"d": "x", "g": "y", "s": "vss", "b": "vss"})
+    mid = [mk("N1"), mk("N2"), mk("N3")]
+    asm = floorplan.assemble(ly, "t", [floorplan.Row(mid=mid, split=2)], ["x", "y", "vss"])
+    box = {i.name: t * i.macro.bbox for i, t in asm.placed}
+    from kiln.layout import _eff
+    eff = {i.name: t * _eff(i.macro) for i, t in asm.placed}
+    assert eff["N2"].right == pytest.approx(-0.5, abs=1e-3)      # gap / 2 each side
+    assert eff["N3"].left == pytest.approx(0.5, abs=1e-3)
+    assert box["N1"].right < box["N2"].left
+    for bad in (0, 3):
+        with pytest.raises(floorplan.FloorplanError, match="axis split"):
+            floorplan.assemble(ly, f"t{bad}", [floorplan.Row(mid=mid, split=bad)],
+                               ["x", "y", "vss"])

@@ -10,7 +10,8 @@ past it (C 5.1 %, R 5.11 % / 4.6 ohm, R 0.51 ohm): each fails on that figure alo
 The integrator (needs the kit; the layout, LVS and extraction are made if build/ lacks them,
 ~2 min): the table is printed and every pair must be within blocks/gmc_int/pairs.yaml's
 tolerance (5 % on C, 5 % or 0.5 ohm on R; the common-centroid pairs: input C 5 % or 10 fF,
-source C 5 % or 40 fF and R 5 % or 1 ohm: the reasons are in that file). A pair's own tolerance is tested
+source C 5 % or 40 fF and R 5 % or 1 ohm; the tail's and the fold top's source nodes R 0.15 and
+0.09 ohm: the reasons are in that file). A pair's own tolerance is tested
 at and just past its figure on the hand cases. Two independent
 checks of the figures: (1) the schematic-to-extraction map gives every schematic device the
 extracted fingers whose widths (fets, MiM) or lengths (resistors) add up to its own, exactly;
@@ -24,7 +25,9 @@ reduced R above the full one (min and max swapped, a sign slip in the shorts) fa
 never-higher gate. Seen on the earlier fold top: 0 to 2.39 ohm, up to 9.0 %, on
 MFA.d>MCA.s. Seen with the fold top's 132 fingers: 10.994 -> 8.755 ohm, 20.4 % lower, on
 MFA.d>MCA.s (fa and fb alike), then 8.6 % on M2A.d>MCA.s and 9.0 % on MTA.d>M1A.s; every
-other path 0 to 6.3 %. MFA.d>MCA.s is out of the 15 % bound: a LISTED MISS (data/
+other path 0 to 6.3 %. Seen with the source resistor rows (216-finger fold top): 23.7 % on
+MFA.s>RFA1.r1 (efa and efb alike), 18.9 % on MFA.d>MCA.s, 15.2 % on MTA.d>M1A.s. MFA.d>MCA.s
+is out of the 15 % bound: a LISTED MISS (data/
 brief_items.yaml holds check.reducer_r as listed): the test FAILS, without failing the
 session alone (tests/conftest.py), and is recorded in
 build/items/check.reducer_r.json with every path's figures; it is not a passing check, and

@@ -115,18 +115,26 @@ SNDR at each CI corner with the capacitance as measured; at hh and ll it loses 6
 `blocks/gmc_int/layout.py` states the plan as a designer draws it, and `kiln.floorplan` builds
 it: one vertical axis of symmetry, the A half left of it and the B half its mirror image (each
 B device is its A device reflected, so the two signal halves are geometrically one another's
-mirror), the shared devices on the axis. Rows, bottom to top: tails (beside the axis, under
-the input pair) and fixed output sinks with their bias diodes; the CMFB pairs, the loop
-amplifiers' sinks and the cascoded output sinks; the degeneration row, whose centre holds
-RA and RB as matched unit segments in common centroid (RA1 RB1, the trim switches, RB2 RA2,
-a dummy unit at each end) with each half's current injector and trim halves beside them; the
-input pair on the axis in common centroid, A B | B A: two halves, the right one the left one
-reflected, each an A island and a B island with dummy fingers in a deep n-well of its own
+mirror), the shared devices on the axis. Every bias source in the signal path (tail, fixed
+and CMFB-controlled output sinks, follower feed, fold top) has its res_high_po source units
+in a common-centroid row on the axis of its own plan row: A and B units A B B A ..., the right
+half the left one reflected, a dummy unit at each end, the reference's resistor and diode at
+the row's ends on the same rail track (`kiln.floorplan.Row.split` puts the row's centre on the
+axis whatever stands at its ends). Rows, bottom to top: the tail's units beside the vss pin
+with the tails outside them; the fixed sinks' units with the sinks, the CMFB sinks and the
+output cascodes; the CMFB sinks' units with the CMFB pairs, the loop amplifiers' sinks and
+the CMFB capacitors; the degeneration row, whose centre holds RA and RB as matched unit
+segments in common centroid (RA1 RB1, the trim switches, RB2 RA2, a dummy unit at each end)
+with each half's current injector and trim halves beside them; the input pair on the axis
+in common centroid, A B | B A: two halves, the right one the left one reflected, each an A
+island and a B island with dummy fingers in a deep n-well of its own
 (`kiln.devices.dnw_pair(order="ab")`), every island next to its own terminals' columns (A's at
-the outer edges, B's at the centre), with the followers' feeds, loop amplifiers and Miller
-capacitors mirrored beside it; the fold cascodes with the bias mirrors on the axis; the fold
-tops with their bias diode between them; the MiM capacitors split left/right so that each
-output sees the same plates on both sides.
+the outer edges, B's at the centre), with the loop amplifiers and Miller capacitors mirrored
+beside it; the followers' feeds beside their units; the fold cascodes with the bias mirrors
+on the axis; the fold tops with their bias diode and the cascode bias between them; the fold
+tops' units under the vdd pin with the integrating capacitors split left/right so that each
+output sees the same plates on both sides. The block is 384.7 x 648.9 um (362.2 x 477.3 um
+before the source resistors).
 
 Wiring follows the current: every terminal faces the channel toward its net's other devices;
 a net owns a met3 track in each channel it lands in, a mirrored pair of nets shares one lane
@@ -134,16 +142,23 @@ a net owns a met3 track in each channel it lands in, a mirrored pair of nets sha
 one channel or a port owns a vertical met4 trunk straight across the rows between, placed at
 its landings' median and moved only as far as another trunk or a MiM plate requires (an A
 net's trunk left of the axis, its partner's the mirror image); via2/via3 arrays fill every
-crossing; the degeneration, tail, fold and output nets and the supplies get wide tracks and
-trunks; the common-centroid nets (inp/inn, sa/sb, xa/xb) get tracks of equal length. The
+crossing; the degeneration, tail, fold and output nets, the bias sources' source nodes and
+the supplies get wide tracks and trunks; the common-centroid nets (inp/inn, sa/sb, xa/xb, and
+the source nets of the tail's and the fixed sinks' unit rows) get tracks of equal length and
+take the lane nearer the row in turn (the first of a pair below a row, the second above
+one), so that a path from one row to the next has one near and one far lane whichever half
+it is on. The inputs enter over the middle of their own half of the pair (mirror images) and
+their tracks run between the vdd and vss tracks with 1 um more space than the rule. The
 supplies are a mesh of a wide track in every channel they land in and 6 um met4 trunks at
-both outer edges, fed on the axis: the vdd pin at the top between the fold tops (2.2 mA),
-the vss pin at the bottom between the tails and sinks (2.6 mA), so each rail reaches both
-halves alike (with the vss pin at one edge, the far half's output sink sat 3 mV higher and
-the extracted offset was 14.8 mV: `make` on the layout before commit 5dfc852, which moved the
-pins to the axis). `tests/test_floorplan.py` holds the mirror placement, the
-mirror wiring of every net that no axis device touches, and the pair's mirrored halves;
-`tests/test_pairs.py` the extracted R and C of the matched nets (`blocks/gmc_int/pairs.yaml`).
+both outer edges, fed on the axis: the vdd pin at the top over the fold tops' units
+(2.3 mA), the vss pin at the bottom over the tail's units (1.6 mA of the 4 mA), so each rail
+reaches both halves alike (with the vss pin at one edge, the far half's output sink sat 3 mV
+higher and the extracted offset was 14.8 mV: `make` on the layout before commit 5dfc852,
+which moved the pins to the axis). `tests/test_floorplan.py` holds the mirror placement,
+the mirror wiring of every net that no axis device touches, the pair's mirrored halves, the
+common-centroid unit rows and the inputs' pins and lanes; `tests/test_pairs.py` the
+extracted R and C of the matched nets (`blocks/gmc_int/pairs.yaml`), among them each bias
+source's wiring from its transistor to its units.
 
 ## The specification: the brief's limits, and what misses
 
