@@ -29,16 +29,19 @@ def is_mos(model):
     return model.startswith(("sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_"))
 
 
-def mos_junctions(w_total, nf):
-    """{AD, AS, PD, PS} of a MOS of total width ``w_total`` (um) in ``nf`` fingers (see above)."""
-    nf = int(nf)
-    if nf < 1 or w_total <= 0:
-        raise NetlistError(f"no junctions for W={w_total} nf={nf}")
-    wf = w_total / nf
-    n_d = nf // 2 if nf % 2 == 0 else (nf + 1) // 2
-    n_s = nf // 2 + 1 if nf % 2 == 0 else (nf + 1) // 2
+def mos_junctions(w_total, nf, parts=1):
+    """{AD, AS, PD, PS} of a MOS of total width ``w_total`` (um) in ``nf`` fingers (see above),
+    drawn as ``parts`` rows of nf / parts fingers each (a stacked device, or the input pair's
+    islands): each row has its own end strips."""
+    nf, parts = int(nf), int(parts)
+    if nf < 1 or w_total <= 0 or parts < 1 or nf % parts:
+        raise NetlistError(f"no junctions for W={w_total} nf={nf} in {parts} rows")
+    wf, n = w_total / nf, nf // parts
+    n_d = n // 2 if n % 2 == 0 else (n + 1) // 2
+    n_s = n // 2 + 1 if n % 2 == 0 else (n + 1) // 2
     strip_a, strip_p = SD_STRIP_UM * wf, 2 * (wf + SD_STRIP_UM)
-    return {"AD": n_d * strip_a, "AS": n_s * strip_a, "PD": n_d * strip_p, "PS": n_s * strip_p}
+    return {"AD": parts * n_d * strip_a, "AS": parts * n_s * strip_a,
+            "PD": parts * n_d * strip_p, "PS": parts * n_s * strip_p}
 
 
 @dataclass

@@ -55,7 +55,7 @@ commit 0ade5e4 with this module's hand analysis):
     difference I_sink - I_N, see sizing.headroom).
   * headroom at the signal peaks (sizing.headroom), ss_hot_low (1.71 V, 85 C, ss; input 0.3 V,
     output 0.16 V differential peak): the floors FLOORS_V. Hand margins there: loop
-    amplifier 88, tail 138, fold top 133, fold cascode 78, sink cascode 64, fixed sink 118,
+    amplifier 116, tail 131, fold top 133, fold cascode 78, sink cascode 64, fixed sink 118,
     CMFB sink 157 mV; the schematic's HD3 (modulator condition) at ss_hot_low with them:
     -78.4 dBc, 8.4 dB inside the row (tt -84.6, ff_cold_high -80.0, hh -75.0, ll -84.1 dBc;
     the worst, hh, has every margin at 100 mV or more: no HD3 is yet lost to headroom).
@@ -64,13 +64,16 @@ commit 0ade5e4 with this module's hand analysis):
         the cascode nodes against the operating point (up to 17 mV, above).
       - CMFB sink: 110 mV, the same 50 mV plus the hand's shortfall on its drop (up to 60 mV,
         above).
-      - loop amplifier: 60 mV. The transient HD3 of the schematic at ss_hot_low against the
-        supply, for the first loop (MAA W 120, M2 W 200; hand margin 145, 95, 55, 25, -5 mV):
-        -76.5, -75.4, -72.9, -69.6, -65.4 dBc at 1.80, 1.75, 1.71, 1.68, 1.65 V, the row
-        crossed near 30 mV; at 55 mV it had lost 3.6 dB. The second loop (MAA W 360, M2 W 300;
-        hand 255, 205, 165, 135, 105 mV) gave -78.5, -77.9, -77.1, -76.1, -74.6 dBc.
-    Planted cases just past each floor, two netlist variants at ss_hot_low: (A) M2 W 270 (loop
-    amplifier 55 mV), the tail's resistors RTA1..4 and RT0 1.42 x long (47 mV), the fold's RFA1..6
+      - loop amplifier: 100 mV, the floor held before the redesign (kept: a floor is not
+        lowered to pass). Its ground: the transient HD3 of the schematic at ss_hot_low against
+        the supply, for the first loop (MAA W 120, M2 W 200; hand margin 145, 95, 55, 25,
+        -5 mV): -76.5, -75.4, -72.9, -69.6, -65.4 dBc at 1.80, 1.75, 1.71, 1.68, 1.65 V, the
+        row crossed near 30 mV; at 55 mV it had lost 3.6 dB. The second loop (MAA W 360, M2
+        W 300; hand 255, 205, 165, 135, 105 mV) gave -78.5, -77.9, -77.1, -76.1, -74.6 dBc.
+        The redesign's wider input pair raises sa (and ya) by about 60 mV: with MAA W 360 the
+        margin was 88 mV, so the loop amplifier was widened to W 480 (116 mV).
+    Planted cases just past each floor, two netlist variants at ss_hot_low: (A) M2 W 300 (loop
+    amplifier 89 mV), the tail's resistors RTA1..4 and RT0 1.42 x long (47 mV), the fold's RFA1..6
     and RPF 1.35 x long without its replica RPC (47 mV), the fixed sink's RNA1..2 and RNS 1.32 x
     long without RNC (46 mV), the CMFB sink's RVA1..2 and RCN 1.38 x long (100 mV); (B) the replicas RPC
     1.13 x long (fold cascode 47 mV) and RNC 1.08 x long (sink cascode 46 mV). Each must miss
@@ -89,7 +92,7 @@ from kiln.bench import read_measure
 from kiln.netlist import subckt
 
 # the headroom floors (V) at ss_hot_low, each margin of sizing.MARGINS: see the module doc
-FLOORS_V = {"maa_margin": 0.06, "mta_margin": 0.05, "mfa_margin": 0.05, "mca_margin": 0.05,
+FLOORS_V = {"maa_margin": 0.1, "mta_margin": 0.05, "mfa_margin": 0.05, "mca_margin": 0.05,
             "mnca_margin": 0.05, "mna_margin": 0.05, "mnva_margin": 0.11}
 GROUP_TOL = 0.25           # per noise group, relative in nV
 OTHER_TOL_NV = 1.5         # "other", absolute
@@ -356,7 +359,7 @@ def test_headroom_at_the_signal_peaks(hand, devices, tmp_path):
     corner = corners.pick("ss_hot_low")[0]
     cond = bench.conditions()
     by = devices
-    plant_a = _scaled(by, ["M2A"], W=270.0, NF=27.0)
+    plant_a = _scaled(by, ["M2A"], W=300.0, NF=30.0)
     plant_a = _scaled(plant_a, _units(by, "RTA") + ["RT0"], 1.42)
     plant_a = _scaled(plant_a, _units(by, "RFA") + ["RPF"], 1.35)
     plant_a = _scaled(plant_a, _units(by, "RNA") + ["RNS"], 1.32)

@@ -42,7 +42,7 @@ import klayout.db as db
 from blocks.gmc_int import bench
 from kiln import devices, floorplan
 from kiln.layout import Inst
-from kiln.netlist import subckt
+from kiln.netlist import JUNCTION_KEYS, subckt
 
 HERE = Path(__file__).resolve().parent
 TOP = "gmc_int"
@@ -60,7 +60,7 @@ PLAN = [
      ["MCT2", "MC2A", "RE2A", "MC2B", "RE2B", "MSA", "CXN"]),
     (["RDL", "RA1", "RB1", "S4", "S3", "S2", "S1", "S0", "RB2", "RA2", "RDR"],
      ["M2A", "R4A", "R3A", "R2A", "R1A", "R0A"]),
-    (["PAIR", "PAIR_R"], ["MAA", "RZA", "CCA"]),
+    (["PAIR", "PAIR_R"], ["MAA", "RZA", "CCA", "CCA2"]),
     (["MB6", "MPP", "RPP", "RDPL", "RPA1", "RPB1", "|", "RPB2", "RPA2", "RDPR"], ["MP1A"]),
     (["MB0", "MB1", "MB2", "MB5", "MPB", "MPN", "MPS", "MPT", "MCX", "MCY", "MCX2"], ["MCA"]),
     (["MPC", "MPF"], ["MFA"]),
@@ -71,7 +71,7 @@ PLAN = [
 # pair sensing outn (A's output) mirrors the one sensing outp; the caps: the plate on outn's
 # side mirrors the plate on outp's side
 MIRROR = {"C1A": "C2A", "C1B": "C2B", "CXN": "CXP", "MCT2": "MCT1", "MC2A": "MC1A",
-          "RE2A": "RE1A", "MC2B": "MC1B", "RE2B": "RE1B"}
+          "RE2A": "RE1A", "MC2B": "MC1B", "RE2B": "RE1B", "CCA2": "CCB2"}
 # axis devices right of the axis drawn reflected, so that a common-centroid row is its own
 # mirror image (RA2's terminals mirror RA1's, RB2's RB1's; likewise each source resistor row)
 MID_MIRRORED = {"RB2", "RA2", "RDR"} | {
@@ -169,6 +169,18 @@ COL_W_WIDE_W = 200
 # the mirror half's stub lands one lane further out (the tail's source: 0.79 mA; a lane
 # pitch of 1 um wide met2 is 0.4 ohm, 0.6 mV of offset through the tail's degeneration)
 COL_W = {"MTA": 2.0}
+
+
+def junction_parts(name):
+    """The rows of fingers instance ``name`` (either half) is drawn in, each with its own end
+    source/drain strips (kiln.netlist.mos_junctions ``parts``): its STACK parts (a B device as
+    its A image), the input pair's two islands a device, each dummy finger on its own."""
+    if name in PAIR[:2]:
+        return 2
+    if name in PAIR[2:]:
+        return 4
+    a = next((x for x in STACK if x == name or mirror_name(x) == name), None)
+    return STACK[a] if a else 1
 
 
 def mirror_name(a):
@@ -273,7 +285,8 @@ def _norm(lines):
     for line in lines:
         tok = line.split()
         ps = {k.upper(): round(float(v), 4) for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t)}
-        ps = {k: v for k, v in ps.items() if not (k in ("MF", "MULT") and v == 1)}
+        ps = {k: v for k, v in ps.items() if not (k in ("MF", "MULT") and v == 1)
+              and k not in JUNCTION_KEYS}        # the simulator's junction sizes: LVS ignores them
         key = (tok[0].upper(), tuple(t for t in tok[1:] if "=" not in t),
                tuple(sorted((k, v) for k, v in ps.items() if k not in ("W", "NF"))))
         acc = out.setdefault(key, {})
