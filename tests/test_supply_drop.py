@@ -1,8 +1,10 @@
 """The supply drop of the extracted integrator (blocks/gmc_int/bench.py ``supply_drops``:
 ``vdd_drop_mv``, ``vss_drop_mv`` of measure/extracted/<corner>.json) against an independent
 estimate: the rails' resistor network read from the reduced netlist, each extracted
-transistor's channel current (``@m...[id]``, from the same operating point) drawn from the
-higher of its two channel terminals and returned at the lower, solved for the rail node
+transistor's channel current (``@m...[id]``, from the same operating point) and each
+res_high_po's current (its head resistor's, ``@r...x0.rhead[i]``: the source resistors of the
+bias sources end on the rails) drawn from the higher of its two terminals and returned at
+the lower, solved for the rail node
 voltages by a sparse nodal solve in numpy/scipy (kiln.pex.dc_solve, the pin at 0 V). Gate and
 body currents (pA) are left out.
 
@@ -85,6 +87,11 @@ def op_tt(pdk, tmp_path_factory):
     echo = [f'echo "{name} $&@m.xs.{name.lower()}.m{model}[id]" >> id.txt'
             for name, model, nodes, _ in ext.devices
             if "fet" in model and {nodes[0], nodes[2]} & rails]
+    # the source resistors end on the rails too: each res_high_po's current is its head's
+    # (the kit's subcircuit: x0 = the generic res_high_po, rhead in series with rbody)
+    echo += [f'echo "{name} $&@r.xs.{name.lower()}.x0.rhead[i]" >> id.txt'
+             for name, model, nodes, _ in ext.devices
+             if "res_high_po" in model and {nodes[0], nodes[1]} & rails]
     deck = bench.op_deck(c, dut.resolve(), cond, extra=echo)
     folder = ngspice.run_one(tmp_path_factory.mktemp("drop") / "op_tt", deck, ["op.ic", "id.txt"])
     return folder, ext
@@ -97,7 +104,8 @@ def _estimate(ext, ids, volt, net, rs=None):
     inject = {}
     for name, model, nodes, _ in ext.devices:
         if name in ids:
-            hi, lo = sorted((nodes[0], nodes[2]), key=volt, reverse=True)
+            ends = (nodes[0], nodes[1]) if "res_high_po" in model else (nodes[0], nodes[2])
+            hi, lo = sorted(ends, key=volt, reverse=True)
             inject[hi] = inject.get(hi, 0.0) - abs(ids[name])     # into the channel
             inject[lo] = inject.get(lo, 0.0) + abs(ids[name])     # out of it
     nodes = ext.nodes(net)

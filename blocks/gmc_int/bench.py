@@ -111,6 +111,10 @@ def _head(lib, corner, dut, cond, code, vd="Vd vd 0 dc 0 ac 1", g_dac=0.0, nodes
 {f'.include "{nodeset}"' if nodeset else '* no nodeset'}
 {chr(10).join(path_lines(vdd="vdd", vss="0"))}
 .temp {corner.temp_c}
+* 1 Tohm from every node to ground (1 pA at 1 V, 1e-16 A/rtHz of noise): without it the
+* extraction's operating point needed gmin stepping or a transient ramp in every analysis,
+* even from its own solution as the nodeset (minutes a corner); with it Newton converges there
+.options rshunt=1e12
 .param vdd={corner.vdd_v} vcmi={cond['vcm_in_v']} vocm={cond['vocm_v']} ib={cond['ibias_a']}
 Vdd vdd 0 {{vdd}}
 Iib vdd ibias {{ib}}
@@ -155,14 +159,26 @@ def op_deck(corner, dut, cond, extra=()):
 
 def nodeset_lines(wrnodev_text):
     """.nodeset lines from ``wrnodev``'s .ic lines, for the outputs and the nets inside the
-    block, one node a net: an extracted net's resistor sub-nodes (``<net>.t<k>``, ``.n<k>``)
-    are left out. A few dozen nodes lead Newton to the operating point in tens of iterations
-    (gmin stepping took ~1400); thousands make ngspice's nodeset load slower than that, and
-    the bench's source-driven nodes (and gate-only pins such as t0..t4) have no matrix element
-    of their own, which KLU cannot add for a nodeset."""
+    block, one node a net: of an extracted net's sub-nodes (``<net>.t<k>`` at device
+    terminals, ``<net>.n<k>`` in the wiring, the wiring's R between them) the first terminal
+    sub-node stands for the net. One node a net leads Newton to the operating point in tens
+    of iterations (without a node on every net of the extraction, each analysis's operating
+    point needed gmin stepping again: minutes a corner); thousands make ngspice's nodeset
+    load slower than that, and the bench's source-driven nodes (and gate-only pins such as
+    t0..t4) have no matrix element of their own, which KLU cannot add for a nodeset."""
     keep = re.compile(r"^\.ic v\((xs\.[^)]+|outp|outn)\) = (\S+)", re.M)
-    return "".join(f".nodeset v({m.group(1)}) = {m.group(2)}\n" for m in keep.finditer(wrnodev_text)
-                   if not re.search(r"\.[tn]\d+$", m.group(1)))
+    seen, out = set(), []
+    for m in keep.finditer(wrnodev_text):
+        node = m.group(1)
+        sub = re.search(r"\.([tn])(\d+)$", node)
+        base = node[:sub.start()] if sub else node
+        if sub and sub.group(1) == "n":
+            continue                      # a wiring sub-node: the net's terminal one stands
+        if base in seen:
+            continue
+        seen.add(base)
+        out.append(f".nodeset v({node}) = {m.group(2)}\n")
+    return "".join(out)
 
 
 def supply_drops(op_ic, dut):
