@@ -45,7 +45,7 @@ XMPS ns pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=30 nf=3 ad=5.8 as=5.8 pd=41.16 
 XMPT nt pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 *   cascode biases: diode + resistor of the fold's (resp. sink's) drop, so fa (ka) tracks
 XMB2 vcp ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMPC vcp vcp epc vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMPC vcp vcp epc vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRPC vdd epc vss sky130_fd_pr__res_high_po_0p69 L=20.61
 XMNC vcn vcn enc vss sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRNC enc vss vss sky130_fd_pr__res_high_po_0p69 L=18.74
@@ -80,8 +80,8 @@ XMAA ya xa vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=480 nf=24 ad=69.6 as=75.4
 XMAB yb xb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=480 nf=24 ad=69.6 as=75.4 pd=486.96 ps=527.54
 XMSA ya ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=180 nf=18 ad=29 as=29 pd=205.8 ps=205.8
 XMSB yb ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=180 nf=18 ad=29 as=29 pd=205.8 ps=205.8
-XRZA ya yza vss sky130_fd_pr__res_high_po_5p73 L=8.5
-XRZB yb yzb vss sky130_fd_pr__res_high_po_5p73 L=8.5
+XRZA ya yza vss sky130_fd_pr__res_high_po_5p73 L=6
+XRZB yb yzb vss sky130_fd_pr__res_high_po_5p73 L=6
 XCCA yza xa sky130_fd_pr__cap_mim_m3_1 W=24 L=24
 XCCA2 yza xa sky130_fd_pr__cap_mim_m3_1 W=24 L=24
 XCCB yzb xb sky130_fd_pr__cap_mim_m3_1 W=24 L=24
