@@ -10,17 +10,20 @@ thread a run, ~5 s in all), into a temporary folder. One more ngspice run (~5 s)
 Carlo repeat.
 
 Tolerances, each with the values measured on the schematic (tt, ss_hot_low, ff_cold_high, hh,
-ll; 2026-12, the loop-held follower design of gmc_int.spice):
+ll; `make` at commit b58470e, the noise-redesigned integrator, unless a bullet names an
+earlier design):
   * pure numerics: pick_code exact; quasi-static HD3 of a cubic 0.01 dB and its slope at 0
     1e-6 relative; loop_margin on a two-pole loop (40 points a decade, as bench.yaml):
     unity-gain frequency 0.5 %, phase margin 0.1 deg, |T(3 MHz)| 0.01 dB (seen: 1e-4,
     0.003 deg, 1e-9 dB).
   * gm at 1 MHz (AC, output AC-shorted) vs gm_slope (slope at 0 of the DC sweep into 100 ohm):
-    0.1 % (seen: at most 0.011 %, 853.35 vs 853.42 uA/V at tt).
-  * open-loop DC gain (1 Hz, outputs free) vs gm(1 Hz) x Zout(1 Hz): 0.1 dB (seen < 1e-4 dB:
-    66.06 .. 71.11 dB).
+    0.1 % (seen: at most 0.021 %, 849.02 vs 849.20 uA/V at hh).
+  * open-loop DC gain (1 Hz, outputs free) vs gm(1 Hz) x Zout(1 Hz): 0.1 dB (seen < 1e-3 dB:
+    62.47 .. 64.84 dB).
   * HD3 transient (modulator condition) vs quasi-static (DC sweep): within 3 dB at every CI
-    corner, ss_hot_low included (test_hd3_transient_tracks_quasi_static, the unmet list's item
+    corner, ss_hot_low included (now: +2.04, +14.23, +1.67, +2.97, +18.04 dB at tt,
+    ss_hot_low, ff_cold_high, hh, ll: ss_hot_low and ll out, a listed miss as below; the
+    figures and analysis that follow are of the design before the source resistors) (test_hd3_transient_tracks_quasi_static, the unmet list's item
     check.hd3_track). A factor of 2 in the current's third harmonic (6 dB) falls outside;
     the band is two-sided, and a swapped sign (the two figures exchanged, the better read as
     the worse) is caught by the 1 dB gate below wherever the transient is worse by more than
@@ -52,28 +55,28 @@ ll; 2026-12, the loop-held follower design of gmc_int.spice):
     static sweep holds every static term the transient has, so a transient more than 1 dB
     better means the two benches measure different circuits or a sign slipped (seen: worse
     by 0.65 .. 22.67 dB, never better).
-  * tuned gm within +-2 % of 852 uA/V (seen -0.29 .. +0.16 %; a code step is 12.6 .. 23.7 uA/V,
+  * tuned gm within +-2 % of 852 uA/V (seen -0.35 .. +0.22 %; a code step is 12.6 .. 23.7 uA/V,
     so half a step is at most 1.4 %); the code is pick_code of the tune table, the table is
     strictly monotone, and the meas deck's gm equals the table's entry for the code (0.1 %).
   * tune range with margin: gm at code 0 <= 0.9 x 852 and at the top code >= 1.1 x 852 at
-    every CI corner (seen: worst low end ll 726.8, worst top hh 974.5 uA/V).
+    every CI corner (seen: worst low end ll 748.6, worst top hh 984.4 uA/V).
   * hand tune range over all seven corners of corners.yaml (sizing.network, kit resistor
     sections, temperature from the kit's tc1/tc2): code 0 <= 0.9 x 852, top >= 1.1 x 852
     (hand: tt/sf/fs 613.8..1125.0, ss_hot_low 593.9..1088.5, ff_cold_high 631.9..1158.1,
     hh 544.0..994.6, ll 711.3..1308.0 uA/V; it is ~2 % wider than the simulated range at each
     end: tt simulated 623.3..1103.6).
-  * input noise vs hand: +-6 % (seen: simulated above hand by 1.1 .. 2.6 %, 25.65 .. 28.17
-    nV/rtHz; removing the smallest transistor share of the hand budget, the input
-    followers' 13 % of the power, moves it 7 %).
-  * offset sigma (40 seeds, tt_mm) vs Pelgrom hand figure: ratio in [1.0, 2.0] (seen 1.381 /
-    0.984 mV = 1.40: the kit's mismatch has more than the vth0 term; the band is 1.4/sqrt2 ..
-    1.4 x sqrt2, so a factor of 2 either way in either figure falls outside).
-  * supply current vs hand (mirror ratios): +-5 % (seen: hand 3.675 mA, simulated 3.543 ..
-    3.573 mA, 2.8 .. 3.6 % below).
+  * input noise vs hand: +-6 % (seen: -1.2 .. +0.1 %, 12.75 .. 15.36 nV/rtHz; each source
+    characterised with its resistor; removing the smallest transistor group of the hand
+    budget, the CMFB sinks' 6 % of the power, moves it 3 %, the feeds' 9 % moves it 4.5 %).
+  * offset sigma (40 seeds, tt_mm) vs Pelgrom hand figure: ratio in [1.0, 2.0] (seen 1.450 /
+    1.283 mV = 1.13 with the source resistors' mismatch in the hand figure; before them
+    1.381 / 0.984 = 1.40; a factor of 2 either way in either figure falls outside).
+  * supply current vs hand (mirror ratios): +-5 % (seen: hand 4.098 mA, simulated 4.068 ..
+    4.169 mA, -0.7 .. +1.7 %).
   * local loop gain at 3 MHz (t3_a_db, Tian) vs the hand figure loop_3MHz_db (one-pole Miller:
     gm1 alpha / (2 pi f Cc)): the hand figure ignores the non-dominant poles and the loads
     that only lower |T|, so it must lie above the simulated one, by at most 4 dB (seen: hand
-    above by 3.2 .. 3.6 dB, 3.4 at tt with Cc 0.89 pF). A factor of 2 either way (6 dB)
+    above by 2.1 .. 2.2 dB, 34.83 against 32.70 at tt with Cc two 24 um MiM). A factor of 2 either way (6 dB)
     falls outside: a loop gain twice the hand's lands below zero, half of it above 4 dB.
   * Monte Carlo: one seed run alone, from the same starting point (the run's nodeset,
     op_tt.ns), gives the offset it gave inside the 40-seed run to the printed precision
@@ -273,11 +276,12 @@ def test_dc_gain_open_loop_matches_gm_times_zout(schematic_results):
         assert r["dc_gain"] == pytest.approx(r["dc_gain_gmgout"], abs=0.1), name
 
 
-def _hd3_rows(schematic_results):
-    """{(corner, condition): transient - quasi-static (dB)} for both HD3 conditions."""
+def _hd3_rows(schematic_results, pairs=HD3_PAIRS[:1]):
+    """{(corner, condition): transient - quasi-static (dB)} for the HD3 conditions ``pairs``
+    (default: the modulator condition, which the module doc's bands are about)."""
     rows = {}
     for name, r in schematic_results.items():
-        for cond, tr, qs in HD3_PAIRS:
+        for cond, tr, qs in pairs:
             rows[(name, cond)] = r[tr] - r[qs]
             print(f"{name} {cond}: HD3 transient {r[tr]:.2f} dBc, quasi-static {r[qs]:.2f} dBc "
                   f"(difference {rows[(name, cond)]:+.2f} dB)")
@@ -304,6 +308,27 @@ def test_hd3_transient_tracks_quasi_static(schematic_results, record_property):
         f"{HD3_TRACK_DB:g} dB)")
     out = {f"{n} {c}": round(d, 2) for (n, c), d in rows.items() if abs(d) > HD3_TRACK_DB}
     assert not out, f"HD3 transient vs quasi-static beyond {HD3_TRACK_DB:g} dB at {out}"
+
+
+@pytest.mark.item("check.hd3_load_track")
+def test_loaded_hd3_tracks_quasi_static(schematic_results, record_property):
+    """The loaded condition against its own quasi-static curve (the DC sweep into the same
+    resistor), every CI corner: within HD3_TRACK_DB either way, and never better by more than
+    HD3_BETTER_DB (the bands the modulator condition is held to). Out of them it is a listed
+    miss (check.hd3_load_track), recorded with every corner's figures. Measured (`make` at
+    commit b58470e, transient/quasi-static dBc): tt -87.67/-86.18 (the transient 1.49 dB
+    better: with the outputs swinging, the output junctions' charge current at 3 MHz can
+    cancel part of the static third order), ss_hot_low -74.55/-104.70, ff_cold_high
+    -82.60/-83.04, hh -76.42/-78.08, ll -80.50/-105.67 (the static terms cancel at
+    ss_hot_low and ll, the transient keeps the dynamic ones)."""
+    rows = _hd3_rows(schematic_results, HD3_PAIRS[1:])
+    record_property("figure", ", ".join(
+        f"{n} {schematic_results[n]['hd3_load']:.2f}/{schematic_results[n]['hd3_qs_load']:.2f} dBc "
+        f"({d:+.2f} dB)" for (n, c), d in rows.items()) + f" (transient/quasi-static; band "
+        f"{HD3_TRACK_DB:g} dB, never better by more than {HD3_BETTER_DB:g} dB)")
+    out = {f"{n} {c}": round(d, 2) for (n, c), d in rows.items()
+           if abs(d) > HD3_TRACK_DB or d < -HD3_BETTER_DB}
+    assert not out, f"loaded HD3 transient vs quasi-static out of band at {out}"
 
 
 def test_hd3_row_is_the_worse_condition(schematic_results):

@@ -135,7 +135,7 @@ def test_schematic_probe_is_the_one_the_bench_always_made(tmp_path):
     changed = {o.split()[0]: n for o, n in zip(old, new) if o != n}
     assert set(changed) == {"XM2A", "XM2B", "XMNVA", "XMNVB"}
     assert changed["XM2A"].split()[1:5] == ["fa", "ya_pra", "sa", "vss"]
-    assert changed["XMNVB"].split()[1:5] == ["kb", "cmn_prcm", "vss", "vss"]
+    assert changed["XMNVB"].split()[1:5] == ["kb", "cmn_prcm", "evb", "vss"]
 
 
 # ------------------------------------------------------------------ the real extraction

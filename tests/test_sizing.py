@@ -55,7 +55,7 @@ commit 0ade5e4 with this module's hand analysis):
     difference I_sink - I_N, see sizing.headroom).
   * headroom at the signal peaks (sizing.headroom), ss_hot_low (1.71 V, 85 C, ss; input 0.3 V,
     output 0.16 V differential peak): the floors FLOORS_V. Hand margins there: loop
-    amplifier 116, tail 131, fold top 133, fold cascode 78, sink cascode 64, fixed sink 118,
+    amplifier 116, tail 131, fold top 107, fold cascode 104, sink cascode 64, fixed sink 118,
     CMFB sink 157 mV; the schematic's HD3 (modulator condition) at ss_hot_low with them:
     -78.4 dBc, 8.4 dB inside the row (tt -84.6, ff_cold_high -80.0, hh -75.0, ll -84.1 dBc;
     the worst, hh, has every margin at 100 mV or more: no HD3 is yet lost to headroom).
@@ -74,9 +74,9 @@ commit 0ade5e4 with this module's hand analysis):
         margin was 88 mV, so the loop amplifier was widened to W 480 (116 mV).
     Planted cases just past each floor, two netlist variants at ss_hot_low: (A) M2 W 300 (loop
     amplifier 89 mV), the tail's resistors RTA1..4 and RT0 1.42 x long (47 mV), the fold's RFA1..6
-    and RPF 1.35 x long without its replica RPC (47 mV), the fixed sink's RNA1..2 and RNS 1.32 x
+    and RPF 1.27 x long without its replica RPC (40 mV), the fixed sink's RNA1..2 and RNS 1.32 x
     long without RNC (46 mV), the CMFB sink's RVA1..2 and RCN 1.38 x long (100 mV); (B) the replicas RPC
-    1.13 x long (fold cascode 47 mV) and RNC 1.08 x long (sink cascode 46 mV). Each must miss
+    1.24 x long (fold cascode 47 mV) and RNC 1.08 x long (sink cascode 46 mV). Each must miss
     its floor, by at most 20 mV, and no other.
   * integrating capacitance and MiM side: as stated in their tests.
 """
@@ -361,10 +361,10 @@ def test_headroom_at_the_signal_peaks(hand, devices, tmp_path):
     by = devices
     plant_a = _scaled(by, ["M2A"], W=300.0, NF=30.0)
     plant_a = _scaled(plant_a, _units(by, "RTA") + ["RT0"], 1.42)
-    plant_a = _scaled(plant_a, _units(by, "RFA") + ["RPF"], 1.35)
+    plant_a = _scaled(plant_a, _units(by, "RFA") + ["RPF"], 1.27)
     plant_a = _scaled(plant_a, _units(by, "RNA") + ["RNS"], 1.32)
     plant_a = _scaled(plant_a, _units(by, "RVA") + ["RCN"], 1.38)
-    plant_b = _scaled(_scaled(by, ["RPC"], 1.13), ["RNC"], 1.08)
+    plant_b = _scaled(_scaled(by, ["RPC"], 1.24), ["RNC"], 1.08)
     want = {"A": ["maa_margin", "mfa_margin", "mna_margin", "mnva_margin", "mta_margin"],
             "B": ["mca_margin", "mnca_margin"]}
     for tag, b in (("A", plant_a), ("B", plant_b)):
@@ -380,11 +380,10 @@ def test_headroom_at_the_signal_peaks(hand, devices, tmp_path):
 def test_integrating_capacitance_hand_against_the_benches(hand, sch, ext):
     """The hand budget of the capacitance the outputs integrate on against the bench's AC
     measurement (c_int) at tt: the schematic's against the budget less the layout allowance,
-    the extraction's against the whole budget, each within 2 % (measured on the schematic:
-    hand 6.727 against 6.801 pF, -1.1 %: the CMFB pair's gate counted as cgg, a little short;
-    the extraction is the layout before the noise redesign until it is drawn again, 7.292 pF
-    against the hand's 7.377, +1.2 %). A factor 2 on any MiM, or the CMFB MiM counted whole
-    instead of half, moves either by 10 % or more."""
+    the extraction's against the whole budget, each within 2 % (measured, `make` at commit
+    b58470e: hand 6.526 against 6.605 pF on the schematic, -1.2 %; 7.203 against 7.282 pF
+    extracted, -1.1 %; each device characterised with its junction geometry). A factor 2 on
+    any MiM, or the CMFB MiM counted whole instead of half, moves either by 10 % or more."""
     parts = hand["tt"]["c_int_pF"]
     assert hand["tt"]["c_int"] == pytest.approx(sum(v for k, v in parts.items() if k != "total"))
     print(f"hand {parts['total']:.3f} pF ({parts['total'] - parts['layout']:.3f} without the layout), "
@@ -393,14 +392,15 @@ def test_integrating_capacitance_hand_against_the_benches(hand, sch, ext):
     assert parts["total"] == pytest.approx(ext["tt"]["c_int"], rel=0.02)
 
 
+@pytest.mark.item("check.mim_side")
 def test_mim_side_is_the_hand_analysis(hand, devices):
     """The four integrating MiM are square, all the same, at the side the hand analysis asks
     for 7.3 pF within 0.2 um, and the hand's capacitance at the netlist's side is 7.3 pF within
-    1 %. Measured: hand 26.32 um with the redesign's devices on the outputs (MCA W 1350 L 1.5,
-    MC1A W 40: their drains and gate 0.25 pF against 0.13 before), where the netlist keeps the
-    26.5 um set on the extraction of the layout before the redesign; at 26.5 um the hand has
-    7.377 pF, +1.05 %: the capacitance check FAILS until the MiM side (or C_LAYOUT_F, measured
-    again on the redesign's layout) moves."""
+    1 %. Measured (`make` at commit b58470e, C_LAYOUT_F from that run): the hand asks 26.07 um
+    and has 7.203 pF at the netlist's 25.83 um (-1.3 %), where the extraction measures 7.282
+    pF (-0.25 %): the netlist's side was set on the extraction. The hand is 1.1 % short on
+    the extraction and 1.2 % on the schematic (6.526 against 6.605 pF), which 0.24 um of side
+    makes up; the case is a LISTED MISS (check.mim_side) until the budget finds that 1 %."""
     sides = {(devices[n].params["W"], devices[n].params["L"]) for n in ("C1A", "C1B", "C2A", "C2B")}
     assert len(sides) == 1
     (w, length), = sides

@@ -389,7 +389,8 @@ def characterise(corner, items, folder, f_noise=None):
     vdd = corner.vdd_v
     for i, (tag, dev, cur, vds, pol, *opt) in enumerate(items):
         p = dev.params
-        size = f"{dev.model} L={p['L']:g} W={p['W']:g} nf={int(p.get('NF', 1))}"
+        size = f"{dev.model} L={p['L']:g} W={p['W']:g} nf={int(p.get('NF', 1))}" + "".join(
+            f" {k.lower()}={p[k]:g}" for k in ("AD", "AS", "PD", "PS") if k in p)   # its junctions
         vs = float(opt[0]) if len(opt) > 0 else 0.0
         r = float(opt[1]) if len(opt) > 1 else 0.0
         rail = "0" if pol == "n" else "vdd"
@@ -575,10 +576,10 @@ def _path_noise2(corner):
 C1_TARGET_F = 7.30e-12
 # The layout's share of the outputs' capacitance (wiring and the MiM plates' parasitics), which
 # no schematic holds: the extracted c_int less the schematic's at tt, both from `make` (the bench's
-# meas deck) at commit fb089af: 7.292 - 6.644 pF with the 26.5 um MiM (0.756 pF with the 30 um
-# MiM before it, the same AC measurement run on that layout outside the flow). An allowance the
-# MiM size is cut by.
-C_LAYOUT_F = 0.65e-12
+# meas deck) at commit b58470e: 7.282 - 6.605 pF with the 25.83 um MiM, on the layout of the
+# noise redesign (the schematic carries its junctions; 7.292 - 6.644 = 0.65 pF on the layout
+# before it, at commit fb089af). An allowance the MiM size is cut by.
+C_LAYOUT_F = 0.677e-12
 
 
 def integrating_capacitance(by, d, corner="tt"):
@@ -637,7 +638,8 @@ def analyse(corner_name="tt", folder=None):
     gm1, gm2 = d["M1A"]["gm"], d["M2A"]["gm"]
     # Miller capacitance: the MiM (the kit's model: ca (w + dw)(l + dw)) and the loop
     # amplifier's own gate-drain capacitance, which sits across the same two nodes
-    cc = mim_farad(by["CCA"].params["W"], by["CCA"].params["L"], corner.lib) + d["MAA"]["cgd"]
+    cc = sum(mim_farad(d_.params["W"], d_.params["L"], corner.lib) for n, d_ in by.items()
+             if n == "CCA" or (n.startswith("CCA") and n[3:].isdigit())) + d["MAA"]["cgd"]
     alpha = gm2 / (gm2 + gm1 + G)
 
     def loop(f):

@@ -88,6 +88,24 @@ sinks; a CMFB of two degenerated pairs against `vocm` sets the sinks' variable p
 res_high_po halves with an nfet switch at its centre (the differential virtual ground: the
 switch sees no signal swing). The tune code pins `t0..t4` are driven by the bench.
 
+**Noise: resistors, not transistors, in the bias sources.** Every bias source whose current
+reaches the output (the tails, the fold tops, the fixed and the CMFB-controlled output sinks,
+the followers' feeds) is a transistor over a res_high_po source resistor that takes most of
+its headroom. A plain MOS source of current I injects 4kT gamma gm into the output (gamma
+is about 2.2 in the kit's model here); a resistor of drop V in its source injects about
+4kT I/V, several times less for the same headroom, and the transistor's own noise is divided
+by (1 + gm R)^2. With plain sources the front end measured 25.7 to 28.3 nV/rtHz, the tails,
+sinks and fold tops two thirds of it. Each mirror reference carries a resistor of the same
+drop (R_ref = ratio x R), so the ratios hold, and the cascodes' bias diodes carry one too, so
+that the fold node and the sink node sit a fixed Vds above the resistor drops at every
+corner. The hand analysis (`python -m blocks.gmc_int.sizing`) budgets the noise device by
+device, each source characterised in ngspice with its own resistor; no group carries more
+than a quarter of the power. The input pair is wider (W 180, for its flicker noise), and the
+follower feed's noise reaches the output twice, through M2 and through M1's Vgs, which the
+budget counts. The resistor drops cost headroom: the hand analysis budgets every margin the
+signal peaks squeeze (loop amplifier, tail, fold top and cascode, sink cascode and sinks) at
+every corner, and `tests/test_sizing.py` holds each at ss_hot_low to a floor.
+
 **The integrating capacitance is the loop's C1 = 7.3 pF as the outputs see it**, not as the
 MiM alone. Four MiM between the outputs (two antiparallel halves) sit beside each output's
 capacitance to ground: the CMFB's MiM CXP/CXN, the cascode drains, the CMFB pair's gates and
@@ -96,18 +114,21 @@ the layout's wiring and plate parasitics, half of each counting differentially. 
 (the AC measurement below, run on that layout outside the flow): every loop coefficient
 k/(C1 fs) of the first integrator was 19 % low (27 % at hh). The hand analysis
 (`blocks/gmc_int/sizing.py`, `integrating_capacitance`: 7.26 pF at tt) budgets each part and
-asks for a 26.6 um side; the netlist takes 26.5 um, which the extraction puts at 7.29 pF. The
+asked for a 26.6 um side; the netlist took 26.5 um, which that extraction put at 7.29 pF. The
+noise redesign's larger cascode drains and CMFB gates and its own layout moved it to 7.58 pF;
+the netlist now takes 25.83 um, which the extraction puts at 7.28 pF (`make` at commit
+b58470e). The
 benches measure the capacitance as a figure of record, `c_int`: an AC current into the free
 outputs at 1 MHz, C = Im(1/Z)/w (outside the flow, on both layouts, it stayed within 0.2 % of
 that up to 60 MHz). The model reads it per corner, like gm, DC gain and HD3.
 
 Nothing holds C1 across corners: the gm tune holds gm within 852 uA/V +-5 %, but the MiM
-spreads with the kit's capacitor corners (c_int 6.54 pF at ll to 8.09 pF at hh on the
+spreads with the kit's capacitor corners (c_int 6.55 pF at ll to 8.07 pF at hh on the
 extraction, -10 % and +11 % about tt), so kin1/C1 and kfb1/C1 move with it. The seed paper
 keeps the time constant by tuning gm; here gm is a row of its own, so the designer's way to
 hold both is a capacitor trim beside the gm tune: binary-weighted MiM segments switched onto
 the outputs by a loop of the same kind. It is not built. `make model` prints the modulator's
-SNDR at each CI corner with the capacitance as measured; at hh and ll it loses 6.3 to 6.7 dB
+SNDR at each CI corner with the capacitance as measured; at hh and ll it loses 6.2 to 6.5 dB
 (the comparison's section).
 
 ## The floorplan
@@ -133,8 +154,8 @@ the outer edges, B's at the centre), with the loop amplifiers and Miller capacit
 beside it; the followers' feeds beside their units; the fold cascodes with the bias mirrors
 on the axis; the fold tops with their bias diode and the cascode bias between them; the fold
 tops' units under the vdd pin with the integrating capacitors split left/right so that each
-output sees the same plates on both sides. The block is 384.7 x 648.9 um (362.2 x 477.3 um
-before the source resistors).
+output sees the same plates on both sides. The block is 370.1 x 718.7 um (`make` at commit
+b58470e; 362.2 x 477.3 um before the source resistors).
 
 Wiring follows the current: every terminal faces the channel toward its net's other devices;
 a net owns a met3 track in each channel it lands in, a mirrored pair of nets shares one lane
@@ -174,29 +195,47 @@ differs from the brief's figure and any `revised` entry; `tests/test_spec.py` re
 The project adds one binding row of its own, `loop_pm` (the local loops' phase margin
 >= 45 deg).
 
-**Input noise misses the brief's 20 nV/rtHz** at every CI corner on both views: 25.7 to
-28.3 nV/rtHz (table below). The hand analysis (`python -m blocks.gmc_int.sizing`, printed by
-`make`) gives the same picture device by device: the plain MOS bias sources in the signal
-path (tails, output sinks, fold tops, the followers' feeds, the CMFB sinks) dominate the
-budget. The row stands in the unmet list, with its cells, until the front end is redesigned
-for it; no limit was eased to hide it.
+**Every binding row is met on both views at every CI corner** (table below), input noise
+among them: 12.7 to 15.4 nV/rtHz against the brief's 20 (the design before the source
+resistors measured 25.7 to 28.3). The tightest cells: HD3 at ss_hot_low on the extraction,
+-70.7 dBc in the loaded condition (0.7 dB inside the row; the modulator condition there
+-74.0), and DC gain at ss_hot_low, 61.1 dB. The measured noise breakdown at tt (schematic,
+nV/rtHz input-referred, both halves; the hand budget beside it): input followers 6.8 (6.8),
+tails 6.3 (6.3), fold tops 6.1 (6.1), fixed sinks 4.6 (4.7), degeneration network 4.4 (4.4),
+follower feeds 4.1 (4.1), CMFB sinks 3.6 (3.6), pads and mux 2.8 (2.8).
 
-Figures of the current design, schematic / extracted, at the CI corners (from `make` at
-commit fb089af):
+Figures of the current design, schematic / extracted, at the CI corners (`make` at commit
+b58470e; HD3 is the row's, the worse of the two conditions):
 
 | corner | code | gm uA/V | DC gain dB | HD3 dBc | noise nV/rtHz | idd mA | loop PM deg | C1 pF | t_fe ns |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 13 / 14 | 851.5 / 857.6 | 70.2 / 69.3 | -75.8 / -73.5 | 27.1 / 27.1 | 3.87 / 3.85 | 58.4 / 64.0 | 6.644 / 7.292 | 3.10 / 3.05 |
-| ss_hot_low | 15 / 16 | 843.8 / 850.3 | 66.0 / 64.4 | -74.8 / -71.2 | 28.3 / 28.3 | 3.85 / 3.83 | 58.4 / 64.4 | 6.676 / 7.336 | 3.44 / 3.40 |
-| ff_cold_high | 11 / 12 | 848.7 / 857.0 | 71.1 / 70.4 | -77.7 / -75.9 | 25.7 / 25.7 | 3.88 / 3.87 | 60.7 / 60.7 | 6.626 / 7.265 | 2.75 / 2.64 |
-| hh | 20 / 21 | 850.0 / 851.5 | 70.2 / 69.2 | -75.5 / -73.2 | 27.1 / 27.3 | 3.87 / 3.85 | 61.9 / 67.2 | 7.439 / 8.089 | 3.32 / 3.27 |
-| ll | 5 / 6 | 848.5 / 856.8 | 70.1 / 69.4 | -76.0 / -73.8 | 27.1 / 27.1 | 3.87 / 3.86 | 54.1 / 57.1 | 5.892 / 6.539 | 2.89 / 2.82 |
+| tt | 14 / 15 | 853.8 / 858.6 | 64.7 / 63.8 | -83.1 / -82.2 | 14.2 / 14.1 | 4.12 / 4.07 | 69.5 / 65.0 | 6.605 / 7.282 | 3.40 / 3.24 |
+| ss_hot_low | 16 / 17 | 853.5 / 855.6 | 62.5 / 61.1 | -74.5 / -70.7 | 15.4 / 15.3 | 4.07 / 4.02 | 72.1 / 65.1 | 6.702 / 7.390 | 3.70 / 3.54 |
+| ff_cold_high | 12 / 13 | 850.4 / 855.2 | 64.6 / 63.7 | -80.9 / -81.4 | 12.8 / 12.7 | 4.17 / 4.11 | 69.3 / 64.2 | 6.547 / 7.222 | 3.05 / 2.84 |
+| hh | 21 / 22 | 849.0 / 852.4 | 64.8 / 63.9 | -74.6 / -74.3 | 13.8 / 13.8 | 4.11 / 4.06 | 72.4 / 71.4 | 7.389 / 8.068 | 3.73 / 3.56 |
+| ll | 6 / 6 | 853.9 / 844.4 | 64.2 / 63.2 | -80.5 / -78.0 | 14.8 / 14.9 | 4.12 / 4.07 | 66.6 / 56.9 | 5.869 / 6.546 | 3.09 / 2.90 |
+
+HD3 by condition, schematic / extracted (dBc): modulator tt -83.1 / -82.2, ss_hot_low
+-77.8 / -74.0, ff_cold_high -80.9 / -81.4, hh -74.6 / -74.3, ll -81.3 / -79.0; loaded (the
+model's first-integrator swing, 0.156 V) tt -87.7 / -84.3, ss_hot_low -74.6 / -70.7,
+ff_cold_high -82.6 / -83.9, hh -76.4 / -76.5, ll -80.5 / -78.0. Printed beside them, no row
+(schematic): at 3 MHz -86.5, -69.2, -73.1, -67.6, -72.5 dBc at tt, ss_hot_low, ff_cold_high,
+hh, ll (in-band tones above 1 MHz lose the margin the 1 MHz row has); at 0.3 V differential
+output (the seed paper's Table II amplitude) -72.7, -61.9, -97.3, -74.9, -72.6 dBc. The
+closed-loop gm peaks 0.3 to 2.6 dB (schematic) and 2.9 to 6.7 dB (extracted) between 100 and
+500 MHz, above the clock: the follower loop's gain margin there, which its phase margin
+does not show. The output common mode sits 9 to 19 mV above vocm on the extraction (51 to
+89 mV before the source resistors: a 2.9 mV vss difference between the tails and their
+reference then moved 25 uA a side; a resistor turns such a difference into current through
+its ohms, not the transistor's gm).
 
 The 32-clock comparison (row `cosim_32clk`) is in its own section below.
 
-Offset sigma (40 fixed seeds, tt_mm): 1.13 mV on the schematic, 0.90 mV extracted. Stretch
-rows (schematic only: the pad and mux are not laid out yet): pad capacitance 0.072 to
-0.096 pF, mux on-resistance 85 to 181 ohm, -0.1 dB bandwidth 260 to 323 MHz.
+Offset sigma (40 fixed seeds, tt_mm): 1.45 mV on the schematic, 1.16 mV extracted (hand,
+Pelgrom with the resistors' mismatch: 1.28 mV; the source resistors' mismatch dominates each
+source's term). Stretch rows (schematic only: the pad and mux are not laid out yet): pad
+capacitance 0.072 to 0.096 pF, mux on-resistance 85 to 181 ohm, -0.1 dB bandwidth 263 to
+323 MHz.
 
 ## What the benches measure, and how
 
@@ -214,14 +253,26 @@ rows (schematic only: the pad and mux are not laid out yet): pad capacitance 0.0
 - **gm** at 1 MHz through a differential AC short (1 F, open at DC); checked against the slope
   of the quasi-static transfer curve. **DC gain** open loop at 1 Hz (outputs free), checked
   against gm x Zout at 1 Hz.
-- **HD3** at 0.3 V differential, 1 MHz, coherent tone, a transient on both views, in the
-  modulator condition: outputs free, and a bench DAC (ideal current from the stimulus, equal
-  to the tuned gm) returning the in-band current as the first stage's DAC1 does; the third
-  harmonic of the current is the output voltage's over the output impedance at 3 MHz. The
-  quasi-static figure (DC sweep, outputs into 100 ohm, spline sampled on a sine) is its
-  independent check; a stress figure with the full 0.3 V in-phase output swing into 1/gm is
-  printed too (no row).
-- **Noise** input-referred at 1 MHz, outputs free, pads and mux included.
+- **HD3** at 0.3 V differential, 1 MHz, coherent tone, a transient on both views, in two
+  conditions of the outputs; the row is the worse. The modulator condition (`hd3_mod`):
+  outputs free, and a bench DAC (ideal current from the stimulus, equal to the tuned gm)
+  returning the in-band current as the first stage's DAC1 does. The loaded condition
+  (`hd3_load`): the outputs into a differential resistor that gives them the swing the
+  behavioural model's first integrator has at this input (`sdm.frontend.state_swing`: the
+  ideal modulator driven by the same tone, 0.156 V peak; read from the model by code, never
+  typed). In both, the third harmonic of the current is the output voltage's over the outputs'
+  impedance at 3 MHz. Each has its quasi-static check (DC sweep into 100 ohm, and into the
+  loaded condition's resistor; spline sampled on a sine). Printed beside them, no row: HD3
+  in the modulator condition at 3 MHz (`hd3_high_f`: in-band tones up to 3.3 MHz put their
+  third harmonic in band), and HD3 at 0.3 V differential output (`hd3_swing`, a resistor of
+  1/gm): the front end's output amplitude in Table II of "A 12-bit@40MS/s Gm-C Cascade 3-2
+  Continuous-Time Sigma-Delta Modulator" (building-block specifications).
+- **Noise** input-referred at 1 MHz, outputs free, pads and mux included; on the schematic
+  also its breakdown (`noise_groups`): ngspice's contribution of every noise generator,
+  divided by the gain from the input, summed in power by the hand budget's groups
+  (`sizing.NOISE_GROUPS`: input followers, tails, fold tops, fixed sinks, CMFB sinks,
+  follower feeds, degeneration network, pads and mux, other). A file whose generators do
+  not add up to the total is refused. The hand analysis prints each group beside it.
 - **The integrating capacitance** `c_int`: an AC current into the free outputs at 1 MHz, C =
   Im(1/Z)/w; and **the front end's pole** `t_fe_ns`: tan(-phase of gm)/(2 pi f) at the gm
   reading (the block's group delay from the pads to the output current, about 3 ns).
@@ -289,10 +340,19 @@ rows (schematic only: the pad and mux are not laid out yet): pad capacitance 0.0
   with them the item is out of reach, and it may stand at a release, printed with its figure.
 - **Hand analysis** (`python -m blocks.gmc_int.sizing`): resistors from the kit's model
   equation, each transistor's gm, gds and drain noise from a one-run characterisation at its
-  branch current, mismatch from the kit's `sw_mm_vth0` coefficients (Pelgrom), and textbook
-  formulas for the block figures: tune range, loop gain at 1 and 3 MHz, modulation ratios,
-  noise and offset budgets device by device, DC gain, supply current, and the headroom
-  of the loop amplifier and the tail at the signal peaks.
+  branch current (a degenerated source with its source resistor), mismatch from the kit's
+  `sw_mm_vth0` and res_high_po coefficients (Pelgrom), and textbook formulas for the block
+  figures: tune range, loop gain at 1 and 3 MHz, modulation ratios, noise and offset budgets
+  device by device, DC gain, supply current, the integrating capacitance, and the headroom of
+  every device the signal peaks squeeze, corner by corner.
+- **Junction geometry**: every transistor line of the schematic carries ad, as, pd, ps of its
+  fingers as the layout draws them (`kiln.netlist.mos_junctions`, shared source/drain strips
+  of 0.29 um, each stacked row with its own ends), so the schematic simulates the junction
+  capacitance the extraction has; `tests/test_junctions.py` holds them against Magic's
+  extraction finger by finger and in total. LVS ignores them (the kit's netgen setup deletes
+  as, ad, ps, pd). Not modelled: the input followers' isolated p-well to deep n-well
+  junction (on sa, a reverse-biased diode to vdd): Magic's extraction does not give it, and a
+  device added to both views for it, with LVS still matching, is not built.
 
 ## Model against transistor: the 32-clock comparison
 
@@ -337,6 +397,11 @@ ngspice thread.
 | ff_cold_high | schematic | 0.141 | 0.162 | 0.054 | 0.162 | 7.0 / 9.3 / 5.0 | 1.48, 5.09, 0.09, 0.06, 6.40 | 16 / 15 / 19 |
 | ff_cold_high | extracted | 0.139 | 0.407 | 0.406 | 0.407 | 3.8 / 4.2 / 0.6 | 2.07, 0.24, 0.09, 0.07, 5.67 | 80 / 78 / 71 |
 
+The same comparison on the noise-redesigned integrator (`make` at commit b58470e), schematic /
+extracted, % FS: tt 0.214 / 0.623, ss_hot_low 0.476 / 0.861, ff_cold_high 0.149 / 0.544 (the
+row); the DAC-alone stimulus the largest at each, tone 0.12 to 0.16 and step 0.49 to 0.62 on
+the extraction. The table above and its notes are of the design before it.
+
 Every cell is within the 2 % and within the 0.5 % aimed at (the closest: 0.486 % FS, the DAC
 alone at ss_hot_low, extracted). Read as a designer would:
 
@@ -363,10 +428,10 @@ alone at ss_hot_low, extracted). Read as a designer would:
   a copy of `sdm/`) fails the comparison; so do C1 halved or doubled, gm negated and the codes a
   clock late; a missing or garbled stimulus stops the bench before any ngspice run.
 
-The same model in closed loop (`make model` at commit fb089af), SNDR at the tone fixture with each
-corner's measured front end (ideal loop 69.6 dB): tt 69.4, ss_hot_low 69.6, ff_cold_high 69.5,
-hh 62.9, ll 63.3 dB. At hh and ll the capacitance is 10 to 11 % off (8.09 and 6.54 pF) and
-6.3 to 6.7 dB are lost: the case for the capacitor trim above.
+The same model in closed loop (`make model` at commit b58470e), SNDR at the tone fixture with each
+corner's measured front end (ideal loop 69.6 dB): tt 69.4, ss_hot_low 69.3, ff_cold_high 69.7,
+hh 63.1, ll 63.4 dB. At hh and ll the capacitance is 10 to 11 % off (8.07 and 6.55 pF) and
+6.2 to 6.5 dB are lost: the case for the capacitor trim above.
 
 ## The behavioural modulator (`sdm/`, `make model`)
 
