@@ -78,7 +78,7 @@ def _generate(folder, view, kind, corner, cond, index=None, seeds=None, run=None
     elif kind == "hd3":
         text = bench.hd3_deck(corner, dut, cond, code, cond["gm_target"])
     elif kind == "swing":
-        text = bench.swing_deck(corner, dut, cond, code)
+        text = bench.hd3_deck(corner, dut, cond, code, 0.0, r_load=cond["swing_hd3"]["r_load_ohm"])
     elif kind == "loop":
         pd = bench.probed(dut, folder / f"loop_{corner.name}_dut.spice")
         text = bench.loop_deck(corner, pd, cond, code)

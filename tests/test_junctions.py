@@ -16,11 +16,9 @@ W and nf as the layout generator draws the fingers (source/drain strips of SD_ST
     over every transistor, within 0.5 % (measured: equal to the print precision).
 A missing extraction fails (a check that cannot run fails).
 """
-import re
-
 import pytest
 
-from kiln import BUILD
+from kiln import BUILD, pex
 from kiln.netlist import JUNCTION_KEYS, SD_STRIP_UM, is_mos, mos_junctions, subckt
 
 SCHEMATIC = "blocks/gmc_int/gmc_int.spice"
@@ -62,19 +60,13 @@ def test_every_schematic_transistor_carries_its_junctions():
 
 
 def _extracted_fingers():
+    """Each extracted transistor finger's parameters (kiln.pex.read, upper-case keys), with
+    ``same_sd``: its drain and source on one net."""
     if not EXTRACTED.is_file():
         pytest.fail(f"{EXTRACTED} is missing: run `make build/gmc_int/pex.ok` (or `make`)")
-    out = []
-    for line in EXTRACTED.read_text().splitlines():
-        tok = line.split()
-        if not tok or not tok[0].upper().startswith("X"):
-            continue
-        model = next((t for t in tok if t.startswith("sky130_fd_pr__")), None)
-        if model is None or not is_mos(model):
-            continue
-        p = {k.upper(): float(v) for k, v in (t.split("=", 1) for t in tok if "=" in t)}
-        p["same_sd"] = tok[1].split(".")[0] == tok[3].split(".")[0]      # drain net == source net
-        out.append(p)
+    ext = pex.read(EXTRACTED)
+    out = [{**{k.upper(): v for k, v in p.items()}, "same_sd": ext.net[nodes[0]] == ext.net[nodes[2]]}
+           for _name, model, nodes, p in ext.devices if is_mos(model)]
     if not out:
         pytest.fail(f"{EXTRACTED}: no transistor line read")
     return out

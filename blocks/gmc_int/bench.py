@@ -39,9 +39,13 @@ Decks, per corner and view (schematic netlist, or the reduced extraction):
         capacitance, and a bench DAC (ideal VCCS driven by the stimulus, g = the tuned gm)
         returning the in-band current as the first stage's DAC does in the modulator. The
         residue integrates on the output impedance Z: i3 = V3 / |Z(3f)| (Z from an AC run of
-        the same deck); HD3 = i3 / (|gm| A).
-  swing (schematic view; a stress figure, no row) the same tone with the outputs into a
-        differential resistor of 1/gm: the full 0.3 V in-phase output swing.
+        the same deck); HD3 = i3 / (|gm| A). Beside it (hd3l) the loaded condition: the
+        same deck (``hd3_deck``) with no bench DAC and the outputs into a differential
+        resistor that gives them the model's first-integrator swing (``swing_load``); the
+        row's HD3 is the worse of the two (``worse_hd3``).
+  swing (schematic view; printed, no row) the same deck loaded by a differential resistor of
+        1/gm (the full 0.3 V output swing, hd3_swing), and the modulator condition at
+        bench.yaml's hd3_high_f_hz (hd3f: hd3_high_f).
   loop  Tian's double injection at the gate of each half's current injector (XM2A, XM2B) and
         at the CMFB's sink gates (XMNVA and XMNVB together): loop gain, unity-gain frequency,
         phase margin, on both views (AC only). The probes are 0 V / 0 A sources inserted into
@@ -68,7 +72,6 @@ from kiln import BUILD, FIXTURES, corners as _corners, kit, load_yaml, loopprobe
 from kiln import pex as _pex
 from kiln import spec as _spec
 from kiln.bench import read_pairs, write_measure
-from kiln.signal import harmonic_dbc
 
 HERE = Path(__file__).resolve().parent
 BLOCK = "gmc_int"
@@ -467,15 +470,11 @@ wrdata tran.txt vo
 """
 
 
-def swing_load(cond, gm, swing_v=None):
-    """The differential load (ohm) under which the tone's current |gm| A gives the output the
-    first integrator's swing in the modulator (``sdm.frontend.state_swing`` at the tone's
-    amplitude and frequency; ``swing_v`` overrides it). Returns (ohm, swing V)."""
-    from sdm import frontend
-    tone = cond["tone"]
-    if swing_v is None:
-        swing_v = frontend.state_swing(tone["amplitude_vdiff"], tone["f_hz"])
-    return swing_v / (abs(gm) * tone["amplitude_vdiff"]), swing_v
+def swing_load(cond, gm, swing_v):
+    """(ohm, swing V): the differential load under which the tone's current |gm| A gives the
+    outputs the swing ``swing_v`` (the first integrator's in the modulator, from
+    ``sdm.frontend.state_swing`` at the tone's amplitude and frequency)."""
+    return swing_v / (abs(gm) * cond["tone"]["amplitude_vdiff"]), swing_v
 
 
 def worse_hd3(*values):
@@ -539,25 +538,6 @@ let x = v(outp) - v(outn)
 let s = v(svc)
 linearize x s
 wrdata cosim.txt x s
-.endc
-.end
-"""
-
-
-def swing_deck(corner, dut, cond, code):
-    """Stress: the tone with the outputs into a differential resistor (full output swing)."""
-    tone = cond["tone"]
-    f0 = tone["f_hz"]
-    periods = tone["periods_settle"] + tone["periods_record"]
-    step = 1 / (f0 * cond["tran"]["samples_per_period"])
-    vd = f"Vd vd 0 dc 0 sin(0 {tone['amplitude_vdiff']} {f0})"
-    rl = float(cond["swing_hd3"]["r_load_ohm"])
-    return _head(corner.lib, corner, dut, cond, code, vd=vd, r_load=rl) + f""".options klu reltol={cond['tran']['reltol']}
-.control
-save v(outp) v(outn)
-tran {step:.6g} {periods / f0:.6g} 0 {step:.6g}
-let vo = v(outp) - v(outn)
-wrdata swing.txt vo
 .endc
 .end
 """
@@ -793,7 +773,9 @@ def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True, decks
             jobs.append((sim / f"qs_{c.name}", qs_deck(c, dut, cond, code, n, r2),
                          ["dc.txt"] + (["dc2.txt"] if r2 else [])))
         if view == "schematic" and "swing" in decks:
-            jobs.append((sim / f"swing_{c.name}", swing_deck(c, dut, cond, code), ["swing.txt"]))
+            jobs.append((sim / f"swing_{c.name}", hd3_deck(c, dut, cond, code, 0.0, n,
+                                                           r_load=cond["swing_hd3"]["r_load_ohm"]),
+                         ["tran.txt", "z.txt"]))
             jobs.append((sim / f"hd3f_{c.name}", hd3_deck(c, dut, cond, code, gms[code], n,
                                                           f0=cond["hd3_high_f_hz"]),
                          ["tran.txt", "z.txt"]))
@@ -866,10 +848,7 @@ def run(corners, view="schematic", dut=None, out=None, mc=True, loop=True, decks
                 dc2 = np.loadtxt(sim / f"qs_{c.name}" / "dc2.txt")
                 r["hd3_qs_load"] = quasi_static_hd3(dc2[:, 0], dc2[:, 1], tone["amplitude_vdiff"])
         if view == "schematic" and "swing" in decks:
-            sw = np.loadtxt(sim / f"swing_{c.name}" / "swing.txt")
-            r["hd3_swing"] = float(harmonic_dbc(sw[:, 0], sw[:, 1], tone["f_hz"],
-                                                tone["periods_record"],
-                                                cond["tran"]["samples_per_period"], order=3))
+            r["hd3_swing"] = _hd3_read(sim / f"swing_{c.name}", gm, cond)[0]
         r.update(extra.get(c.name, {}))
         if loop:
             r.update(loop_figures(sim / f"loop_{c.name}"))

@@ -177,6 +177,11 @@ def degeneration_ohm(width, l_um, corner="tt", temp_c=None):
     return sum(_res_parts(width, l_um, corner, temp_c))
 
 
+def unit_ohm(dev, corner="tt", temp_c=None):
+    """``degeneration_ohm`` of res_high_po instance ``dev`` (a kiln.netlist Device)."""
+    return degeneration_ohm(dev.model.rsplit("_", 1)[1], dev.params["L"], corner, temp_c)
+
+
 def res_sigma(width, l_um):
     """Relative mismatch sigma of one res_high_po_<width> unit of body length ``l_um``, as the
     kit's model draws it: its body sheet by sw_mm_sky130_fd_pr__res_high_po / sqrt(w l) and its
@@ -233,15 +238,14 @@ def source_ohm(by, name, corner="tt", temp_c=None):
     units = source_units(by, name)
     if not units:
         return 0.0
-    return 1 / sum(1 / degeneration_ohm(d.model.rsplit("_", 1)[1], d.params["L"], corner, temp_c)
-                   for d in units)
+    return 1 / sum(1 / unit_ohm(d, corner, temp_c) for d in units)
 
 
 def source_sigma(by, name):
     """Relative mismatch sigma of device ``name``'s source resistance: its units' ``res_sigma``
     averaged over the parallel units (equal units: sigma / sqrt(n))."""
     units = source_units(by, name)
-    r = [degeneration_ohm(d.model.rsplit("_", 1)[1], d.params["L"]) for d in units]
+    r = [unit_ohm(d) for d in units]
     g = [1 / x for x in r]
     # parallel: dG/G = sum (g_k/G) dg_k/g_k, independent units
     return math.sqrt(sum((gk / sum(g) * res_sigma(d.model.rsplit("_", 1)[1], d.params["L"])) ** 2
@@ -547,7 +551,7 @@ def network(by, corner="tt", code=None, r_switch=None, temp_c=None):
     the trim segments whose switch is on (``code``: int; None = every code: returns {code: G}).
     A segment is its two res_high_po halves plus the switch's on-resistance ``r_switch``
     ({name: ohm}, default 0)."""
-    r = lambda d: degeneration_ohm(d.model.rsplit("_", 1)[1], d.params["L"], corner, temp_c)
+    r = lambda d: unit_ohm(d, corner, temp_c)
     g_main = 1 / (units_ohm(by, "RA", r) + units_ohm(by, "RB", r))
     segs = []
     for k in range(5):
@@ -564,7 +568,7 @@ def _path_noise2(corner):
     R_pad, Ron_mux)."""
     from blocks.mux import sizing as mux_sizing
     _, pads = subckt(HERE.parent / "pad" / "pad.spice", "pad_ana")
-    rs = [degeneration_ohm(d.model.rsplit("_", 1)[1], d.params["L"], corner.lib, corner.temp_c)
+    rs = [unit_ohm(d, corner.lib, corner.temp_c)
           for d in pads if d.model.startswith("sky130_fd_pr__res_high_po")]
     r_pad = 1 / sum(1 / x for x in rs)
     r_mux = mux_sizing.analyse(corner.name)["ron_vcm"]

@@ -221,7 +221,9 @@ model's first-integrator swing, 0.156 V) tt -87.7 / -84.3, ss_hot_low -74.6 / -7
 ff_cold_high -82.6 / -83.9, hh -76.4 / -76.5, ll -80.5 / -78.0. Printed beside them, no row
 (schematic): at 3 MHz -86.5, -69.2, -73.1, -67.6, -72.5 dBc at tt, ss_hot_low, ff_cold_high,
 hh, ll (in-band tones above 1 MHz lose the margin the 1 MHz row has); at 0.3 V differential
-output (the seed paper's Table II amplitude) -72.7, -61.9, -97.3, -74.9, -72.6 dBc. The
+output (the seed paper's Table II amplitude) -72.7, -61.9, -97.3, -74.9, -72.6 dBc (read
+then from the output voltage's harmonics; the bench now reads the current's, as in the two
+row conditions, through the same deck: -72.6 and -61.8 dBc at tt and ss_hot_low). The
 closed-loop gm peaks 0.3 to 2.6 dB (schematic) and 2.9 to 6.7 dB (extracted) between 100 and
 500 MHz, above the clock: the follower loop's gain margin there, which its phase margin
 does not show. The output common mode sits 9 to 19 mV above vocm on the extraction (51 to
